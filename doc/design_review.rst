@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults below, each with the case that shows it. The plan carries every fix. The last column names the test or run that covers each finding in this tree, and says plainly where that test is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The SC CMFB passes the output common mode straight onto the first-stage load gates, so a 10 mV rise lowers the load current, drops the first-stage output, and the inverting second stage raises the outputs further. The common-mode loop is positive and latches to a rail.
+     - serious
+     - The CMFB node drives a PMOS transconductor into a diode-connected NMOS that sets the load gates, which gives the one inversion the loop needs.
+     - opamp bench: a DC common-mode step whose response must oppose it (``opamp.cm_step_mv``, the bench prints no judged figure when it does not), the ``cmfb_phase_margin`` row, and the ``startup`` row.
+   * - R2
+     - At power-up from zero the sinks hold the outputs low, the summing nodes follow them, the input pair is off and the loads hold the first stage at a rail. The state is self-consistent and outlasts the 20 us start-up limit.
+     - serious
+     - RST_N reset switches tie the summing and top-plate nodes to VICM and the outputs to VCM, and hold the CMFB node, for the first 4 cycles. Tying both plates of each CF clears its differential charge, so no separate short across CF is drawn (it would join VICM to VCM).
+     - startup bench from zero initial conditions at every corner (``startup`` row).
+   * - R3
+     - Wrap defined as "new pointer below old" makes code 15 select nothing (pointer 4, 4 + 15 mod 15 = 4, and the XOR of equal vectors is zero).
+     - serious
+     - Wrap is the carry of the 5-bit sum of pointer and code (15 or more).
+     - The stream bench's ``stream_selection`` row and the codes bench (code 15 at a rotated pointer). The encoder's own bench with code 15 and code 0 at every pointer, and the planted wrap fault, are not built yet (listed in signoff/pending).
+   * - R4
+     - ngspice linearises .ac and .noise about a fresh DC point. With the CMFB node pinned only through 1 Tohm the common-mode loop is open at DC and the gain and margins are measured on a saturated amplifier.
+     - serious
+     - AC benches give each CMFB capacitor a resistor twin in inverse ratio and close the differential loop at DC with a large resistor across CF.
+     - opamp bench prints ``opamp.out_cm_mv`` at its operating point and prints no judged figure when it is more than 50 mV from VCM.
+   * - R5
+     - At slow_cold an NMOS input pair at 0.9 V leaves the tail no headroom, and a standard PMOS driver puts the first-stage output below what the NMOS stack needs.
+     - serious
+     - Low-threshold PMOS input pair in its own well at VICM of about 0.4 V, NMOS common-source second stage, first-stage output inside a 0.3 to 0.9 V window.
+     - opamp bench prints ``opamp.vds_margin_mv`` (least Vds over Vdsat of the stacked devices) at each corner, and the ``opamp_gain`` row at slow_cold. The crossing runs are not built yet.
+   * - R6
+     - At 0.9 V and 1.62 V, 0 C, both halves of a standard complementary switch are below threshold, so the output-side switches have a dead band at mid-rail.
+     - serious
+     - Output-side switches use low-threshold devices sized at slow_cold for 2 kohm a unit over 0.5 to 1.3 V.
+     - ``settling`` row at slow_cold, and the switch on-resistance sweep (``make crossings``, benches/switches.sp) recorded in the README.
+   * - R7
+     - The 5 pF load holds the output while the charge is shared, so the op-amp slews most of a full-scale step. With the pair at gm/Id of 20 the slew rate is too low and settling misses its time.
+     - serious
+     - Input pair at gm/Id of 10 to 12, unity-gain bandwidth at least 12 MHz, slew rate at least 6 V/us an output, second stage at 110 uA a side.
+     - ``settling`` row at every corner with full-scale steps up and down.
+   * - R8
+     - The kT/C line counted the transfer phase at half its weight, so the in-band total is 67 pV2 at 70 C, not 45.
+     - serious
+     - The noise budget and the model use the full transfer-phase term.
+     - The model bench with its known-answer test of the noise estimate, and the ``sndr`` row at fast_hot. Not built yet (listed in signoff/pending).
+   * - R9
+     - Distortion was budgeted at typical only. 80 dB of gain at mid-scale with 66 dB at the ends gives an SNDR of 85 dB while ``opamp_gain`` still passes.
+     - serious
+     - Gain target of 90 dB at mid-scale and 85 dB at +/-0.57 V at every corner, and the model takes the gain curve per corner.
+     - opamp bench prints the gain at 0, +/-0.57 and +/-0.8 V (``opamp.gain_*_db``). The ``sndr`` row at every corner is not built yet.
+   * - R10
+     - About 7 cycles a test-mode state leave 0.78% of a unit of the step from all-off to the first element.
+     - minor
+     - All-off and the first element are held 16 cycles, the others 4.
+     - ``testmode_element_error`` row, and a unit test of the test procedure on the testmode schedule with an ideal core (tests/test_post.py).
+   * - R11
+     - The CI estimate left out the fault reruns and fixed costs.
+     - minor
+     - The whole-core code sweep for the agreement row moves to its own bench.
+     - CI wall time printed by .ci/run and recorded in the README.

@@ -1,0 +1,1 @@
+"""snowfield-dac design scripts: modulator, DWA reference, stimuli and measurements."""

@@ -1,0 +1,225 @@
+"""Figures that the benches print, computed from sampled bench output."""
+
+import math
+
+import numpy as np
+
+ELEMENTS = 15
+CODES = 16
+
+
+class MeasurementError(ValueError):
+    """Raised when bench output is missing, garbled or cannot give a figure."""
+
+
+def finite_array(values, name, length=None):
+    """Float array of finite values, of the given length where one is asked."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name}: not numbers ({error})") from None
+    if array.ndim != 1 or array.size == 0:
+        raise MeasurementError(f"{name}: expected a non-empty list of numbers")
+    if length is not None and array.size != length:
+        raise MeasurementError(f"{name}: expected {length} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: holds a value that is not finite")
+    return array
+
+
+def read_table(path, columns):
+    """Columns of a whitespace table with a header line, as written by ngspice wrdata.
+
+    Every row must hold a number in each column of the header, and every
+    asked column must be present.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data rows")
+    header = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unparsed line {' '.join(fields)!r}") from None
+    data = np.array(rows)
+    table = {}
+    for column in columns:
+        if column.lower() not in header:
+            raise MeasurementError(f"{path}: no column {column} (has {', '.join(header)})")
+        table[column] = data[:, header.index(column.lower())]
+    return table
+
+
+def sample(times, values, at):
+    """Values linearly interpolated at the given instants, all inside the record."""
+    times = finite_array(times, "times")
+    values = finite_array(values, "values", times.size)
+    at = finite_array(np.atleast_1d(at), "instants")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("times must not decrease")
+    if at.min() < times[0] or at.max() > times[-1]:
+        raise MeasurementError(f"instant outside the record {times[0]:g} to {times[-1]:g} s")
+    return np.interp(at, times, values)
+
+
+def least_squares_inl(levels):
+    """Largest distance of the sixteen code levels from their least-squares line, in LSB.
+
+    The LSB is the fitted line's step, so a gain error does not count.
+    Returns (inl_lsb, lsb_volts, offset_volts).
+    """
+    levels = finite_array(levels, "code levels", CODES)
+    codes = np.arange(CODES, dtype=float)
+    slope, offset = np.polyfit(codes, levels, 1)
+    if slope <= 0:
+        raise MeasurementError(f"code levels do not rise with the code (step {slope:g} V)")
+    residual = levels - (slope * codes + offset)
+    return float(np.max(np.abs(residual)) / slope), float(slope), float(offset)
+
+
+def gain_error_pct(level_zero, level_full, refp, refn):
+    """Span from code 0 to code 15 against twice the reference difference, in percent."""
+    reference = float(refp) - float(refn)
+    if not reference > 0:
+        raise MeasurementError(f"reference difference {reference:g} V is not positive")
+    span = float(level_full) - float(level_zero)
+    return 100.0 * (span / (2.0 * reference) - 1.0)
+
+
+def code_level(code, reference):
+    """Ideal differential level of a code: (REFP - REFN)(2k - 15)/15."""
+    return reference * (2.0 * np.asarray(code, dtype=float) - ELEMENTS) / ELEMENTS
+
+
+def dct_response(codes, start, pole, reference):
+    """Ideal direct-charge-transfer output y[n] = p y[n-1] + (1 - p) Vd[n]."""
+    if not 0.0 <= pole < 1.0:
+        raise MeasurementError(f"pole {pole} outside 0 to 1")
+    output = []
+    level = float(start)
+    for target in code_level(codes, reference):
+        level = pole * level + (1.0 - pole) * target
+        output.append(level)
+    return np.array(output)
+
+
+def tracking_lsb(measured, codes, start, pole, reference):
+    """Largest distance between measured outputs and the ideal DCT response, in LSB.
+
+    measured[n] is the output held after the transfer of codes[n], and start
+    the output held before the first of them.
+    """
+    codes = np.asarray(codes)
+    measured = finite_array(measured, "measured outputs", codes.size)
+    if np.any((codes < 0) | (codes > ELEMENTS)):
+        raise MeasurementError("codes outside 0 to 15")
+    ideal = dct_response(codes, start, pole, reference)
+    lsb = 2.0 * reference / ELEMENTS
+    return float(np.max(np.abs(measured - ideal)) / lsb)
+
+
+def decode_selection(bottom_plates, refp, refn):
+    """Selected elements from the P-side bottom-plate voltages of one charge phase.
+
+    A plate nearer REFP than REFN is selected; one further than a quarter of
+    the reference difference from both is undecided and raises.
+    """
+    plates = finite_array(bottom_plates, "bottom plates", ELEMENTS)
+    middle = 0.5 * (refp + refn)
+    margin = 0.25 * (refp - refn)
+    if np.any(np.abs(plates - middle) < margin):
+        raise MeasurementError(f"bottom plate between the references: {plates.round(3).tolist()}")
+    return [int(value > middle) for value in plates]
+
+
+def selection_errors(observed, expected):
+    """Cycles in which the observed element vector differs from the expected one."""
+    if len(observed) != len(expected):
+        raise MeasurementError(f"{len(observed)} observed cycles against {len(expected)} expected")
+    errors = 0
+    for seen, wanted in zip(observed, expected):
+        if len(seen) != ELEMENTS or len(wanted) != ELEMENTS:
+            raise MeasurementError("an element vector is not 15 long")
+        errors += int(list(seen) != list(wanted))
+    return errors
+
+
+def settling_error_pct(start, end, final):
+    """Distance of a transfer's end value from its final value, in percent of the step."""
+    step = float(final) - float(start)
+    if abs(step) < 1e-6:
+        raise MeasurementError("the step is too small to judge settling")
+    return 100.0 * abs(float(end) - float(final)) / abs(step)
+
+
+def worst(values):
+    """Largest of several figures, refusing an empty or non-finite list."""
+    return float(np.max(finite_array(values, "figures")))
+
+
+def element_errors(steps):
+    """Test-mode element errors: each element's DC step against the mean step, as a fraction."""
+    steps = finite_array(steps, "element steps", ELEMENTS)
+    mean = steps.mean()
+    if not mean > 0:
+        raise MeasurementError(f"mean element step {mean:g} V is not positive")
+    return steps / mean - 1.0
+
+
+def capacitor_errors(positive_units, negative_units):
+    """Element errors expected from the capacitors of both sides, as fractions.
+
+    In steady state a side settles to the capacitance-weighted mean of its
+    bottom-plate references, so element i moves the differential output by
+    (REFP - REFN)(Cp_i / sum Cp + Cn_i / sum Cn).
+    """
+    positive = finite_array(positive_units, "P-side units", ELEMENTS)
+    negative = finite_array(negative_units, "N-side units", ELEMENTS)
+    if np.any(positive <= 0) or np.any(negative <= 0):
+        raise MeasurementError("a unit capacitance is not positive")
+    weight = positive / positive.sum() + negative / negative.sum()
+    return weight / weight.mean() - 1.0
+
+
+def testmode_error_pct(level_off, element_levels, positive_units, negative_units):
+    """Largest difference of measured and capacitor-derived element errors, in % of a unit."""
+    levels = finite_array(element_levels, "element levels", ELEMENTS)
+    measured = element_errors(levels - float(level_off))
+    expected = capacitor_errors(positive_units, negative_units)
+    return float(100.0 * np.max(np.abs(measured - expected)))
+
+
+def settle_time(times, common_mode, differential, vcm, lsb, start):
+    """Time from start until the outputs stay settled to the end of the record.
+
+    Settled means the common mode within 10 mV of VCM and the differential
+    output within 0.1 LSB of its last value. The record must end settled.
+    """
+    times = finite_array(times, "times")
+    common_mode = finite_array(common_mode, "common mode", times.size)
+    differential = finite_array(differential, "differential", times.size)
+    inside = (np.abs(common_mode - vcm) <= 0.010) & (np.abs(differential - differential[-1]) <= 0.1 * lsb)
+    if not inside[-1]:
+        raise MeasurementError("the record ends with the common mode off VCM")
+    outside = np.nonzero(~inside)[0]
+    if outside.size == 0:
+        return max(0.0, float(times[0] - start))
+    first_settled = outside[-1] + 1
+    if first_settled >= times.size - 1:
+        raise MeasurementError("the outputs settle only at the last sample, too late to judge")
+    return max(0.0, float(times[first_settled] - start))
+
+
+def figure_line(name, value):
+    """One printed figure, 'name = number', as the sign-off command reads it."""
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return f"{name} = {value:.6g}"

@@ -1,0 +1,158 @@
+"""Figures of the whole-core benches, from the waveforms each deck writes in its run folder."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from snowfield import dwa, measure, stimulus
+
+POLE = 0.5
+VCM = 0.9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasurementError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def outputs(table, instants):
+    """Differential and common-mode output at the given instants."""
+    positive = measure.sample(table["time"], table["v(outp)"], instants)
+    negative = measure.sample(table["time"], table["v(outn)"], instants)
+    return positive - negative, 0.5 * (positive + negative)
+
+
+def references(table):
+    """Mean REFP and REFN at the core's pins over the record."""
+    return float(np.mean(table["v(refp)"])), float(np.mean(table["v(refn)"]))
+
+
+WAVES = ["time", "v(outp)", "v(outn)", "v(refp)", "v(refn)"]
+PLATES = [f"v(xcore.xarray.bp{element})" for element in range(dwa.ELEMENTS)]
+
+
+def codes(folder):
+    table = measure.read_table(folder / "codes.txt", WAVES)
+    schedule = stimulus.codes_schedule()
+    instants = [schedule.held_after(cycle) for cycle in stimulus.code_level_cycles(schedule)]
+    levels, _ = outputs(table, instants)
+    refp, refn = references(table)
+    inl, lsb, offset = measure.least_squares_inl(levels)
+    gain = measure.gain_error_pct(levels[0], levels[15], refp, refn)
+    for code, level in enumerate(levels):
+        yield f"level{code}_mv", 1e3 * level
+    yield "inl_lsb", inl
+    yield "lsb_mv", 1e3 * lsb
+    yield "offset_mv", 1e3 * (offset + 7.5 * lsb)
+    yield "gain_error_signed_pct", gain
+    yield "gain_error_pct", abs(gain)
+
+
+def stream_record(folder):
+    """Judged cycles of the stream bench: instants, codes, measured and ideal outputs."""
+    table = measure.read_table(folder / "stream.txt", WAVES + PLATES)
+    schedule = stimulus.stream_schedule()
+    codes = [state["code"] for state in schedule.states]
+    warm_up, judged = stimulus.stream_cycles(schedule)
+    refp, refn = references(table)
+    start, _ = outputs(table, [schedule.held_after(warm_up)])
+    instants = [schedule.held_after(cycle) for cycle in judged]
+    measured, _ = outputs(table, instants)
+    judged_codes = [codes[cycle] for cycle in judged]
+    ideal = measure.dct_response(judged_codes, start[0], POLE, refp - refn)
+    return dict(table=table, schedule=schedule, codes=codes, judged=judged, start=start[0],
+                instants=np.array(instants), measured=measured, ideal=ideal, refp=refp, refn=refn)
+
+
+def stream(folder):
+    record = stream_record(folder)
+    table, schedule, codes, judged = record["table"], record["schedule"], record["codes"], record["judged"]
+    reference = record["refp"] - record["refn"]
+
+    # output after each transfer against the ideal recursion
+    tracking = measure.tracking_lsb(record["measured"], [codes[cycle] for cycle in judged],
+                                    record["start"], POLE, reference)
+
+    # elements on the bottom plates against DWA of the whole code stream from reset
+    converted = list(range(stimulus.RESET_CYCLES, judged[-1] + 1))
+    expected = [dwa.as_bits(chosen) for chosen in dwa.selections([codes[cycle] for cycle in converted])]
+    observed = []
+    for cycle in converted:
+        at = schedule.plates_of(cycle)
+        voltages = [measure.sample(table["time"], table[plate], at)[0] for plate in PLATES]
+        observed.append(measure.decode_selection(voltages, record["refp"], record["refn"]))
+    yield "tracking_lsb", tracking
+    yield "selection_errors", measure.selection_errors(observed, expected)
+    yield "cycles_judged", len(judged)
+
+
+def settle(folder):
+    table = measure.read_table(folder / "settle.txt", WAVES)
+    schedule = stimulus.settle_schedule()
+    normal = [cycle for cycle, stretched in schedule.steps if not stretched]
+    long = [cycle for cycle, stretched in schedule.steps if stretched]
+    errors = []
+    for name, short_cycle, long_cycle in zip(("up", "down"), normal, long):
+        start, _ = outputs(table, [schedule.held_after(short_cycle - 1)])
+        end, _ = outputs(table, [schedule.transfer_end(short_cycle)])
+        final, _ = outputs(table, [schedule.transfer_end(long_cycle)])
+        error = measure.settling_error_pct(start[0], end[0], final[0])
+        errors.append(error)
+        yield f"error_{name}_pct", error
+    yield "error_pct", measure.worst(errors)
+
+
+def testmode(folder):
+    table = measure.read_table(folder / "testmode.txt", WAVES)
+    capacitors = measure.read_table(folder / "units.txt", ["element", "positive", "negative"])
+    schedule = stimulus.testmode_schedule()
+    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
+    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
+    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
+    if list(capacitors["element"]) != list(range(dwa.ELEMENTS)):
+        raise measure.MeasurementError("units.txt must list elements 0 to 14 in order")
+    measured = measure.element_errors(levels - level_off[0])
+    expected = measure.capacitor_errors(capacitors["positive"], capacitors["negative"])
+    yield "largest_element_error_pct", 100 * float(np.max(np.abs(measured)))
+    yield "largest_capacitor_error_pct", 100 * float(np.max(np.abs(expected)))
+    yield "element_error_pct", measure.testmode_error_pct(
+        level_off[0], levels, capacitors["positive"], capacitors["negative"])
+
+
+def startup(folder):
+    table = measure.read_table(folder / "startup.txt", WAVES)
+    schedule = stimulus.startup_schedule()
+    ramp_end = schedule.start[stimulus.STARTUP_RAMP_CYCLES]
+    cycles = range(stimulus.STARTUP_RAMP_CYCLES, len(schedule.states) - stimulus.TRAILING_CYCLES)
+    instants = [schedule.held_after(cycle) for cycle in cycles]
+    differential, common_mode = outputs(table, instants)
+    refp, refn = references(table)
+    lsb = 2 * (refp - refn) / dwa.ELEMENTS
+    settled = measure.settle_time(instants, common_mode, differential, VCM, lsb, ramp_end)
+    yield "settle_us", 1e6 * settled
+    yield "final_mv", 1e3 * differential[-1]
+
+
+BENCHES = {"codes": codes, "stream": stream, "settle": settle, "testmode": testmode, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        lines = [measure.figure_line(name, value) for name, value in BENCHES[bench](run_folder())]
+    except measure.MeasurementError as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

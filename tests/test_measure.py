@@ -1,0 +1,260 @@
+"""Known-answer tests of the bench measurements."""
+
+import numpy as np
+import pytest
+
+from snowfield import dwa, measure
+from snowfield.measure import MeasurementError
+
+REFP, REFN = 1.3, 0.5
+REFERENCE = REFP - REFN
+LSB = 2 * REFERENCE / 15
+
+
+def ideal_levels(gain=1.0, offset=0.0):
+    return measure.code_level(np.arange(16), REFERENCE) * gain + offset
+
+
+# least-squares INL
+def test_inl_of_a_straight_line_is_zero():
+    inl, lsb, offset = measure.least_squares_inl(ideal_levels(gain=1.01, offset=0.02))
+    assert inl == pytest.approx(0.0, abs=1e-9)
+    assert lsb == pytest.approx(1.01 * LSB)
+    assert offset == pytest.approx(-0.8 * 1.01 + 0.02)
+
+
+def test_inl_of_one_bent_code():
+    levels = ideal_levels()
+    levels[7] += 0.2 * LSB
+    inl, _, _ = measure.least_squares_inl(levels)
+    # a bump of 0.2 LSB leaves 0.2 (1 - leverage) at that code; the fitted step moves a little too
+    codes = np.arange(16)
+    design = np.vstack([codes, np.ones(16)]).T
+    leverage = design[7] @ np.linalg.inv(design.T @ design) @ design[7]
+    assert inl == pytest.approx(0.2 * (1 - leverage), rel=1e-3)
+    assert 0.15 < inl < 0.2
+
+
+def test_inl_scales_with_the_error():
+    levels = ideal_levels()
+    levels[3] += 0.1 * LSB
+    small, _, _ = measure.least_squares_inl(levels)
+    levels[3] += 0.1 * LSB
+    large, _, _ = measure.least_squares_inl(levels)
+    assert large == pytest.approx(2 * small, rel=3e-3)
+
+
+def test_inl_refuses_reversed_codes():
+    with pytest.raises(MeasurementError):
+        measure.least_squares_inl(ideal_levels()[::-1])
+
+
+@pytest.mark.parametrize("levels", [list(range(15)), [float("nan")] * 16, ["a"] * 16, []])
+def test_inl_refuses_bad_input(levels):
+    with pytest.raises(MeasurementError):
+        measure.least_squares_inl(levels)
+
+
+# gain error
+def test_gain_error_known_answer():
+    assert measure.gain_error_pct(-0.8, 0.8, REFP, REFN) == pytest.approx(0.0)
+    assert measure.gain_error_pct(-0.792, 0.792, REFP, REFN) == pytest.approx(-1.0)
+    assert measure.gain_error_pct(-0.808, 0.808, REFP, REFN) == pytest.approx(1.0)
+
+
+def test_gain_error_sign_follows_the_ends():
+    # swapped ends read as a span of -1.6 V, far off, never as a small error
+    assert measure.gain_error_pct(0.8, -0.8, REFP, REFN) == pytest.approx(-200.0)
+
+
+def test_gain_error_refuses_swapped_references():
+    with pytest.raises(MeasurementError):
+        measure.gain_error_pct(-0.8, 0.8, REFN, REFP)
+
+
+# tracking against the DCT recursion
+def test_dct_response_halves_the_step():
+    output = measure.dct_response([15, 15, 15], start=-0.8, pole=0.5, reference=REFERENCE)
+    assert output == pytest.approx([0.0, 0.4, 0.6])
+
+
+def test_tracking_of_the_ideal_is_zero():
+    codes = [7, 8, 9, 8, 15, 0, 3]
+    ideal = measure.dct_response(codes, 0.1, 0.5, REFERENCE)
+    assert measure.tracking_lsb(ideal, codes, 0.1, 0.5, REFERENCE) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_tracking_catches_a_one_cycle_slip():
+    codes = [0, 15, 0, 15, 0, 15]
+    ideal = measure.dct_response(codes, 0.0, 0.5, REFERENCE)
+    late = np.concatenate(([0.0], ideal[:-1]))
+    assert measure.tracking_lsb(late, codes, 0.0, 0.5, REFERENCE) > 3
+
+
+def test_tracking_catches_an_inverted_output():
+    codes = [12, 12, 12, 12]
+    ideal = measure.dct_response(codes, 0.0, 0.5, REFERENCE)
+    assert measure.tracking_lsb(-ideal, codes, 0.0, 0.5, REFERENCE) > 5
+
+
+def test_tracking_in_lsb():
+    codes = [8, 8, 8, 8]
+    measured = measure.dct_response(codes, 0.0, 0.5, REFERENCE)
+    measured[2] += 0.25 * LSB
+    measured[1] -= 0.1 * LSB
+    assert measure.tracking_lsb(measured, codes, 0.0, 0.5, REFERENCE) == pytest.approx(0.25)
+    measured[1] -= 0.4 * LSB
+    assert measure.tracking_lsb(measured, codes, 0.0, 0.5, REFERENCE) == pytest.approx(0.5)
+
+
+def test_tracking_refuses_short_or_bad_records():
+    with pytest.raises(MeasurementError):
+        measure.tracking_lsb([0.1, 0.2], [8, 8, 8], 0.0, 0.5, REFERENCE)
+    with pytest.raises(MeasurementError):
+        measure.tracking_lsb([0.1, 0.2], [8, 16], 0.0, 0.5, REFERENCE)
+
+
+# selection
+def test_decode_selection():
+    plates = [REFP] * 3 + [REFN] * 12
+    assert measure.decode_selection(plates, REFP, REFN) == [1, 1, 1] + [0] * 12
+
+
+def test_decode_selection_refuses_a_plate_between_the_references():
+    plates = [REFP] * 14 + [0.9]
+    with pytest.raises(MeasurementError):
+        measure.decode_selection(plates, REFP, REFN)
+
+
+def test_selection_errors_counts_cycles():
+    codes = [3, 5, 15, 0, 9]
+    expected = [dwa.as_bits(chosen) for chosen in dwa.selections(codes)]
+    assert measure.selection_errors(expected, expected) == 0
+    wrong = [list(bits) for bits in expected]
+    wrong[1][0] ^= 1
+    wrong[4][14] ^= 1
+    wrong[4][13] ^= 1
+    assert measure.selection_errors(wrong, expected) == 2
+
+
+def test_selection_errors_refuses_unequal_records():
+    with pytest.raises(MeasurementError):
+        measure.selection_errors([[0] * 15], [[0] * 15, [0] * 15])
+
+
+def test_dwa_reference_rotates_and_wraps():
+    chosen = dwa.selections([4, 13, 15, 0])
+    assert chosen[0] == [0, 1, 2, 3]
+    assert chosen[1] == [0, 1] + list(range(4, 15))
+    assert chosen[2] == list(range(15))
+    assert chosen[3] == []
+
+
+# settling
+def test_settling_error_known_answer():
+    assert measure.settling_error_pct(-0.8, -0.0008, 0.0) == pytest.approx(0.1)
+    assert measure.settling_error_pct(0.0, -0.7992, -0.8) == pytest.approx(0.1)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert measure.worst([0.02, 0.09]) == pytest.approx(0.09)
+    assert measure.worst([0.09, 0.02]) == pytest.approx(0.09)
+    with pytest.raises(MeasurementError):
+        measure.worst([])
+
+
+def test_settling_refuses_no_step():
+    with pytest.raises(MeasurementError):
+        measure.settling_error_pct(0.1, 0.1, 0.1)
+
+
+# test-mode element errors
+def test_element_errors_known_answer():
+    steps = np.full(15, 0.1)
+    steps[4] = 0.1 * 1.015
+    errors = measure.element_errors(steps)
+    mean = steps.mean()
+    assert errors[4] == pytest.approx(0.1015 / mean - 1)
+    assert errors[0] == pytest.approx(0.1 / mean - 1)
+    assert errors.sum() == pytest.approx(0.0, abs=1e-12)
+
+
+def test_capacitor_errors_follow_both_sides():
+    positive = np.full(15, 400e-15)
+    negative = np.full(15, 400e-15)
+    positive[2] *= 1.002
+    negative[9] *= 0.998
+    expected = measure.capacitor_errors(positive, negative)
+    assert expected[2] == pytest.approx(-expected[9], rel=1e-3)
+    assert expected[2] == pytest.approx(0.001, rel=0.01)
+
+
+def test_testmode_error_of_a_matched_measurement_is_zero():
+    positive = 400e-15 * (1 + 0.001 * np.sin(np.arange(15)))
+    negative = 400e-15 * (1 + 0.001 * np.cos(np.arange(15)))
+    weight = positive / positive.sum() + negative / negative.sum()
+    levels = -0.8 + REFERENCE * weight
+    assert measure.testmode_error_pct(-0.8, levels, positive, negative) == pytest.approx(0.0, abs=1e-9)
+    # an error of 0.05 % of a unit on one element shows as about that much
+    levels[6] += 0.0005 * REFERENCE * weight.mean()
+    assert measure.testmode_error_pct(-0.8, levels, positive, negative) == pytest.approx(0.05 * 14 / 15, rel=0.02)
+
+
+def test_testmode_refuses_a_missing_element():
+    with pytest.raises(MeasurementError):
+        measure.testmode_error_pct(-0.8, np.zeros(14), np.ones(15), np.ones(15))
+
+
+# start-up
+def test_settle_time_known_answer():
+    times = np.arange(0, 30e-6, 0.5e-6)
+    common_mode = np.where(times < 7e-6, 0.5, 0.9)
+    differential = np.where(times < 9e-6, 0.0, 0.3)
+    assert measure.settle_time(times, common_mode, differential, 0.9, LSB, 2e-6) == pytest.approx(7e-6)
+    # later common mode, earlier differential: the later of the two counts
+    common_mode = np.where(times < 11e-6, 0.5, 0.9)
+    differential = np.where(times < 4e-6, 0.0, 0.3)
+    assert measure.settle_time(times, common_mode, differential, 0.9, LSB, 2e-6) == pytest.approx(9e-6)
+
+
+def test_settle_time_refuses_an_unsettled_record():
+    times = np.arange(0, 10e-6, 0.5e-6)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(times, np.full(times.size, 0.5), np.zeros(times.size), 0.9, LSB, 0.0)
+
+
+# sampling and tables
+def test_sample_interpolates_and_refuses_outside(tmp_path):
+    assert measure.sample([0, 1, 2], [0, 10, 20], [0.5, 1.5]) == pytest.approx([5, 15])
+    with pytest.raises(MeasurementError):
+        measure.sample([0, 1, 2], [0, 10, 20], [2.5])
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(outp) v(outn)\n0 1 2\n1e-9 1.5 2.5\n")
+    table = measure.read_table(path, ["time", "v(outp)"])
+    assert table["v(outp)"] == pytest.approx([1.0, 1.5])
+
+
+@pytest.mark.parametrize("text", ["", "time v(a)\n", "time v(a)\n0 1\n1 x\n", "time v(a)\n0 1 2\n"])
+def test_read_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_table(path, ["time", "v(a)"])
+
+
+def test_read_table_refuses_a_missing_column_or_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(MeasurementError):
+        measure.read_table(path, ["time", "v(b)"])
+    with pytest.raises(MeasurementError):
+        measure.read_table(tmp_path / "none.txt", ["time"])
+
+
+def test_figure_line_refuses_nan():
+    assert measure.figure_line("inl_lsb", 0.0412) == "inl_lsb = 0.0412"
+    with pytest.raises(MeasurementError):
+        measure.figure_line("inl_lsb", float("nan"))

@@ -1,0 +1,129 @@
+"""Bench figures from synthetic waveforms of an ideal core, laid on the benches' own schedules."""
+
+import numpy as np
+import pytest
+
+from snowfield import dwa, measure, post, stimulus
+
+REFP, REFN = 1.3, 0.5
+
+
+def ideal_core(schedule, latency=1, gain=1.0, bump=None):
+    """Waveform rows of an ideal DCT core: each transfer moves the output half-way at once.
+
+    Like a simulator's coarse steps, the rows straddle each clock edge, so a
+    waveform read on the edge itself picks up part of the next phase.
+    """
+    times = [0.0]
+    outputs = [0.0]
+    plates = [[REFN] * 15]
+    level = 0.0
+    pointer = 0
+    for cycle, state in enumerate(schedule.states):
+        # charge phase of the next cycle shows this cycle's selection
+        chosen, pointer = dwa.rotate(pointer, state["code"])
+        code = state["code"]
+        if state["test_one"]:
+            chosen = [] if state["test_sel"] == 15 else [state["test_sel"]]
+            code = len(chosen)
+        target = gain * measure.code_level(code, REFP - REFN)
+        if bump is not None and code == bump[0]:
+            target += bump[1]
+        transfer = cycle + latency
+        if transfer >= len(schedule.states):
+            break
+        times += [schedule.start[transfer] - 3e-9, schedule.start[transfer] + 2e-9]
+        outputs += [level, level]
+        plates += [plates[-1], [REFP if element in chosen else REFN for element in range(15)]]
+        times += [schedule.rise(transfer) - 3e-9, schedule.rise(transfer) + 2e-9]
+        outputs.append(level)
+        level = 0.5 * level + 0.5 * target
+        outputs.append(level)
+        plates += [plates[-1], plates[-1]]
+    times.append(schedule.stop)
+    outputs.append(level)
+    plates.append(plates[-1])
+    return np.array(times), np.array(outputs), np.array(plates)
+
+
+def write(folder, name, schedule, **options):
+    times, differential, plates = ideal_core(schedule, **options)
+    header = "time v(outp) v(outn) v(refp) v(refn) " + " ".join(post.PLATES)
+    rows = [header]
+    for time, value, plate in zip(times, differential, plates):
+        fields = [time, 0.9 + value / 2, 0.9 - value / 2, REFP, REFN, *plate]
+        rows.append(" ".join(f"{field:.9e}" for field in fields))
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def figures(function, folder):
+    return dict(function(folder))
+
+
+def test_codes_of_an_ideal_core(tmp_path):
+    write(tmp_path, "codes.txt", stimulus.codes_schedule())
+    result = figures(post.codes, tmp_path)
+    # eight cycles a code leave 0.5^8 of each 1 LSB step, the end codes (held 16) less
+    assert result["inl_lsb"] == pytest.approx(0.0, abs=0.005)
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert result["level15_mv"] == pytest.approx(800.0, abs=0.01)
+    assert result["level0_mv"] == pytest.approx(-800.0, abs=0.1)
+
+
+def test_codes_sees_a_gain_error_and_a_bent_code(tmp_path):
+    write(tmp_path, "codes.txt", stimulus.codes_schedule(), gain=0.99, bump=(9, 0.02))
+    result = figures(post.codes, tmp_path)
+    assert result["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert 0.15 < result["inl_lsb"] < 0.2
+
+
+def test_stream_of_an_ideal_core(tmp_path):
+    write(tmp_path, "stream.txt", stimulus.stream_schedule())
+    result = figures(post.stream, tmp_path)
+    assert result["tracking_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert result["selection_errors"] == 0
+    assert result["cycles_judged"] == 256
+
+
+def test_stream_catches_a_late_core(tmp_path):
+    write(tmp_path, "stream.txt", stimulus.stream_schedule(), latency=2)
+    result = figures(post.stream, tmp_path)
+    assert result["tracking_lsb"] > 0.25
+    assert result["selection_errors"] > 100
+
+
+def test_settle_of_an_ideal_core_is_zero(tmp_path):
+    write(tmp_path, "settle.txt", stimulus.settle_schedule())
+    result = figures(post.settle, tmp_path)
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_testmode_of_matched_units(tmp_path):
+    schedule = stimulus.testmode_schedule()
+    write(tmp_path, "testmode.txt", schedule)
+    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
+    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    result = figures(post.testmode, tmp_path)
+    # sixteen cycles from all-off leave 0.5^16 of a unit on the first element
+    assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
+
+
+def test_testmode_sees_a_unit_the_core_does_not_show(tmp_path):
+    write(tmp_path, "testmode.txt", stimulus.testmode_schedule())
+    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
+    units[4] = "3 4.004e-13 4.0e-13"
+    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    result = figures(post.testmode, tmp_path)
+    assert result["element_error_pct"] == pytest.approx(0.05, rel=0.1)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        figures(post.codes, tmp_path)
+
+
+def test_main_reports_a_failed_measurement(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "stream"]) == 1
+    assert "measurement failed" in capsys.readouterr().err
+    assert post.main(["post.py", "nothing"]) == 2

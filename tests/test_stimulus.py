@@ -1,0 +1,82 @@
+"""Bench schedules: timing of clock, codes and sampling instants."""
+
+import pytest
+
+from snowfield import stimulus
+
+PERIOD = stimulus.PERIOD
+
+
+def test_clock_rises_mid_cycle_and_falls_at_its_end():
+    schedule = stimulus.codes_schedule()
+    assert schedule.rise(3) == pytest.approx(3.5 * PERIOD)
+    assert schedule.end(3) == pytest.approx(4 * PERIOD)
+    points = schedule.clock_points()
+    assert points[1] == (pytest.approx(0.5 * PERIOD), 0)
+    assert points[2] == (pytest.approx(0.5 * PERIOD + stimulus.EDGE), 1)
+
+
+def test_output_is_read_at_the_end_of_the_hold_after_its_transfer():
+    schedule = stimulus.codes_schedule()
+    # presented in cycle 10, encoded at cycle 10's P2, converted in cycle 11, held in cycle 12
+    assert schedule.held_after(10) == pytest.approx(12.5 * PERIOD - stimulus.GRID)
+    assert schedule.transfer_end(10) == pytest.approx(12 * PERIOD - stimulus.GRID)
+    assert schedule.plates_of(10) == pytest.approx(11.5 * PERIOD - stimulus.GRID)
+
+
+def test_codes_bench_holds_each_code():
+    schedule = stimulus.codes_schedule()
+    last = stimulus.code_level_cycles(schedule)
+    assert len(last) == 16
+    assert [schedule.states[cycle]["code"] for cycle in last] == list(range(16))
+    assert last[1] - last[0] == 8
+    assert last[15] - last[14] == 16
+    assert all(schedule.states[cycle - 7]["code"] == code for code, cycle in enumerate(last))
+    assert schedule.held_after(last[15]) < schedule.stop
+
+
+def test_code_changes_just_after_the_clock_falls():
+    schedule = stimulus.codes_schedule()
+    points = schedule.pin_points(lambda state: int(state["code"] > 0))
+    change = points[1][0]
+    cycle = round(change / PERIOD)
+    assert change == pytest.approx(cycle * PERIOD + stimulus.CODE_DELAY)
+    assert schedule.states[cycle]["code"] == 1
+
+
+def test_settle_stretches_only_the_converting_transfer():
+    schedule = stimulus.settle_schedule()
+    stretched = [cycle for cycle, long in schedule.steps if long]
+    assert sorted(schedule.stretch) == [cycle + 1 for cycle in stretched]
+    for cycle, long in schedule.steps:
+        length = schedule.transfer_end(cycle) - schedule.rise(cycle + 1)
+        expected = PERIOD / 2 - stimulus.GRID + (stimulus.SETTLE_STRETCH if long else 0.0)
+        assert length == pytest.approx(expected)
+    # the same history precedes the normal and the stretched step
+    codes = [state["code"] for state in schedule.states]
+    for (normal, _), (long, _) in zip(schedule.steps[:2], schedule.steps[2:]):
+        hold = stimulus.SETTLE_HOLD
+        assert codes[normal - hold:normal + 1] == codes[long - hold:long + 1]
+
+
+def test_testmode_holds_off_and_the_first_element_longest():
+    schedule = stimulus.testmode_schedule()
+    off, elements = stimulus.testmode_cycles(schedule)
+    assert elements[0] - off == 16
+    assert elements[1] - elements[0] == 4
+    assert [schedule.states[cycle]["test_sel"] for cycle in elements] == list(range(15))
+    assert all(state["test_one"] == 1 for state in schedule.states)
+
+
+def test_startup_releases_reset_four_cycles_after_the_ramp():
+    schedule = stimulus.startup_schedule()
+    ramp_end = schedule.marks["ramp_end"]
+    assert ramp_end == pytest.approx(stimulus.STARTUP_RAMP_CYCLES * PERIOD)
+    assert schedule.reset_release() == pytest.approx(ramp_end + 4.25 * PERIOD)
+
+
+def test_deck_carries_every_pin_and_the_run_length():
+    text = stimulus.stream_schedule().deck()
+    for pin in [f"therm{bit}" for bit in range(15)] + ["test_hold", "test_one"] + [f"test_sel{bit}" for bit in range(4)]:
+        assert f"\nV{pin} {pin} 0 PWL(" in text
+    assert ".csparam tstop" in text and "Vclk clk_source 0 PWL(" in text and "Vreset rst_n 0 PWL(" in text

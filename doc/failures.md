@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while the first whole circuit was built, with its cause and the fix that went in. Figures are from schematic simulations with the kit's models.
+
+## Capacitor array
+
+**Output reset with standard devices.** A standard complementary pair measured 259 kohm at 0.9 V at slow_cold, a dead band at mid-rail. Both halves are below threshold there (the case of finding R6). The output reset now uses the output-side switch, a native NMOS with a low-threshold PMOS.
+
+**Native NMOS leaking at L = 0.5 um.** The 0.5 to 0.6 um bin of nfet_03v3_nvt has a threshold of -0.26 V and leaked about 20 nA at fast_hot with its gate at 0 V, which would discharge a held bottom plate. L was raised to 0.65 um, where the leakage is a few pA.
+
+**Output switch in low-threshold devices only.** Reaching 2 kohm over 0.5 to 1.3 V at slow_cold with nfet_01v8_lvt and pfet_01v8_lvt took 6 to 8 um and 10 um of width, about 32 fF of gate a switch on P2D and P2DB. The native NMOS with a 4 um low-threshold PMOS gives 1.6 kohm at about 14 fF.
+
+## Clock generator
+
+**Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
+
+## Op-amp and bias
+
+**PMOS cascode in triode at fast_hot.** The low-threshold pair's gate-source voltage falls to 0.44 V at fast_hot, while a standard NMOS driver held the first-stage output at 0.64 V, so the PMOS cascodes left saturation. The second-stage drivers became low-threshold devices (150/0.5 um, gate near 0.5 V), with wide cascodes and a lower VCP.
+
+**Input pair in triode after a longer cascode.** Raising the cascode length from 0.35 to 0.7 um lifted the pair's drains, and the pair's Vds over Vdsat fell to -5 mV. VCP was lowered.
+
+**CMFB out of range from an unscaled mirror.** When the load widths changed, the VBP mirror was not scaled with them. VBP carried 5 uA instead of 10 uA, the CMFB transconductor ran out of range, and the outputs went to a rail. The mirror now matches the input diode.
+
+**Cascode margin lost at the low resistor corner.** The VCN replica's resistor sets the load's Vds, and at the low resistor corner of fast_hot the margin fell to 45 mV. The resistor was raised from 35 to 45 kohm (85 mV at fast_hot).
+
+## Op-amp bench
+
+**Operating point latched at a rail.** The resistors that close the differential loop at DC also carry the output common mode to the inputs, and the operating point settled with the outputs at VDD and the inputs at 1.3 V. Each summing node is now held to VICM through 30 Gohm, and a .nodeset starts the solver at the balanced state.
+
+**Twin resistor written as 500M.** SPICE reads M as milli, so the CMFB twin was 0.5 ohm and pulled the CMFB node to -0.77 V. It is written 500meg.
+
+**CMFB sign hidden by an inner common-mode path.** With both loops closed, a DC common-mode step gave about -10 mV whichever way the CMFB was wired, because the output common mode also returns through CF to the input pair and the tail's output conductance. The sign check is now the real part of the CMFB loop gain at 1 Hz with the inputs held (printed as cm_loop_1hz).
+
+## Whole-core measurements
+
+**Output read on the clock edge.** The benches first read the held output at the instant CLK starts to rise. The waveform is interpolated onto a grid of T/32 before it is read, and the simulator's own time points straddle the edge, so each reading mixed in up to 0.3 mV of the next phase. The error grew along the record as the grid drifted against the edges (the grid step was written with seven digits), and it showed as a ramp of the test-mode element errors with the element number (0.063 to 0.086% of a unit against a limit of 0.05%) and as a slow rise of the stream's tracking error. Every reading now sits one grid step (11 ns) before the edge that ends its phase, the grid step is written with ten digits, and the unit tests lay their synthetic waveforms across the edges so that a reading on an edge fails them. The same five mismatch samples then gave 0.003 to 0.005% of a unit.
