@@ -26,9 +26,15 @@ def outputs(table, instants):
     return positive - negative, 0.5 * (positive + negative)
 
 
-def references(table):
-    """Mean REFP and REFN at the core's pins over the record."""
-    return float(np.mean(table["v(refp)"])), float(np.mean(table["v(refn)"]))
+def references(table, instants):
+    """Mean REFP and REFN at the core's pins at the instants the output is read.
+
+    The reset cycles are left out this way: with the op-amp at a rail in reset,
+    the references carry a current that they never carry in conversion.
+    """
+    refp = measure.sample(table["time"], table["v(refp)"], instants)
+    refn = measure.sample(table["time"], table["v(refn)"], instants)
+    return float(np.mean(refp)), float(np.mean(refn))
 
 
 WAVES = ["time", "v(outp)", "v(outn)", "v(refp)", "v(refn)"]
@@ -40,7 +46,7 @@ def codes(folder):
     schedule = stimulus.codes_schedule()
     instants = [schedule.held_after(cycle) for cycle in stimulus.code_level_cycles(schedule)]
     levels, _ = outputs(table, instants)
-    refp, refn = references(table)
+    refp, refn = references(table, instants)
     inl, lsb, offset = measure.least_squares_inl(levels)
     gain = measure.gain_error_pct(levels[0], levels[15], refp, refn)
     for code, level in enumerate(levels):
@@ -58,9 +64,9 @@ def stream_record(folder):
     schedule = stimulus.stream_schedule()
     codes = [state["code"] for state in schedule.states]
     warm_up, judged = stimulus.stream_cycles(schedule)
-    refp, refn = references(table)
-    start, _ = outputs(table, [schedule.held_after(warm_up)])
     instants = [schedule.held_after(cycle) for cycle in judged]
+    refp, refn = references(table, instants)
+    start, _ = outputs(table, [schedule.held_after(warm_up)])
     measured, _ = outputs(table, instants)
     judged_codes = [codes[cycle] for cycle in judged]
     ideal = measure.dct_response(judged_codes, start[0], POLE, refp - refn)
@@ -130,7 +136,7 @@ def startup(folder):
     cycles = range(stimulus.STARTUP_RAMP_CYCLES, len(schedule.states) - stimulus.TRAILING_CYCLES)
     instants = [schedule.held_after(cycle) for cycle in cycles]
     differential, common_mode = outputs(table, instants)
-    refp, refn = references(table)
+    refp, refn = references(table, instants[-8:])
     lsb = 2 * (refp - refn) / dwa.ELEMENTS
     settled = measure.settle_time(instants, common_mode, differential, VCM, lsb, ramp_end)
     yield "settle_us", 1e6 * settled

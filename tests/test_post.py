@@ -46,12 +46,13 @@ def ideal_core(schedule, latency=1, gain=1.0, bump=None):
     return np.array(times), np.array(outputs), np.array(plates)
 
 
-def write(folder, name, schedule, **options):
+def write(folder, name, schedule, reset_dip=0.0, **options):
     times, differential, plates = ideal_core(schedule, **options)
     header = "time v(outp) v(outn) v(refp) v(refn) " + " ".join(post.PLATES)
     rows = [header]
     for time, value, plate in zip(times, differential, plates):
-        fields = [time, 0.9 + value / 2, 0.9 - value / 2, REFP, REFN, *plate]
+        refp = REFP - (reset_dip if time < schedule.reset_release() else 0.0)
+        fields = [time, 0.9 + value / 2, 0.9 - value / 2, refp, REFN, *plate]
         rows.append(" ".join(f"{field:.9e}" for field in fields))
     (folder / name).write_text("\n".join(rows) + "\n")
 
@@ -68,6 +69,12 @@ def test_codes_of_an_ideal_core(tmp_path):
     assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-3)
     assert result["level15_mv"] == pytest.approx(800.0, abs=0.01)
     assert result["level0_mv"] == pytest.approx(-800.0, abs=0.1)
+
+
+def test_codes_reads_the_references_while_converting(tmp_path):
+    # a reference pulled down during reset must not count as a gain error
+    write(tmp_path, "codes.txt", stimulus.codes_schedule(), reset_dip=0.1)
+    assert figures(post.codes, tmp_path)["gain_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_codes_sees_a_gain_error_and_a_bent_code(tmp_path):

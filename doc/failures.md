@@ -32,6 +32,13 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 
 **CMFB sign hidden by an inner common-mode path.** With both loops closed, a DC common-mode step gave about -10 mV whichever way the CMFB was wired, because the output common mode also returns through CF to the input pair and the tail's output conductance. The sign check is now the real part of the CMFB loop gain at 1 Hz with the inputs held (printed as cm_loop_1hz).
 
+## Reset
+
+**Outputs near the rails during reset (open).** In reset the summing nodes are tied to VICM, so the op-amp runs open loop with its inputs shorted, and its offset drives the outputs to about 0.97 and 0.06 V at tt. The 1.6 kohm output ties cannot hold them at VCM. With VON near 0.06 V the native NMOS of the N-side output switches conducts from the bottom plates, which sit at REFP in reset, and about 50 uA (tt) to 140 uA (fast_hot) flows from REFP for those four cycles. After release the outputs converge in 4.4 to 5.1 us, inside the start-up row. A reset that closes the op-amp's loop, for example a switch between the outputs, is not built yet.
+
 ## Whole-core measurements
+
+**References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which includes the reset current above, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
+
 
 **Output read on the clock edge.** The benches first read the held output at the instant CLK starts to rise. The waveform is interpolated onto a grid of T/32 before it is read, and the simulator's own time points straddle the edge, so each reading mixed in up to 0.3 mV of the next phase. The error grew along the record as the grid drifted against the edges (the grid step was written with seven digits), and it showed as a ramp of the test-mode element errors with the element number (0.063 to 0.086% of a unit against a limit of 0.05%) and as a slow rise of the stream's tracking error. Every reading now sits one grid step (11 ns) before the edge that ends its phase, the grid step is written with ten digits, and the unit tests lay their synthetic waveforms across the edges so that a reading on an edge fails them. The same five mismatch samples then gave 0.003 to 0.005% of a unit.

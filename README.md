@@ -1,0 +1,114 @@
+# snowfield-dac
+
+snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It converts the 16-level output of an audio delta-sigma modulator (15-bit thermometer code, 2.8224 MHz, OSR 64) into a fully differential voltage of +/-0.8 V. It is a direct-charge-transfer (DCT) switched-capacitor DAC: fifteen cap_mim_m3_1 units a side are charged to REFP or REFN in the charge phase and placed across the op-amp, in parallel with the feedback capacitor CF, in the transfer phase. A data-weighted-averaging (DWA) encoder chooses the units, so that element mismatch is shaped out of the 20 kHz band. The aim is 90 dB of in-band SNDR below a milliwatt.
+
+The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 and Vd = (REFP - REFN)(2k - 15)/15 for k selected units. The DC gain is one whatever the capacitor ratio, and the pole at 325 kHz filters the out-of-band quantization noise.
+
+```
+ THERM[14:0], RST_N --> dwa_encoder --SEL[14:0]--> drivers --EP/EN per element--+
+ CLK --> clkgen --P1 P1D P2 P2D--+----------------------------------------------+
+                |                |                                              v
+                +--CKE (encoder) +-------------------------------> cap_array (2 x 15 units, CF, switches)
+ IBIAS --> bias --VBN VBP VCN VCP VICM--> opamp (telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
+ REFP REFN VCM (references), RST_N (reset switches) ---------------------------^
+```
+
+## Results
+
+Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in CI on this tree. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp rows come from the opamp bench, which places the op-amp in the real array held in each phase's static state.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| codes_linearity (LSB) | at most 0.1 | 0.0035 | 0.0035 | 0.0034 | codes |
+| codes_gain_error (%) | at most 1 | 0.0066 | 0.0044 | 0.016 | codes |
+| stream_tracking (LSB) | at most 0.25 | 0.0003 | | | stream |
+| stream_selection (cycles) | 0 | 0 | | | stream |
+| settling (% of step) | at most 0.1 | 0.00028 | 0.0021 | 0.00026 | settle |
+| opamp_gain (dB) | at least 66 | 89.1 | 90.1 | 80.9 | opamp |
+| opamp_phase_margin_charge (deg) | at least 55 | 84.5 | 90.2 | 78.1 | opamp |
+| opamp_phase_margin_transfer (deg) | at least 55 | 81.3 | 87.3 | 75.2 | opamp |
+| cmfb_phase_margin (deg) | at least 45 | 87.6 | 90.0 | 84.3 | opamp |
+| startup (us) | at most 20 | 4.4 | 4.4 | 5.1 | startup |
+| supply_current (uA) | at most 500 | 275 | | | power |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0033 to 0.0053 (5 samples) | | | testmode |
+| sndr, mismatch_shaping, model_agreement | | not built | | | model benches |
+
+The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
+
+The opamp bench also prints the gain curve that the distortion budget needs. At tt the gain is 89.8 dB at mid-scale and 89.5 dB at +/-0.57 V differential, at slow_cold 91.2 and 90.8 dB, and at fast_hot 81.6 and 81.3 dB, which is short of the 90 and 85 dB aimed at for fast_hot. Its unity-gain frequency with the transfer-phase load is 14.9 to 15.8 MHz, and the least Vds over Vdsat of the stacked devices is 85 mV (fast_hot) to 128 mV (tt).
+
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0003 LSB (schematic, the stream bench).
+
+![Stream at tt](doc/stream_tt.png)
+
+### Run times
+
+CPU time of one run of each bench, read off the CI run of this tree on 8 cores (each ngspice run is single-threaded):
+
+| Bench | Runs | CPU each |
+|---|---|---|
+| codes | 3 corners | 2.1 min |
+| stream | tt | 4.0 min |
+| settle | 3 corners | 1.0 min |
+| startup | 3 corners | 1.2 min |
+| testmode | 5 samples at tt | 1.4 min |
+| power | tt | 0.4 min |
+| opamp | 3 corners, and the planted fault at 3 corners | 4 s |
+
+The whole CI run, with its installs, build and tests, took 255 s of wall time (aim: 30 minutes).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints. This tree ends SIGNOFF OPEN: the model, its rows, the encoder's own bench and flow, and the layout are not built yet.
+
+## Getting started
+
+The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
+
+    make stream-plot
+
+The tests of the measurement code, the modulator and the bench schedules:
+
+    make test
+
+The whole sign-off, as CI runs it:
+
+    make signoff
+
+While you work on one block, run one bench at one corner, for example `signoff sim signoff/snowfield_dac.toml codes --corner tt`.
+
+## Ports of dac_core
+
+dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it is not a listed cell.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 2.8224 MHz, high in the transfer phase |
+| RST_N | input | low for the first 4 cycles; ties the summing and top-plate nodes to VICM and the outputs to VCM, and resets the encoder |
+| SEL0 to SEL14 | input | element selection from the DWA encoder, changing only while P1D is low |
+| REFP, REFN, VCM | input | 1.3 V, 0.5 V and 0.9 V references |
+| IBIAS | input | 10 uA bias current |
+| OUTP, OUTN | output | differential output, 0.9 V common mode, 0.5 to 1.3 V a side, 5 pF load a side |
+| CKE | output | buffered P2 that clocks the encoder |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM, telescopic first stage, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load |
+| bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
+| cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches |
+| drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
+| clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements |
+| dwa_encoder | rtl/dwa_encoder.sv | pointer modulo 15 whose wrap is the carry of the 5-bit sum, XOR and XNOR of the decoded pointers, test_hold and test_one |
+
+The encoder runs in ngspice through d_cosim with Verilator (`make cosim` builds build/cosim/dwa_encoder.so). The benches feed it through bridges and drive SEL into the drivers through 2 kohm with 1 ns edges.
+
+Two design benches have no row and are run with `signoff sim`: clocks (clkgen and drivers at estimated loads: the non-overlap windows, complement skew and edge times) and switches (on-resistance of every switch kind over its range). At slow_cold the P1 to P1D gap is 2.6 ns and the P2 to P1D gap 7.8 ns (windows 1 to 3 ns and 3 to 10 ns), and the output-side switch is at most 1.6 kohm over 0.5 to 1.3 V.
+
+## Open items
+
+signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh. In reset the op-amp is open loop with its inputs tied, so its outputs sit near the rails and the 1.6 kohm output ties do not hold them at VCM (doc/failures.md). The start-up row is met all the same.
+
+The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.
