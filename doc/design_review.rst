@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - At 0.9 V and 1.62 V, 0 C, both halves of a standard complementary switch are below threshold, so the output-side switches have a dead band at mid-rail.
      - serious
      - Output-side switches use low-threshold devices sized at slow_cold for 2 kohm a unit over 0.5 to 1.3 V.
-     - ``settling`` row at slow_cold, and the switches bench, which prints the on-resistance of every switch kind over its range at every corner (``switches.ron_out_max_ohm`` for the output-side switch over 0.5 to 1.3 V).
+     - ``settling`` row at slow_cold, and the switches bench, which prints the on-resistance of every switch kind over its range (``ron_out_max_ohm`` for the output-side switch over 0.5 to 1.3 V). It has no row, so it runs with ``signoff sim`` at each corner rather than in CI, and its figures are recorded in the README.
    * - R7
      - The 5 pF load holds the output while the charge is shared, so the op-amp slews most of a full-scale step. With the pair at gm/Id of 20 the slew rate is too low and settling misses its time.
      - serious

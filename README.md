@@ -23,7 +23,7 @@ Every figure below comes from simulation of the schematic (transistors with junc
 | codes_gain_error (%) | at most 1 | 0.0066 | 0.0044 | 0.016 | codes |
 | stream_tracking (LSB) | at most 0.25 | 0.0003 | | | stream |
 | stream_selection (cycles) | 0 | 0 | | | stream |
-| settling (% of step) | at most 0.1 | 0.00028 | 0.0021 | 0.00026 | settle |
+| settling (% of step) | at most 0.1 | 0.00043 | 0.0021 | 0.00026 | settle |
 | opamp_gain (dB) | at least 66 | 89.1 | 90.1 | 80.9 | opamp |
 | opamp_phase_margin_charge (deg) | at least 55 | 84.5 | 90.2 | 78.1 | opamp |
 | opamp_phase_margin_transfer (deg) | at least 55 | 81.3 | 87.3 | 75.2 | opamp |
@@ -43,19 +43,19 @@ The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles 
 
 ### Run times
 
-CPU time of one run of each bench, read off the CI run of this tree on 8 cores (each ngspice run is single-threaded):
+Time of one run of each bench, read off the CI run of this tree on 8 cores. Each ngspice run is single-threaded and the runs share the cores, so these are close to CPU times.
 
-| Bench | Runs | CPU each |
+| Bench | Runs | Time each |
 |---|---|---|
-| codes | 3 corners | 2.1 min |
-| stream | tt | 4.0 min |
-| settle | 3 corners | 1.0 min |
-| startup | 3 corners | 1.2 min |
-| testmode | 5 samples at tt | 1.4 min |
-| power | tt | 0.4 min |
+| codes | 3 corners | 2.8 min |
+| stream | tt | 5.1 min |
+| settle | 3 corners | 1.1 min |
+| startup | 3 corners | 1.6 to 2.0 min |
+| testmode | 5 samples at tt | 1.9 min |
+| power | tt | 0.7 min |
 | opamp | 3 corners, and the planted fault at 3 corners | 4 s |
 
-The whole CI run, with its installs, build and tests, took 255 s of wall time (aim: 30 minutes).
+The whole CI run, with its installs, build and tests, took 324 s of wall time (aim: 30 minutes).
 
 ## Sign-off
 
@@ -105,7 +105,17 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 
 The encoder runs in ngspice through d_cosim with Verilator (`make cosim` builds build/cosim/dwa_encoder.so). The benches feed it through bridges and drive SEL into the drivers through 2 kohm with 1 ns edges.
 
-Two design benches have no row and are run with `signoff sim`: clocks (clkgen and drivers at estimated loads: the non-overlap windows, complement skew and edge times) and switches (on-resistance of every switch kind over its range). At slow_cold the P1 to P1D gap is 2.6 ns and the P2 to P1D gap 7.8 ns (windows 1 to 3 ns and 3 to 10 ns), and the output-side switch is at most 1.6 kohm over 0.5 to 1.3 V.
+Two design benches have no row, so `signoff run` skips them, and they are run with `signoff sim`: clocks (clkgen and drivers at estimated loads) and switches (on-resistance of every switch kind over its range). Their figures, from the schematic:
+
+| Figure | Window or aim | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| P1 falling to P1D falling (ns) | 1 to 3 | 1.72 | 2.58 | 1.31 |
+| P1D falling to P2 rising (ns) | 3 to 10 | 5.55 | 7.82 | 4.24 |
+| P2 falling to P2D falling (ns) | 1 to 3 | 1.75 | 2.63 | 1.34 |
+| P2D falling to P1 rising (ns) | 3 to 10 | 5.56 | 7.84 | 4.25 |
+| worst complement skew (ns) | about 0.3 | 0.052 | 0.117 | 0.022 |
+| output-side switch, worst over 0.5 to 1.3 V (ohm) | at most 2000 | 1221 | 1601 | 1121 |
+| top-plate switch, worst over 0.3 to 0.5 V (ohm) | at most 150 | 78 | 130 | 66 |
 
 ## Open items
 
