@@ -35,9 +35,9 @@ Every figure below comes from simulation of the schematic (transistors with junc
 
 The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
 
-The opamp bench also prints the gain curve that the distortion budget needs. At tt the gain is 89.8 dB at mid-scale and 89.5 dB at +/-0.57 V differential, at slow_cold 91.2 and 90.8 dB, and at fast_hot 81.6 and 81.3 dB, which is short of the 90 and 85 dB aimed at for fast_hot. Its unity-gain frequency with the transfer-phase load is 14.9 to 15.8 MHz, and the least Vds over Vdsat of the stacked devices is 85 mV (fast_hot) to 128 mV (tt).
+The opamp bench also prints the gain curve that the distortion budget needs (schematic, the same CI run). At tt the gain is 89.8 dB at mid-scale and 89.5 dB at +/-0.57 V differential, at slow_cold 91.2 and 90.8 dB, and at fast_hot 81.6 and 81.3 dB, which is short of the 90 and 85 dB aimed at for fast_hot. Its unity-gain frequency with the transfer-phase load is 14.9 to 15.8 MHz, and the least Vds over Vdsat of the stacked devices is 85 mV (fast_hot) to 128 mV (tt).
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0003 LSB (schematic, the stream bench).
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0003 LSB (schematic, the stream bench of the CI run, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 

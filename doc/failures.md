@@ -40,5 +40,4 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 
 **References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which includes the reset current above, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
 
-
 **Output read on the clock edge.** The benches first read the held output at the instant CLK starts to rise. The waveform is interpolated onto a grid of T/32 before it is read, and the simulator's own time points straddle the edge, so each reading mixed in up to 0.3 mV of the next phase. The error grew along the record as the grid drifted against the edges (the grid step was written with seven digits), and it showed as a ramp of the test-mode element errors with the element number (0.063 to 0.086% of a unit against a limit of 0.05%) and as a slow rise of the stream's tracking error. Every reading now sits one grid step (11 ns) before the edge that ends its phase, the grid step is written with ten digits, and the unit tests lay their synthetic waveforms across the edges so that a reading on an edge fails them. The same five mismatch samples then gave 0.003 to 0.005% of a unit.
