@@ -44,7 +44,7 @@ Cloadn von 0 5p
 Vbreakp gp sp dc 0 ac 0.5
 Vbreakn gn sn dc 0 ac -0.5
 Vbreakc cmg cmn dc 0 ac 0
-Xcore vdd 0 gp gn vop von cmg vbn vbp vcn vcp opamp_core
+Xcore vdd 0 gp gn vop von cmg vbn vbp vcn vcp vdd opamp_core
 Xcmfb vdd 0 vop von cmn p1 p1b p2 p2b vdd vcm vbp opamp_cmfb
 
 * DC-closing loop across each CF, below 1 Hz with CF of 6 pF

@@ -11,11 +11,11 @@ Vbench vdd_bench 0 PWL(0 0 {ramp_end} {vdd})
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(refp) v(refn)
+save v(outp) v(outn) v(refp) v(refn) v(vcm) v(xcore.vip) v(xcore.vin) v(xcore.vicm)
 tran $&tstep $&tstop uic
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(outp) v(outn) v(refp) v(refn)
+wrdata startup.txt v(outp) v(outn) v(refp) v(refn) v(vcm) v(xcore.vip) v(xcore.vin) v(xcore.vicm)
 .endc
 .end

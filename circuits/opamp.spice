@@ -1,6 +1,6 @@
 * Two-stage op-amp
 
-.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP
+.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N
 
 * tail and input pair
 XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA, three bias units
@@ -36,6 +36,15 @@ XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCC1
 * cmfb transconductor and diode
 XM15 VLG VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA with its gate at VBP
 XM16 VLG VLG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode for the W 6 load halves
+* reset: the second-stage gates are held at a replica of their working level, so the
+* outputs stay near VCM against the array's ties and the op-amp is released balanced
+XMR1 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives three small gates
+XMR2 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMR1
+XMR3 VDD RST_N RS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ powers the replica in reset only, 10 mV drop at 10 uA
+XMR4 XR VBP RS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, one bias unit against eleven in XM13
+XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=0.5 ad=3.94 as=3.94 pd=28.38 ps=28.38 $ XM11 scaled by 10/110, same current density
+XMR6 X1 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 kohm at 0.5 V, off leakage equal on both sides
+XMR7 X2 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMR6
 .ends opamp_core
 
 .subckt opamp_cmfb VDD VSS VOP VON VCMFB P1 P1B P2 P2B RST_N VCM VBP
@@ -76,6 +85,6 @@ XS9P VCMFB RST_N VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 .ends opamp_cmfb
 
 .subckt opamp VDD VSS VIP VIN VOP VON P1 P1B P2 P2B RST_N VCM VBN VBP VCN VCP
-XCORE VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP opamp_core
+XCORE VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N opamp_core
 XCMFB VDD VSS VOP VON VCMFB P1 P1B P2 P2B RST_N VCM VBP opamp_cmfb
 .ends opamp

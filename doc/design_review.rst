@@ -67,3 +67,23 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - minor
      - The whole-core code sweep for the agreement row moves to its own bench.
      - CI wall time printed by .ci/run and recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, raised the case below. It held for the plan, whose reset paragraph shorted each CF while tying its two plates to different levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At slow_cold a reset that shorts CF while tying the summing node to VICM and the output to VCM pulls the summing nodes and VICM towards 0.9 V and releases each CF at about 0 V instead of its working 0.5 V. The PMOS pair would need its source above the 1.62 V supply, so it is off, the outputs rise to VDD, and later cycles leave the summing nodes near 1.1 V with the pair still off: the dead state that reset is meant to prevent.
+     - serious
+     - No switch shorts CF; the ties alone precharge each CF to VCM - VICM. The ties could not hold the outputs while the op-amp ran open loop with its inputs shorted (outputs near the rails at tt), and a reset that switched the second stage off released the core into this same dead state at slow_cold (doc/failures.md). Reset now holds both second-stage gates at a replica of their working level, so the ties hold the outputs at VCM and the op-amp is released balanced.
+     - startup bench at every corner: the project's rows ``reset_output_differential`` (differential output at the end of reset, within 10 mV) and ``reset_cf_precharge`` (each CF against VCM - VICM, within 20 mV), and the ``startup`` row.

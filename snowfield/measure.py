@@ -165,6 +165,12 @@ def worst(values):
     return float(np.max(finite_array(values, "figures")))
 
 
+def farthest_from_zero(values):
+    """The figure of largest size, with its sign, refusing an empty or non-finite list."""
+    values = finite_array(values, "figures")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
 def element_errors(steps):
     """Test-mode element errors: each element's DC step against the mean step, as a fraction."""
     steps = finite_array(steps, "element steps", ELEMENTS)

@@ -29,8 +29,8 @@ def outputs(table, instants):
 def references(table, instants):
     """Mean REFP and REFN at the core's pins at the instants the output is read.
 
-    The reset cycles are left out this way: with the op-amp at a rail in reset,
-    the references carry a current that they never carry in conversion.
+    The reset cycles are left out this way: in reset the references carry
+    whatever the reset state draws, which they never carry in conversion.
     """
     refp = measure.sample(table["time"], table["v(refp)"], instants)
     refn = measure.sample(table["time"], table["v(refn)"], instants)
@@ -129,9 +129,28 @@ def testmode(folder):
         level_off[0], levels, capacitors["positive"], capacitors["negative"])
 
 
+RESET_WAVES = WAVES + ["v(vcm)", "v(xcore.vip)", "v(xcore.vin)", "v(xcore.vicm)"]
+
+
+def reset_state(table, instant):
+    """Differential output and worst feedback-capacitor precharge error at one instant of reset.
+
+    Reset should leave each CF holding VCM - VICM, the voltage it carries in
+    conversion, with no differential output. The precharge error is the larger
+    of the two sides' CF voltages less VCM - VICM, with its sign.
+    """
+    value = {name: float(measure.sample(table["time"], table[name], [instant])[0]) for name in RESET_WAVES[1:]}
+    working = value["v(vcm)"] - value["v(xcore.vicm)"]
+    errors = [value["v(outp)"] - value["v(xcore.vip)"] - working, value["v(outn)"] - value["v(xcore.vin)"] - working]
+    return value["v(outp)"] - value["v(outn)"], measure.farthest_from_zero(errors)
+
+
 def startup(folder):
-    table = measure.read_table(folder / "startup.txt", WAVES)
+    table = measure.read_table(folder / "startup.txt", RESET_WAVES)
     schedule = stimulus.startup_schedule()
+    differential, precharge = reset_state(table, schedule.reset_release() - stimulus.GRID)
+    yield "reset_vod_mv", 1e3 * differential
+    yield "reset_cf_mv", 1e3 * precharge
     ramp_end = schedule.start[stimulus.STARTUP_RAMP_CYCLES]
     cycles = range(stimulus.STARTUP_RAMP_CYCLES, len(schedule.states) - stimulus.TRAILING_CYCLES)
     instants = [schedule.held_after(cycle) for cycle in cycles]

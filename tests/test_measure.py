@@ -163,6 +163,16 @@ def test_worst_picks_the_largest_in_either_order():
         measure.worst([])
 
 
+def test_farthest_from_zero_keeps_the_sign_in_either_order():
+    assert measure.farthest_from_zero([0.02, -0.09]) == pytest.approx(-0.09)
+    assert measure.farthest_from_zero([-0.09, 0.02]) == pytest.approx(-0.09)
+    assert measure.farthest_from_zero([0.05, -0.01]) == pytest.approx(0.05)
+    assert measure.farthest_from_zero([-0.01, 0.05]) == pytest.approx(0.05)
+    for bad in ([], [0.1, float("nan")], ["x"]):
+        with pytest.raises(MeasurementError):
+            measure.farthest_from_zero(bad)
+
+
 def test_settling_refuses_no_step():
     with pytest.raises(MeasurementError):
         measure.settling_error_pct(0.1, 0.1, 0.1)

@@ -134,3 +134,49 @@ def test_main_reports_a_failed_measurement(tmp_path, monkeypatch, capsys):
     assert post.main(["post.py", "stream"]) == 1
     assert "measurement failed" in capsys.readouterr().err
     assert post.main(["post.py", "nothing"]) == 2
+
+
+def write_reset(folder, outp, outn, vip, vin, vicm=0.4, vcm=0.9, later=0.3):
+    """A start-up record held at the given reset levels, that moves by later volts after release."""
+    release = stimulus.startup_schedule().reset_release()
+    header = "time " + " ".join(post.RESET_WAVES[1:])
+    rows = [header]
+    for time, shift in ((0.0, 0.0), (release - 2e-9, 0.0), (release + 2e-9, later), (2 * release, later)):
+        fields = [time, outp + shift, outn - shift, 1.3, 0.5, vcm, vip, vin, vicm]
+        rows.append(" ".join(f"{field:.9e}" for field in fields))
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def reset_figures(folder):
+    result = {}
+    for name, value in post.startup(folder):
+        result[name] = value
+        if name == "reset_cf_mv":
+            return result
+    raise AssertionError("no reset figures")
+
+
+def test_reset_of_a_held_core_reads_zero(tmp_path):
+    write_reset(tmp_path, 0.9, 0.9, 0.4, 0.4)
+    result = reset_figures(tmp_path)
+    assert result["reset_vod_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["reset_cf_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reset_reads_before_the_release_with_sign(tmp_path):
+    # outputs 30 mV apart and the N-side summing node 50 mV high, read before the 0.3 V move
+    write_reset(tmp_path, 0.915, 0.885, 0.4, 0.45)
+    result = reset_figures(tmp_path)
+    assert result["reset_vod_mv"] == pytest.approx(30.0, abs=1e-3)
+    # VON - VIN = 0.435 V against 0.5 V: 65 mV short on the N side, larger than the P side's 15 mV over
+    assert result["reset_cf_mv"] == pytest.approx(-65.0, abs=1e-3)
+    write_reset(tmp_path, 0.885, 0.915, 0.45, 0.4)
+    result = reset_figures(tmp_path)
+    assert result["reset_vod_mv"] == pytest.approx(-30.0, abs=1e-3)
+    assert result["reset_cf_mv"] == pytest.approx(-65.0, abs=1e-3)
+
+
+def test_reset_refuses_a_record_without_the_summing_nodes(tmp_path):
+    write(tmp_path, "startup.txt", stimulus.startup_schedule())
+    with pytest.raises(measure.MeasurementError):
+        reset_figures(tmp_path)

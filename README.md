@@ -85,7 +85,7 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 2.8224 MHz, high in the transfer phase |
-| RST_N | input | low for the first 4 cycles; ties the summing and top-plate nodes to VICM and the outputs to VCM, and resets the encoder |
+| RST_N | input | low for the first 4 cycles; ties the summing and top-plate nodes to VICM and the outputs to VCM, holds the op-amp's second-stage gates and CMFB node at their working levels, and resets the encoder |
 | SEL0 to SEL14 | input | element selection from the DWA encoder, changing only while P1D is low |
 | REFP, REFN, VCM | input | 1.3 V, 0.5 V and 0.9 V references |
 | IBIAS | input | 10 uA bias current |
@@ -96,7 +96,7 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 
 | Block | File | Contents |
 |---|---|---|
-| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM, telescopic first stage, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load |
+| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM, telescopic first stage, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load, and in reset the second-stage gates held at a replica of their working level |
 | bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
 | cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches |
 | drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
@@ -119,6 +119,6 @@ Two design benches have no row, so `signoff run` skips them, and they are run wi
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh. In reset the op-amp is open loop with its inputs tied, so its outputs sit near the rails and the 1.6 kohm output ties do not hold them at VCM (doc/failures.md). The start-up row is met all the same.
+signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
 
 The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

@@ -34,10 +34,12 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 
 ## Reset
 
-**Outputs near the rails during reset (open).** In reset the summing nodes are tied to VICM, so the op-amp runs open loop with its inputs shorted, and its offset drives the outputs to about 0.97 and 0.06 V at tt. The 1.6 kohm output ties cannot hold them at VCM. With VON near 0.06 V the native NMOS of the N-side output switches conducts from the bottom plates, which sit at REFP in reset, and about 50 uA (tt) to 140 uA (fast_hot) flows from REFP for those four cycles. After release the outputs converge in 4.4 to 5.1 us, inside the start-up row. A reset that closes the op-amp's loop, for example a switch between the outputs, is not built yet.
+**Outputs near the rails during reset.** In reset the summing nodes are tied to VICM, so the op-amp ran open loop with its inputs shorted, and its offset drove the outputs to about 0.97 and 0.06 V at tt. The 1.6 kohm output ties could not hold them at VCM, so each CF was precharged about 0.4 V away from VCM - VICM. With VON near 0.06 V the native NMOS of the N-side output switches conducted from the bottom plates, which sit at REFP in reset, and 50 uA (tt) to 140 uA (fast_hot) flowed from REFP for those four cycles. The reset now holds both second-stage gates at a replica of their working level (see the next entry), so the ties keep the outputs at VCM.
+
+**Second stage switched off in reset, released into the dead state.** The first fix pulled both second-stage gates to ground and switched the PMOS loads off in reset. The ties then held the outputs at VCM, but at release the loads came on at once while the gates still sat at ground, the outputs rose to VDD within half a cycle, the summing nodes followed through CF to 1.0 to 1.4 V and the input pair turned off. At slow_cold the core stayed in that state for 3.5 us and start-up took 8.0 us (startup bench, slow_cold, schematic). The gates are now held at the voltage of a diode-connected replica of the second-stage NMOS (13.6/0.5 um at 10 uA, the same current density as the 150/0.5 um device at 110 uA), which is powered only in reset, and the loads stay on. The op-amp is released at its working point: at slow_cold the differential output at the end of reset is -7.6 mV, each CF holds VCM - VICM within 13 mV, and start-up takes 4.4 us.
 
 ## Whole-core measurements
 
-**References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which includes the reset current above, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
+**References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which included the reset current of the first reset, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
 
 **Output read on the clock edge.** The benches first read the held output at the instant CLK starts to rise. The waveform is interpolated onto a grid of T/32 before it is read, and the simulator's own time points straddle the edge, so each reading mixed in up to 0.3 mV of the next phase. The error grew along the record as the grid drifted against the edges (the grid step was written with seven digits), and it showed as a ramp of the test-mode element errors with the element number (0.063 to 0.086% of a unit against a limit of 0.05%) and as a slow rise of the stream's tracking error. Every reading now sits one grid step (11 ns) before the edge that ends its phase, the grid step is written with ten digits, and the unit tests lay their synthetic waveforms across the edges so that a reading on an edge fails them. The same five mismatch samples then gave 0.003 to 0.005% of a unit.
