@@ -20,17 +20,19 @@ Every figure below comes from simulation of the schematic (transistors with junc
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | codes_linearity (LSB) | at most 0.1 | 0.0035 | 0.0035 | 0.0034 | codes |
-| codes_gain_error (%) | at most 1 | 0.0066 | 0.0044 | 0.016 | codes |
+| codes_gain_error (%) | at most 1 | 0.0081 | 0.0071 | 0.025 | codes |
 | stream_tracking (LSB) | at most 0.25 | 0.0003 | | | stream |
 | stream_selection (cycles) | 0 | 0 | | | stream |
-| settling (% of step) | at most 0.1 | 0.00043 | 0.0021 | 0.00026 | settle |
+| settling (% of step) | at most 0.1 | 0.00045 | 0.0022 | 0.00022 | settle |
 | opamp_gain (dB) | at least 66 | 89.1 | 90.1 | 80.9 | opamp |
 | opamp_phase_margin_charge (deg) | at least 55 | 84.5 | 90.2 | 78.1 | opamp |
 | opamp_phase_margin_transfer (deg) | at least 55 | 81.3 | 87.3 | 75.2 | opamp |
 | cmfb_phase_margin (deg) | at least 45 | 87.6 | 90.0 | 84.3 | opamp |
-| startup (us) | at most 20 | 4.4 | 4.4 | 5.1 | startup |
+| startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup |
 | supply_current (uA) | at most 500 | 275 | | | power |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0033 to 0.0053 (5 samples) | | | testmode |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0035 to 0.0051 (5 samples) | | | testmode |
+| reset_output_differential (mV), the project's own | -10 to 10 | -0.11 | -7.6 | -0.004 | startup |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | -4.3 | 13.2 | -10.8 | startup |
 | sndr, mismatch_shaping, model_agreement | | not built | | | model benches |
 
 The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
@@ -47,15 +49,15 @@ Time of one run of each bench, read off the CI run of this tree on 8 cores. Each
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | 3 corners | 2.8 min |
-| stream | tt | 5.1 min |
-| settle | 3 corners | 1.1 min |
-| startup | 3 corners | 1.6 to 2.0 min |
-| testmode | 5 samples at tt | 1.9 min |
+| codes | 3 corners | 3.0 to 3.5 min |
+| stream | tt | 5.3 min |
+| settle | 3 corners | 1.8 to 2.1 min |
+| startup | 3 corners | 1.8 to 1.9 min |
+| testmode | 5 samples at tt | 1.5 to 2.1 min |
 | power | tt | 0.7 min |
-| opamp | 3 corners, and the planted fault at 3 corners | 4 s |
+| opamp | 3 corners, and the planted fault at 3 corners | 7 s |
 
-The whole CI run, with its installs, build and tests, took 324 s of wall time (aim: 30 minutes).
+The whole CI run, with its installs, build and tests, took 343 s of wall time (aim: 30 minutes). The same CI script on the tree before the reset change, held to two of the eight cores, took 862 s. CI passes signoff one simulation a core, the cores that the host's CPU quota allows.
 
 ## Sign-off
 
