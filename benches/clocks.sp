@@ -6,13 +6,18 @@ Clock generator and element drivers
 
 .param tclk=354.308n
 
-* Feed the supply and the clock
+* Feed the supplies and the clock
+* The clock generator has its own source so that its current is read apart from the drivers.
 Vdd vdd 0 {vdd}
+Vddclk vddclk 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
 Rclk clk_source clk 50
 
-* Generate the phases
-Xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db cke clkgen
+* Hold reset for four cycles and release it a quarter period into a charge phase
+Vrst rst_n 0 pwl(0 0 {4.25*tclk} 0 {4.25*tclk+1n} {vdd})
+
+* Generate the phases and the chopper lines
+Xclk vddclk 0 clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db cke ch1 ch1b ch2 ch2b clkgen
 
 * Drive the element lines
 Xdrv vdd 0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 p1d p1db
@@ -31,6 +36,12 @@ Cp2db p2db 0 1p
 Cp1d p1d 0 0.2p
 Cp1db p1db 0 0.2p
 Ccke cke 0 20f
+
+* Load the chopper lines with the op-amp's chopper gates and wiring
+Cch1 ch1 0 0.3p
+Cch1b ch1b 0 0.3p
+Cch2 ch2 0 0.3p
+Cch2b ch2b 0 0.3p
 
 * Load each element line with two switch gates and wiring
 Cep0 ep0 0 60f
@@ -114,9 +125,10 @@ Vsel14 sel14 0 pulse(0 {vdd} {tsel+2*tclk} 1n 1n {tclk-1n} {3*tclk})
 
 .control
 set num_threads=1
-save vdd vdd#branch clk p1 p1b p1d p1db p2 p2b p2d p2db cke ep0 epb0 en1 enb1
-echo "running the transient over six clock cycles"
-tran 50p 2.2u
+save vdd vdd#branch vddclk#branch clk p1 p1b p1d p1db p2 p2b p2d p2db cke ep0 epb0 en1 enb1
++ ch1 ch1b ch2 ch2b
+echo "running the transient over four cycles of reset and seven after it"
+tran 50p 4.15u
 
 * Take the thresholds from the supply
 echo "measuring edges, skews and supply current"
@@ -129,8 +141,8 @@ let high = 0.9*supply
 let period = 354.308e-9
 let tfall = 5*period
 let trise = 5.5*period
-let start = 2*period
-let stop = 6*period
+let start = 5*period
+let stop = 11*period
 let failed = 0
 
 * Time the half-supply crossings after CLK falls
@@ -204,13 +216,168 @@ foreach node p2b p2db p1 p1d ep0 en1 p2 p2d p1b p1db cke epb0 enb1
   end
 end
 
-* Average the supply current over four whole cycles
+* Check the chopper state in reset and after the first toggle
+echo "measuring the chopper lines"
+let release = 4.25*period
+let first_state = 4.75*period
+let reset_ch1 = -1
+let reset_ch1b = 10
+let reset_ch2 = 10
+let reset_ch2b = -1
+let first_ch2 = -1
+meas tran reset_ch1 min v(ch1) from=0 to=$&release > /dev/null
+meas tran reset_ch1b max v(ch1b) from=0 to=$&release > /dev/null
+meas tran reset_ch2 max v(ch2) from=0 to=$&release > /dev/null
+meas tran reset_ch2b min v(ch2b) from=0 to=$&release > /dev/null
+meas tran first_ch2 find v(ch2) at=$&first_state > /dev/null
+let reset_straight = 0
+if reset_ch1 > high & reset_ch2b > high & reset_ch2 < low & reset_ch1b < low
+  let reset_straight = 1
+end
+let first_crossed = 0
+if first_ch2 > high
+  let first_crossed = 1
+end
+
+* Time every toggle from the first after reset
+* The toggle at an even cycle goes from CH1 to CH2, at an odd cycle back.
+let settle = 0
+let margin = 1
+let gap_min = 1
+let gap_max = 0
+let clear_min = 1
+let chop_skew = 0
+let chop_edge = 0
+let cycle = 4
+while cycle <= 10
+  if cycle/2 - floor(cycle/2) < 0.25
+    set down = ch1
+    set downb = ch1b
+    set up = ch2
+    set upb = ch2b
+  else
+    set down = ch2
+    set downb = ch2b
+    set up = ch1
+    set upb = ch1b
+  end
+  let tfrom = cycle*period
+  foreach edge t_clk t_p2 t_down t_down_low t_down_high t_up t_up_low t_up_high t_downb t_downb_low t_downb_high t_upb t_upb_low t_upb_high
+    let $edge = -1
+  end
+  meas tran t_clk when v(clk)=$&half rise=1 from=$&tfrom > /dev/null
+  meas tran t_p2 when v(p2)=$&low rise=1 from=$&tfrom > /dev/null
+  meas tran t_down when v($down)=$&half fall=1 from=$&tfrom > /dev/null
+  meas tran t_down_low when v($down)=$&low fall=1 from=$&tfrom > /dev/null
+  meas tran t_down_high when v($down)=$&high fall=1 from=$&tfrom > /dev/null
+  meas tran t_up when v($up)=$&half rise=1 from=$&tfrom > /dev/null
+  meas tran t_up_low when v($up)=$&low rise=1 from=$&tfrom > /dev/null
+  meas tran t_up_high when v($up)=$&high rise=1 from=$&tfrom > /dev/null
+  meas tran t_downb when v($downb)=$&half rise=1 from=$&tfrom > /dev/null
+  meas tran t_downb_low when v($downb)=$&low rise=1 from=$&tfrom > /dev/null
+  meas tran t_downb_high when v($downb)=$&high rise=1 from=$&tfrom > /dev/null
+  meas tran t_upb when v($upb)=$&half fall=1 from=$&tfrom > /dev/null
+  meas tran t_upb_low when v($upb)=$&low fall=1 from=$&tfrom > /dev/null
+  meas tran t_upb_high when v($upb)=$&high fall=1 from=$&tfrom > /dev/null
+  foreach edge t_clk t_p2 t_down t_down_low t_down_high t_up t_up_low t_up_high t_downb t_downb_low t_downb_high t_upb t_upb_low t_upb_high
+    if $edge < 0
+      let failed = failed + 1
+    end
+  end
+
+  * Take the last line to reach its rail, against P2 passing 10 percent
+  let ends = unitvec(4)
+  let ends[0] = t_down_low
+  let ends[1] = t_up_high
+  let ends[2] = t_downb_high
+  let ends[3] = t_upb_low
+  let done = vecmax(ends)
+  if done - t_clk > settle
+    let settle = done - t_clk
+  end
+  if t_p2 - done < margin
+    let margin = t_p2 - done
+  end
+
+  * Take the gap at half supply and at the 10 percent level
+  let gap = t_up - t_down
+  if gap < gap_min
+    let gap_min = gap
+  end
+  if gap > gap_max
+    let gap_max = gap
+  end
+  if t_up_low - t_down_low < clear_min
+    let clear_min = t_up_low - t_down_low
+  end
+
+  * Take the complement skew and the slowest edge
+  let split = unitvec(2)
+  let split[0] = abs(t_down - t_downb)
+  let split[1] = abs(t_up - t_upb)
+  if vecmax(split) > chop_skew
+    let chop_skew = vecmax(split)
+  end
+  let edges = unitvec(4)
+  let edges[0] = t_down_low - t_down_high
+  let edges[1] = t_up_high - t_up_low
+  let edges[2] = t_downb_high - t_downb_low
+  let edges[3] = t_upb_low - t_upb_high
+  if vecmax(edges) > chop_edge
+    let chop_edge = vecmax(edges)
+  end
+  let cycle = cycle + 1
+end
+let chop_settle = settle*1e9
+let chop_margin = margin*1e9
+let chop_gap_min = gap_min*1e9
+let chop_gap_max = gap_max*1e9
+let chop_clear = clear_min*1e9
+let chop_skew = chop_skew*1e9
+let chop_edge = chop_edge*1e9
+
+* Count the half-supply crossings of each line over six periods
+let toggles_ch1 = 0
+let toggles_ch2 = 0
+let cycle = 5
+while cycle < 11
+  let tfrom = cycle*period
+  let tto = tfrom + period
+  foreach node ch1 ch2
+    let first_$node = -1
+    let second_$node = -1
+    meas tran first_$node when v($node)=$&half cross=1 from=$&tfrom > /dev/null
+    meas tran second_$node when v($node)=$&half cross=2 from=$&tfrom > /dev/null
+    if first_$node < 0
+      let failed = failed + 1
+    end
+    if second_$node < 0
+      let failed = failed + 1
+    end
+    if first_$node < tto
+      let toggles_$node = toggles_$node + 1
+    end
+    if second_$node < tto
+      let toggles_$node = toggles_$node + 1
+    end
+  end
+  let cycle = cycle + 1
+end
+let periods = 6
+
+* Average the supply currents over six whole cycles after reset
 let idd = 1
+let idd_clk = 1
 meas tran idd avg vdd#branch from=$&start to=$&stop > /dev/null
+meas tran idd_clk avg vddclk#branch from=$&start to=$&stop > /dev/null
 if idd > 0
   let failed = failed + 1
 end
-let idd_ua = -idd*1e6
+if idd_clk > 0
+  let failed = failed + 1
+end
+let idd_ua = -(idd + idd_clk)*1e6
+let clkgen_idd_ua = -idd_clk*1e6
 
 * Report the figures
 if failed > 0
@@ -225,7 +392,20 @@ else
   echo "p2d_rise_after_p2_ns = $&p2d_rise_after_p2"
   echo "skew_max_ns = $&skew"
   echo "edge_max_ns = $&edge"
+  echo "chop_settle_ns = $&chop_settle"
+  echo "chop_margin_ns = $&chop_margin"
+  echo "chop_gap_min_ns = $&chop_gap_min"
+  echo "chop_gap_max_ns = $&chop_gap_max"
+  echo "chop_clear_min_ns = $&chop_clear"
+  echo "chop_skew_ns = $&chop_skew"
+  echo "chop_edge_ns = $&chop_edge"
+  echo "chop_reset_straight = $&reset_straight"
+  echo "chop_first_crossed = $&first_crossed"
+  echo "chop_toggles_ch1 = $&toggles_ch1"
+  echo "chop_toggles_ch2 = $&toggles_ch2"
+  echo "chop_periods = $&periods"
   echo "idd_ua = $&idd_ua"
+  echo "clkgen_idd_ua = $&clkgen_idd_ua"
   echo "measures_failed = $&failed"
 end
 .endc

@@ -44,7 +44,13 @@ XT3 t2 q VDD VSS clkgen_inv wn={wn} wp={wp} $ edge rate at the line load
 XC3 c2 qb VDD VSS clkgen_inv wn={wn} wp={wp} $ edge rate at the line load
 .ends clkgen_split
 
-.subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CKE
+* Pass gate
+.subckt clkgen_pass a b en enb VDD VSS wn=0.42 wp=1
+XN a en b VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ width set per instance
+XP a enb b VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ width set per instance
+.ends clkgen_pass
+
+.subckt clkgen VDD VSS CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CKE CH1 CH1B CH2 CH2B
 
 * Buffer the clock input
 XIN1 CLK clk_b VDD VSS clkgen_inv wn=0.84 wp=2 $ squares the 1 ns bench edge
@@ -84,4 +90,33 @@ XP2D p2d_on P2DB P2D VDD VSS clkgen_split wn=8 wp=20 wm=2 wpm=5 $ 1 pF per line
 * Buffer P2 for the encoder
 XK1 P2 cke_b VDD VSS clkgen_inv wn=0.42 wp=1 $ light load on P2
 XK2 cke_b CKE VDD VSS clkgen_inv wn=0.42 wp=1 $ 20 fF of register clock pins
+
+* Buffer the clock for the chopper divider
+* The divider has its own pair of inverters so that it loads no node of the phase chain.
+XV1 CLK chop_clk_b VDD VSS clkgen_inv wn=0.42 wp=1 $ light load on CLK
+XV2 chop_clk_b chop_clk VDD VSS clkgen_inv wn=0.42 wp=1 $ drives four pass gates
+
+* Sample the next state while CLK is low
+* Both latches take RST_N in their loops, so the operating point is definite at either level of CLK.
+XM1 state_b master chop_clk_b chop_clk VDD VSS clkgen_pass wn=0.42 wp=1 $ minimum, drives one gate
+XM2 master RST_N master_q VDD VSS clkgen_nand2 $ held high in reset
+XM3 master_q master_fb VDD VSS clkgen_inv wn=0.42 wp=0.42 $ keeper, minimum
+XM4 master_fb master chop_clk chop_clk_b VDD VSS clkgen_pass wn=0.42 wp=0.42 $ keeper, closes while CLK is high
+
+* Pass it to the state node while CLK is high
+XL1 master_q slave chop_clk chop_clk_b VDD VSS clkgen_pass wn=0.42 wp=1 $ minimum, drives one gate
+XL2 slave RST_N state VDD VSS clkgen_nand2 $ held high in reset, the straight state
+XL3 state state_b VDD VSS clkgen_inv wn=0.42 wp=1 $ feeds the master back and keeps the slave
+XL4 state_b slave chop_clk_b chop_clk VDD VSS clkgen_pass wn=0.42 wp=0.42 $ keeper, closes while CLK is low
+
+* Make CH1 and CH2
+* Each line waits for the other at its own output node, so CH1 and CH2 never overlap.
+XN1 ch2_low state ch1_off VDD VSS clkgen_nand2 $ CH1 only in the straight state and after CH2 sensed low
+XB1 ch1_off CH1 CH1B VDD VSS clkgen_split wn=3 wp=7.5 wm=0.84 wpm=2 $ 0.3 pF per line
+XN2 ch1_low state_b ch2_off VDD VSS clkgen_nand2 $ CH2 only in the crossed state and after CH1 sensed low
+XB2 ch2_off CH2 CH2B VDD VSS clkgen_split wn=3 wp=7.5 wm=0.84 wpm=2 $ 0.3 pF per line
+
+* Sense the chopper lines, delayed for the break-before-make gap
+XE1 CH1 ch1_low VDD VSS clkgen_delay rl=10 cw=5 $ 10.9 kohm and 0.05 pF, 0.58 ns RC for the 0.5 to 3 ns gap
+XE2 CH2 ch2_low VDD VSS clkgen_delay rl=10 cw=5 $ same RC as CH1
 .ends clkgen

@@ -4,7 +4,7 @@
 
 * bias and clocks
 Xbias VDD VSS IBIAS VBN VBP VCN VCP VICM bias
-Xclkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CKE clkgen
+Xclkgen VDD VSS CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CKE CH1 CH1B CH2 CH2B clkgen
 
 * element drivers
 Xdrivers VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 P1D
@@ -36,6 +36,10 @@ Cwire_p2d P2D VSS 60f $ 600 um along both sides of the array
 Cwire_p2db P2DB VSS 60f $ 600 um, paired with P2D
 Cwire_p1d P1D VSS 40f $ 400 um along the fifteen drivers
 Cwire_p1db P1DB VSS 40f $ 400 um, paired with P1D
+Cwire_ch1 CH1 VSS 30f $ 300 um from the clock generator to the op-amp's choppers
+Cwire_ch1b CH1B VSS 30f $ 300 um, paired with CH1
+Cwire_ch2 CH2 VSS 30f $ 300 um, as CH1
+Cwire_ch2b CH2B VSS 30f $ 300 um, paired with CH2
 Cwire_rst RST_N VSS 40f $ 400 um to the array and the op-amp
 Cwire_refp REFP VSS 60f $ 600 um reference bus along the array
 Cwire_refn REFN VSS 60f $ 600 um reference bus along the array

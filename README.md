@@ -102,22 +102,44 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 | bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
 | cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches |
 | drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
-| clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements |
+| clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements, and the op-amp's chopper clock from a master-slave toggle flip-flop with reset and a cross-coupled non-overlap stage |
 | dwa_encoder | rtl/dwa_encoder.sv | pointer modulo 15 whose wrap is the carry of the 5-bit sum, XOR and XNOR of the decoded pointers, test_hold and test_one |
 
 The encoder runs in ngspice through d_cosim with Verilator (`make cosim` builds build/cosim/dwa_encoder.so). The benches feed it through bridges and drive SEL into the drivers through 2 kohm with 1 ns edges.
 
-Two design benches have no row, so `signoff run` skips them, and they are run with `signoff sim`: clocks (clkgen and drivers at estimated loads) and switches (on-resistance of every switch kind over its range). Their figures, from the schematic:
+Two design benches have no row, so `signoff run` skips them, and they are run with `signoff sim`: clocks (clkgen and drivers at estimated loads) and switches (on-resistance of every switch kind over its range). Their figures come from the schematic. The clock and chopper rows were made on this tree by `signoff sim signoff/snowfield_dac.toml clocks --corner X` at each corner.
 
 | Figure | Window or aim | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | P1 falling to P1D falling (ns) | 1 to 3 | 1.72 | 2.58 | 1.31 |
-| P1D falling to P2 rising (ns) | 3 to 10 | 5.55 | 7.82 | 4.24 |
+| P1D falling to P2 rising (ns) | 3 to 10 | 5.54 | 7.82 | 4.24 |
 | P2 falling to P2D falling (ns) | 1 to 3 | 1.75 | 2.63 | 1.34 |
 | P2D falling to P1 rising (ns) | 3 to 10 | 5.56 | 7.84 | 4.25 |
-| worst complement skew (ns) | about 0.3 | 0.052 | 0.117 | 0.022 |
+| worst complement skew (ns) | about 0.3 | 0.052 | 0.118 | 0.022 |
+| CLK rising to every chopper line within 10% of its rail (ns) | before P2 rises | 2.30 | 3.35 | 1.80 |
+| chopper lines settled to P2 passing 10% of VDD (ns) | above 0 | 5.55 | 7.87 | 4.24 |
+| CH1 to CH2 gap at VDD/2, both directions (ns) | 0.5 to 3 | 1.06 | 1.57 | 0.82 |
+| falling line at 10% to rising line at 10% (ns) | above 0 | 0.65 | 1.03 | 0.47 |
+| chopper complement skew (ns) | at most 0.3 | 0.016 | 0.075 | 0.011 |
+| slowest chopper edge at 0.3 pF, 10 to 90% (ns) | about 1 | 0.51 | 0.73 | 0.42 |
+| clock generator supply current (uA) | | 29.8 | 26.5 | 36.8 |
 | output-side switch, worst over 0.5 to 1.3 V (ohm) | at most 2000 | 1221 | 1601 | 1121 |
 | top-plate switch, worst over 0.3 to 0.5 V (ohm) | at most 150 | 78 | 130 | 66 |
+
+### Chopper clock
+
+The chopper clock serves the choppers of the op-amp's first stage, which run at half the clock rate (1.4112 MHz). clkgen divides CLK by two and drives four lines, each sized for 0.3 pF of switch gates and wiring.
+
+| Port | Description |
+|---|---|
+| RST_N | holds CH1 high and CH2 low while low, and must rise while CLK is low |
+| CH1 | high in the straight chopper state |
+| CH2 | high in the crossed chopper state |
+| CH1B, CH2B | complements of CH1 and CH2 |
+
+The state changes once a period, shortly after CLK rises, and every line must be within 10% of its rail before P2 rises. The first rising edge of CLK after reset selects CH2. Each of CH1 and CH2 is gated on the other sensed low through a 0.58 ns RC, so they never overlap (the NMOS input chopper would short the summing nodes), and CH1B and CH2B are both high in the gap, as the output choppers need.
+
+In the clocks bench at every corner the lines hold the straight state through reset, and each line toggles once in each of the six counted periods. The same bench at slow_cold with `--at vdd=1.98` and at fast_hot with `--at vdd=1.62` also meets every window, with gaps of 1.19 and 0.95 ns and margins to P2 of 6.81 and 4.49 ns. At tt the chopper adds 4.0 uA to the clock generator's 25.8 uA, most of it the charge of the line loads. The 25.8 uA comes from the same deck run at tt on the clock generator without the chopper.
 
 ## Open items
 

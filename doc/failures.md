@@ -14,6 +14,8 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 
 **Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
 
+**Chopper gap too short with gates alone.** With each chopper line sensed through a single inverter, the break-before-make gap at tt was 0.53 ns against the 0.5 to 3 ns window, and the falling line reached 10% of VDD only 0.15 ns before the rising one passed it, which left nothing for fast_hot. The sense inverter was replaced by an RC delay of 10.9 kohm and 0.05 pF, which gives gaps of 0.82 ns (fast_hot) to 1.57 ns (slow_cold).
+
 ## Op-amp and bias
 
 **PMOS cascode in triode at fast_hot.** The low-threshold pair's gate-source voltage falls to 0.44 V at fast_hot, while a standard NMOS driver held the first-stage output at 0.64 V, so the PMOS cascodes left saturation. The second-stage drivers became low-threshold devices (150/0.5 um, gate near 0.5 V), with wide cascodes and a lower VCP.
