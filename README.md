@@ -77,6 +77,10 @@ The whole sign-off, as CI runs it:
 
     make signoff
 
+Before the corners are closed, the short benches (opamp, clocks, switches, startup and settle) must run once at the crossings of the specification's ranges, where process, supply, temperature and passives do not move together. They run outside CI from crossings/snowfield_dac.toml, two simulations at once unless you set CROSSING_JOBS, and the target writes doc/crossings.md with every figure, the commit that it ran on and every row that was missed:
+
+    make crossings
+
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/snowfield_dac.toml codes --corner tt`.
 
 ## Ports of dac_core
@@ -121,6 +125,6 @@ Two design benches have no row, so `signoff run` skips them, and they are run wi
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs on the final circuit and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh. The first-cut circuit meets every row at the crossings (doc/crossings.md, schematic), but there the op-amp's gain falls to 70.7 dB (fast_low_supply) and the least Vds over Vdsat of its stacked devices to 12 mV (fast_high_passives) and 23 mV (fast_low_supply).
 
 The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.
