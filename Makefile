@@ -5,21 +5,28 @@ BUILD := build
 RTL := rtl/dwa_encoder.sv rtl/dwa_encoder_cosim.sv
 STIMULI := $(addprefix $(BUILD)/stimulus/,codes.sp stream.sp settle.sp power.sp startup.sp testmode.sp)
 STREAM := tests/cases/stream_1khz_m3dbfs.txt
-PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+PACKAGES := $(BUILD)/python-packages.stamp
+SIM := $(BUILD)/signoff/snowfield_dac.sim
+
+# a stream run folder and where its plot goes, for plot-stream
+STREAM_RUN ?= $(SIM).stream/spec/stream/tt
+STREAM_PNG ?= doc/stream_tt.png
 
 # crossing runs, outside CI
 CROSSING_CONFIG := crossings/snowfield_dac.toml
 CROSSINGS := fast_low_supply slow_high_supply slow_low_passives fast_high_passives
-CROSSING_BENCHES := opamp clocks switches startup settle
+CROSSING_BENCHES := opamp noise clocks switches startup settle
 CROSSING_JOBS ?= 2
 
-.PHONY: all packages cosim stimuli stream stream-plot test signoff crossings clean
+.PHONY: all cosim stimuli stream stream-plot plot-stream noise-plot test signoff crossings clean
 
 all: cosim stimuli
 
-# install what the scripts and tests import
-packages:
-	$(PIP) numpy pytest
+# install what the Python steps import, the bench scripts that signoff runs among them
+$(PACKAGES): requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # build the encoder for d_cosim; vlnggen names its library after a .v source
 # and finds none among .sv files, so it writes .so and the rule renames it
@@ -35,19 +42,27 @@ $(BUILD)/cosim/dwa_encoder.so: $(RTL)
 # write the bench stimuli
 stimuli: $(STIMULI)
 
-$(STIMULI) &: snowfield/stimulus.py snowfield/modulator.py $(STREAM) | packages
+$(STIMULI) &: snowfield/stimulus.py snowfield/modulator.py $(STREAM) $(PACKAGES)
 	$(PYTHON) -m snowfield.stimulus $(BUILD)/stimulus
 
 # regenerate the committed modulator record
-stream:
+stream: $(PACKAGES)
 	$(PYTHON) -m snowfield.stream $(STREAM)
 
 # convert the modulator record at typical and plot it against the ideal response
 stream-plot: all
 	signoff sim signoff/snowfield_dac.toml stream --corner tt
-	$(PYTHON) -m snowfield.plot stream $(BUILD)/signoff/snowfield_dac.sim.stream/spec/stream/tt doc/stream_tt.png
+	$(MAKE) plot-stream
 
-test: all packages
+plot-stream: $(PACKAGES)
+	$(PYTHON) -m snowfield.plot stream $(STREAM_RUN) $(STREAM_PNG)
+
+# op-amp noise at typical against the first cut's spectrum
+noise-plot: $(PACKAGES)
+	signoff sim signoff/snowfield_dac.toml noise --corner tt
+	$(PYTHON) -m snowfield.plot noise $(SIM).noise/spec/noise/tt doc/noise.png --before doc/noise_first_cut_tt.txt
+
+test: all
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
@@ -58,7 +73,7 @@ signoff: all
 # target only after the page is written.
 crossings: private SHELL := bash
 crossings: private .SHELLFLAGS := -o pipefail -c
-crossings: all packages
+crossings: all
 	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	{ git rev-parse HEAD && git status --porcelain; } > $(BUILD)/crossings/source.txt
 	started=$$(date +%s); status=0; \

@@ -3,12 +3,12 @@
 .subckt bias VDD VSS IBIAS VBN VBP VCN VCP VICM
 
 * input diode and filtered load bias
-XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, matches the W 6 load halves
+XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, L of the 12/3 load halves
 XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, with XCBN a 4 MHz filter
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * pmos current-source bias
-XMB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, as XMB1
+XMB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, as XMB1
 XMB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA unit of every pmos source
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against second-stage kickback
 
@@ -21,8 +21,8 @@ XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 * A supply divider sets VICM and VCP. The ratio cancels the resistor corner,
 * and tracking VDD keeps the tail headroom at 1.62 V.
 XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=280 $ 5 uA through 360 kohm
-XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=12 $ VCP 60 mV below VICM at 1.8 V
-XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=68 $ VICM at 0.222 of VDD
+XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=20 $ VCP 100 mV below VICM at 1.8 V, the input pair's Vds
+XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=60 $ VICM at 0.222 of VDD
 XCI1 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, four make 7.3 pF for the top-plate charge
 XCI2 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1
 XCI3 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1

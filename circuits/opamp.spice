@@ -1,48 +1,75 @@
 * Two-stage op-amp
 
-.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N
+.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N CH1 CH1B CH2 CH2B
+
+* input chopper, CH1 straight and CH2 crossed
+* CH1 and CH2 never overlap, because these switches would short VIP to VIN.
+XCI1 VIP CH1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 ohm at 0.4 V, 2 nV/rtHz against the pair's 9
+XCI2 VIN CH1 G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
+XCI3 VIP CH2 G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
+XCI4 VIN CH2 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
 
 * tail and input pair
-XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 30 uA, three bias units
-XM1 D1 VIP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gm/Id 11 at 15 uA
-XM2 D2 VIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as XM1
+XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units, for a pair gm well above the loads'
+XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id 13.6 at 28 uA, 9 nV/rtHz a device
+XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as XM1
+
+* output chopper of the pair, into the pmos cascodes
+* The straight switches are off only while CH2 is high and the crossed ones only
+* while CH1 is high, so both conduct in the gap and the pair's drains never float.
+XCD1N D1 CH2B C1 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.65 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ native, 500 ohm at 0.87 V at slow_cold where standard devices are off
+XCD1P D1 CH2 C1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ complement, 2.5 kohm
+XCD2N D2 CH2B C2 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.65 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1N
+XCD2P D2 CH2 C2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1P
+XCD3N D1 CH1B C2 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.65 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1N
+XCD3P D1 CH1 C2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1P
+XCD4N D2 CH1B C1 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.65 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1N
+XCD4P D2 CH1 C1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1P
 
 * pmos cascodes, each in its own well
-XM3 X1 VCP D1 D1 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ vdsat 60 mV, gm/gds 20
-XM4 X2 VCP D2 D2 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ as XM3
+XM3 X1 VCP C1 C1 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion, low Vsg leaves the pair 65 mV over Vdsat at fast_hot
+XM4 X2 VCP C2 C2 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ as XM3
 
 * nmos cascodes
-XM5 X1 VCN S1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 uA, vdsat 100 mV
-XM6 X2 VCN S2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM5
+XM5 X1 VCN S1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 28 uA at the VCN replica's current density
+XM6 X2 VCN S2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM5
+
+* output chopper of the loads, into the nmos cascodes
+XCL1 L1 CH2B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 ohm at 0.27 V, small against the cascode's 2 kohm source
+XCL2 L2 CH2B S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCL1
+XCL3 L1 CH1B S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCL1
+XCL4 L2 CH1B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCL1
 
 * loads, a fixed half and a CMFB half
-XM7 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA from the 10 uA bias diode
-XM8 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM7
-XM9 S1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA from the CMFB diode
-XM10 S2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM9
+XM7 L1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 13.4 uA from the 8/3 bias diode, gm/Id 11 keeps its noise near the pair's
+XM8 L2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as XM7
+* The CMFB halves are drawn 1 um wider than the fixed ones, because the tail gives
+* 56 uA rather than six units' 60 uA and the CMFB half takes up the difference.
+XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14.6 uA from the 8/3 CMFB diode, with its gate near VBP
+XM10 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM9
 
 * second stage, X1 drives VON
-XM11 VON X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 110 uA, gate near 0.5 V for the cascode window
-XM12 VOP X2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as XM11
+XM11 VON X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ 110 uA, gate near 0.5 V for the cascode window, L 1 for 3 dB more gain
+XM12 VOP X2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ as XM11
 XM13 VON VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 110 uA, eleven bias units
 XM14 VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ as XM13
 
 * miller compensation with nulling resistor
-XRZ1 X1 Z1 VSS sky130_fd_pr__res_high_po_0p35 l=2 $ 2 kohm, zero in the left half plane near 65 MHz
-XRZ2 X2 Z2 VSS sky130_fd_pr__res_high_po_0p35 l=2 $ as XRZ1
-XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 16 MHz loop crossover at tt
-XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ as XCC1
+XRZ1 X1 Z1 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ 1 kohm, zero in the left half plane near 90 MHz and its pole with the 2 pF at X1 near 80 MHz
+XRZ2 X2 Z2 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ as XRZ1
+XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 24 MHz loop crossover at tt
+XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 
 * cmfb transconductor and diode
 XM15 VLG VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA with its gate at VBP
-XM16 VLG VLG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode for the W 6 load halves
+XM16 VLG VLG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode for the 12/3 load halves
 * reset: the second-stage gates are held at a replica of their working level, so the
 * outputs stay near VCM against the array's ties and the op-amp is released balanced
 XMR1 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the two gate switches
 XMR2 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMR1
 XMR3 VDD RST_N RS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ powers the replica in reset only, 10 mV drop at 10 uA
 XMR4 XR VBP RS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, one bias unit against eleven in XM13
-XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=0.5 ad=3.94 as=3.94 pd=28.38 ps=28.38 $ XM11 scaled by 10/110, same current density
+XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27.3 l=1 ad=7.92 as=7.92 pd=55.18 ps=55.18 $ XM11 scaled by 10/110, same current density
 XMR6 X1 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 kohm at 0.5 V, off leakage equal on both sides
 XMR7 X2 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMR6
 .ends opamp_core
@@ -84,7 +111,7 @@ XS9N VCMFB RST VBP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XS9P VCMFB RST_N VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1P
 .ends opamp_cmfb
 
-.subckt opamp VDD VSS VIP VIN VOP VON P1 P1B P2 P2B RST_N VCM VBN VBP VCN VCP
-XCORE VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N opamp_core
+.subckt opamp VDD VSS VIP VIN VOP VON P1 P1B P2 P2B RST_N VCM VBN VBP VCN VCP CH1 CH1B CH2 CH2B
+XCORE VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N CH1 CH1B CH2 CH2B opamp_core
 XCMFB VDD VSS VOP VON VCMFB P1 P1B P2 P2B RST_N VCM VBP opamp_cmfb
 .ends opamp

@@ -87,3 +87,43 @@ A second reading of the plan and the specification, with nothing simulated, rais
      - serious
      - No switch shorts CF; the ties alone precharge each CF to VCM - VICM. The ties could not hold the outputs while the op-amp ran open loop with its inputs shorted (outputs near the rails at tt), and a reset that switched the second stage off released the core into this same dead state at slow_cold (doc/failures.md). Reset now holds both second-stage gates at a replica of their working level, so the ties hold the outputs at VCM and the op-amp is released balanced.
      - startup bench at every corner: the project's rows ``reset_output_differential`` (differential output at the end of reset, within 10 mV) and ``reset_cf_precharge`` (each CF against VCM - VICM, within 20 mV), and the ``startup`` row.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole back end was read as a netlist and run again: a whole CI run on a clean clone, the op-amp's .noise in its transfer-phase configuration at three corners, the short benches at the crossings, a second modulator record through the stream bench, and an independent DWA reference replayed against the encoder over 4096 random cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The op-amp's in-band output noise in the transfer-phase configuration is 25 uV rms at tt and 27 uV at fast_hot, mostly flicker noise of the four NMOS load halves, which caps the SNR near 84 dB against the 90 dB of the ``sndr`` row.
+     - serious
+     - The first stage is chopped at fs/2 (1.4112 MHz), with the chopper clock divided from CLK in the clock generator, and the pair now runs at twice the current and a higher gm/Id than the lengthened loads. The estimate from the static spectrum is 2.7 uV at tt, 2.5 uV at slow_cold and 3.1 uV at fast_hot.
+     - noise bench at every corner, the project's row ``opamp_noise`` (at most 5 uV). The ``sndr`` row of the model is not built yet (listed in signoff/pending).
+   * - F2
+     - A whole CI run timed out on a slower host of the same kind: the transient benches took up to five times longer than recorded, and the XSPICE encoder lowered trtol to 1 for the whole circuit.
+     - serious
+     - The transient benches were made at least three times cheaper, each setting checked against a run at the first cut's tolerances (doc/failures.md), and each long bench's time-out allows for a host five times slower.
+     - .ci/run on a clean clone, and the README's table of CPU time per bench and corner.
+   * - F3
+     - ``make stream-plot`` imports matplotlib, which nothing installed, so the README's main command failed on a fresh machine after its simulation.
+     - moderate
+     - Every make target that runs Python installs requirements.txt first. CI draws the stream plot from its own sign-off run, and the plot's title comes from the record it draws.
+     - the ``plot-stream`` step of .ci/run, and both README commands run on a clean clone with an empty HOME.
+   * - F4
+     - At the crossing ff, 1.62 V, 70 C the op-amp's gain is 72.2 dB at mid-scale, the thinnest margin seen and 18 dB short of the distortion aim.
+     - minor
+     - The crossings are a make target with a recorded page, and the noise bench runs there too.
+     - ``make crossings`` and doc/crossings.md. The model that weighs the gain curve is not built yet.
+   * - F5
+     - A wrap tested as a sum above 15, instead of 15 or more, changes no output, because pointer 15 acts as pointer 0.
+     - minor
+     - The encoder's planted fault is the "new pointer below old" slip, which makes code 15 select nothing.
+     - the encoder's own bench and its fault, not built yet (listed in signoff/pending).

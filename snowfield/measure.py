@@ -30,12 +30,12 @@ def finite_array(values, name, length=None):
 def read_table(path, columns):
     """Columns of a whitespace table with a header line, as written by ngspice wrdata.
 
-    Every row must hold a number in each column of the header, and every
-    asked column must be present.
+    Lines that start with '#' are comments. Every row must hold a number in each
+    column of the header, and every asked column must be present.
     """
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
     if len(lines) < 2:
@@ -201,6 +201,20 @@ def testmode_error_pct(level_off, element_levels, positive_units, negative_units
     measured = element_errors(levels - float(level_off))
     expected = capacitor_errors(positive_units, negative_units)
     return float(100.0 * np.max(np.abs(measured - expected)))
+
+
+def alternating_ripple(levels):
+    """Amplitude of the part of consecutive held levels that alternates from cycle to cycle.
+
+    Half the mean of the cycle-to-cycle differences taken with alternating sign,
+    so a level that settles without alternating gives about zero.
+    """
+    levels = finite_array(levels, "held levels")
+    if levels.size < 3:
+        raise MeasurementError("at least three held levels are needed to see an alternation")
+    steps = np.diff(levels)
+    signs = (-1.0) ** np.arange(steps.size)
+    return float(abs(np.mean(signs * steps)) / 2)
 
 
 def settle_time(times, common_mode, differential, vcm, lsb, start):

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from snowfield import dwa, measure, stimulus
+from snowfield import dwa, measure, noise as opamp_noise, stimulus
 
 POLE = 0.5
 VCM = 0.9
@@ -128,6 +128,10 @@ def testmode(folder):
     yield "element_error_pct", measure.testmode_error_pct(
         level_off[0], levels, capacitors["positive"], capacitors["negative"])
 
+    # the chopper's residual offset alternates the held output at fs/2
+    ripple, _ = outputs(table, [schedule.held_after(cycle) for cycle in stimulus.testmode_ripple_cycles(schedule)])
+    yield "ripple_uv", 1e6 * measure.alternating_ripple(ripple)
+
 
 RESET_WAVES = WAVES + ["v(vcm)", "v(xcore.vip)", "v(xcore.vin)", "v(xcore.vicm)"]
 
@@ -162,7 +166,36 @@ def startup(folder):
     yield "final_mv", 1e3 * differential[-1]
 
 
-BENCHES = {"codes": codes, "stream": stream, "settle": settle, "testmode": testmode, "startup": startup}
+CHOPPER_STATES = (0, 1)
+
+
+def noise(folder):
+    """In-band op-amp noise of each static chopper state and the chopped estimate, worst state judged."""
+    print("noise: the chopped figure is an estimate from the static .noise spectrum, "
+          "because ngspice has no periodic noise analysis")
+    chopped, static, low, chop, largest = [], [], [], [], []
+    for state in CHOPPER_STATES:
+        frequency, input_density, output_density = opamp_noise.read_spectrum(folder / f"spectrum{state}.txt")
+        total, devices = opamp_noise.read_contributions(folder / f"contributions{state}.txt")
+        chopped.append(opamp_noise.chopped_band_noise(frequency, input_density, output_density, devices))
+        static.append(total)
+        density_low, density_chop = opamp_noise.density_at(frequency, input_density, [1e3, opamp_noise.CHOP_HZ])
+        low.append(density_low)
+        chop.append(density_chop)
+        device, value = opamp_noise.largest_contribution(devices)
+        largest.append(value)
+        print(f"noise: chopper state {state}, largest static contribution {1e6 * value:.3g} uV from {device}")
+        yield f"chopped{state}_uv", 1e6 * chopped[-1]
+        yield f"unchopped_flicker{state}_uv", 1e6 * opamp_noise.unchopped_flicker(devices)
+    yield "static_uv", 1e6 * measure.worst(static)
+    yield "density_1k_nv", 1e9 * measure.worst(low)
+    yield "density_chop_nv", 1e9 * measure.worst(chop)
+    yield "largest_device_uv", 1e6 * measure.worst(largest)
+    yield "noise_uv", 1e6 * measure.worst(chopped)
+
+
+BENCHES = {"codes": codes, "stream": stream, "settle": settle, "testmode": testmode, "startup": startup,
+           "noise": noise}
 
 
 def main(argv):

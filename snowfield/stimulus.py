@@ -28,6 +28,15 @@ def read_stream(path=STREAM_FILE):
     return codes
 
 
+def stream_title(path=STREAM_FILE):
+    """What the modulator record holds, from its first line ('# Modulator record ...: a 1 kHz tone ...')."""
+    first = path.read_text().splitlines()[:1]
+    prefix, separator, title = (first[0] if first else "").partition(":")
+    if not prefix.startswith("# Modulator record") or not separator or not title.strip():
+        raise ValueError(f"{path}: the first line does not describe the record")
+    return title.strip().rstrip(".")
+
+
 class Schedule:
     """One bench's cycles: code and test pins per cycle, and stretched transfer phases.
 
@@ -224,6 +233,16 @@ def testmode_cycles(schedule):
         if cycle >= RESET_CYCLES:
             last[state["test_sel"]] = cycle
     return last[TESTMODE_OFF], [last[element] for element in range(15)]
+
+
+RIPPLE_READINGS = 6
+
+
+def testmode_ripple_cycles(schedule):
+    """Last cycles of the first element's long hold, where the chopper's fs/2 ripple is read."""
+    _, element_cycles = testmode_cycles(schedule)
+    last = element_cycles[0]
+    return list(range(last - RIPPLE_READINGS + 1, last + 1))
 
 
 SCHEDULES = {

@@ -268,3 +268,20 @@ def test_figure_line_refuses_nan():
     assert measure.figure_line("inl_lsb", 0.0412) == "inl_lsb = 0.0412"
     with pytest.raises(MeasurementError):
         measure.figure_line("inl_lsb", float("nan"))
+
+
+def test_alternating_ripple_of_a_square_wave():
+    levels = 0.3 + 1e-3 * (-1.0) ** np.arange(6)
+    assert measure.alternating_ripple(levels) == pytest.approx(1e-3)
+    assert measure.alternating_ripple(-levels) == pytest.approx(1e-3)
+
+
+def test_alternating_ripple_of_a_settling_level_is_small():
+    levels = 0.3 + 0.1 * 0.5 ** np.arange(10, 16)
+    assert measure.alternating_ripple(levels) < 1e-5
+
+
+@pytest.mark.parametrize("levels", [[0.1, 0.2], [0.1, float("nan"), 0.3]])
+def test_alternating_ripple_refuses_short_or_garbled_levels(levels):
+    with pytest.raises(measure.MeasurementError):
+        measure.alternating_ripple(levels)

@@ -8,7 +8,7 @@ from snowfield import dwa, measure, post, stimulus
 REFP, REFN = 1.3, 0.5
 
 
-def ideal_core(schedule, latency=1, gain=1.0, bump=None):
+def ideal_core(schedule, latency=1, gain=1.0, bump=None, ripple=0.0):
     """Waveform rows of an ideal DCT core: each transfer moves the output half-way at once.
 
     Like a simulator's coarse steps, the rows straddle each clock edge, so a
@@ -32,16 +32,17 @@ def ideal_core(schedule, latency=1, gain=1.0, bump=None):
         transfer = cycle + latency
         if transfer >= len(schedule.states):
             break
+        held = outputs[-1]
         times += [schedule.start[transfer] - 3e-9, schedule.start[transfer] + 2e-9]
-        outputs += [level, level]
+        outputs += [held, held]
         plates += [plates[-1], [REFP if element in chosen else REFN for element in range(15)]]
         times += [schedule.rise(transfer) - 3e-9, schedule.rise(transfer) + 2e-9]
-        outputs.append(level)
+        outputs.append(held)
         level = 0.5 * level + 0.5 * target
-        outputs.append(level)
+        outputs.append(level + ripple * (-1) ** transfer)
         plates += [plates[-1], plates[-1]]
     times.append(schedule.stop)
-    outputs.append(level)
+    outputs.append(outputs[-1])
     plates.append(plates[-1])
     return np.array(times), np.array(outputs), np.array(plates)
 
@@ -113,6 +114,23 @@ def test_testmode_of_matched_units(tmp_path):
     result = figures(post.testmode, tmp_path)
     # sixteen cycles from all-off leave 0.5^16 of a unit on the first element
     assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
+
+
+@pytest.mark.parametrize("ripple", [2e-3, -2e-3])
+def test_testmode_reads_the_chopper_ripple_and_ignores_it_in_the_element_errors(tmp_path, ripple):
+    write(tmp_path, "testmode.txt", stimulus.testmode_schedule(), ripple=ripple)
+    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
+    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    result = figures(post.testmode, tmp_path)
+    assert result["ripple_uv"] == pytest.approx(2000.0, rel=0.01)
+    assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
+
+
+def test_testmode_of_a_core_without_ripple_reads_none(tmp_path):
+    write(tmp_path, "testmode.txt", stimulus.testmode_schedule())
+    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
+    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    assert figures(post.testmode, tmp_path)["ripple_uv"] < 20.0
 
 
 def test_testmode_sees_a_unit_the_core_does_not_show(tmp_path):

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first whole circuit was built, with its cause and the fix that went in. Figures are from schematic simulations with the kit's models.
+Each entry is a failure met while the circuit was built or reworked, with its cause and the fix that went in. Figures are from schematic simulations with the kit's models.
 
 ## Capacitor array
 
@@ -26,9 +26,21 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 
 **Cascode margin lost at the low resistor corner.** The VCN replica's resistor sets the load's Vds, and at the low resistor corner of fast_hot the margin fell to 45 mV. The resistor was raised from 35 to 45 kohm (85 mV at fast_hot).
 
+**Flicker noise of the first cut, 84 dB of SNR.** The first cut's op-amp gave 25.8 uV rms in band at its output in the transfer-phase configuration at tt (noise bench, schematic), mostly flicker noise of the four NMOS load halves. Its first stage is now chopped at fs/2 (a chopper at the inputs and at the pair's and the loads' drains, where the nodes are low impedance), and its white floor was lowered (next entries). The estimate from the static spectrum is 2.6 uV at tt and 3.1 uV at fast_hot.
+
+**Pair in triode after its current was doubled.** The first try at a lower white floor doubled the tail to 56 uA with the pair at 60/1 and the loads at 12/2. The chopped estimate was 4.2 uV at fast_hot, and the pair's Vds fell 3 mV below Vdsat there. The pair's Vds is VICM - VCP plus the difference between its own Vsg and the wide cascode's, and the larger current raised the pair's Vdsat more than that difference. VCP moved from 60 to 100 mV below VICM (divider taps 20/60), which leaves every stacked device at least 62 mV over Vdsat at the three corners.
+
+**Loads more efficient than the pair.** At 14 uA a half the 12/2 loads ran at gm/Id 13.4, above the pair's 11.4, and made 77% of the white noise. The loads were lengthened to 12/3 (gm/Id 11, with the bias diodes at L = 3 to match), and the pair was widened to 120/1 (gm/Id 13.6). The input-referred density at fs/2 fell from 22.3 to 17.6 nV/rtHz at tt.
+
+**Miller capacitors of two sizes.** When the Miller capacitors were enlarged for the doubled pair, only XCC1 was redrawn at 40 um and XCC2 stayed at 28 um. The phase margin in the transfer phase fell to 61 degrees at tt, against 81 with both at 40 um. Both capacitors now carry the same size.
+
 ## Op-amp bench
 
 **Operating point latched at a rail.** The resistors that close the differential loop at DC also carry the output common mode to the inputs, and the operating point settled with the outputs at VDD and the inputs at 1.3 V. Each summing node is now held to VICM through 30 Gohm, and a .nodeset starts the solver at the balanced state.
+
+**Summing nodes pulled off VICM by leakage.** At fast_hot the input junctions leak about 3.4 pA, which the 30 Gohm pins and closing resistors turned into a summing-node level 50 mV below VICM. The bench's operating point then understated the pair's Vds by 50 mV. The closing resistors are now 1 Gohm, which holds the level within 3 mV, and the pins 10 Gohm.
+
+**Operating point latched under the sign-off's settings.** With 30 Gohm pins and 1 Gohm closing resistors, the operating point at slow_cold settled with both outputs at VDD (out_cm 720 mV), but only under the ngspice compatibility mode that the sign-off sets (hsa). The bench withheld its judged figures, as it should. With 10 Gohm pins the balanced solution is found at every corner.
 
 **Twin resistor written as 500M.** SPICE reads M as milli, so the CMFB twin was 0.5 ohm and pulled the CMFB node to -0.77 V. It is written 500meg.
 
