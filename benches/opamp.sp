@@ -22,12 +22,10 @@ foreach state 0 1
   let outcm = 1000*((v(vop)+v(von))/2 - v(vcm))
   set outcm{$state} = "$&outcm"
   set outcmnow = "$&outcm"
-  echo "out_cm{$state}_mv = $&outcm"
   alter vbreakc dc=0.01
   op
   let cmstep = 1000*((v(vop)+v(von))/2 - v(vcm)) - $outcmnow
   set cmstep{$state} = "$&cmstep"
-  echo "cm_step{$state}_mv = $&cmstep"
   alter vbreakc dc=0
 
   * Hold the input common mode for the sign check, because the closing loop
@@ -41,7 +39,6 @@ foreach state 0 1
   ac lin 1 1 1
   let cmloop = real(-v(cmn)/v(cmg))
   set cmloop{$state} = "$&cmloop"
-  echo "cm_loop{$state}_1hz = $&cmloop"
   alter vbreakc acmag=0
   alter vbreakp acmag=0.5
   alter vbreakn acmag=-0.5
@@ -128,31 +125,56 @@ foreach state 0 1
   set gainmin{$state} = "$gainmin"
 end
 
-* report both states
-echo "gain0_0_db = $gain00"
-echo "gain0_p057_db = $gain00.57"
-echo "gain0_m057_db = $gain0-0.57"
-echo "gain0_p080_db = $gain00.8"
-echo "gain0_m080_db = $gain0-0.8"
-echo "gain1_0_db = $gain10"
-echo "gain1_p057_db = $gain10.57"
-echo "gain1_m057_db = $gain1-0.57"
-echo "gain1_p080_db = $gain10.8"
-echo "gain1_m080_db = $gain1-0.8"
-echo "ugb0_mhz = $ugb0"
-echo "ugb1_mhz = $ugb1"
-echo "pm_charge0_deg = $pm_charge0"
-echo "pm_charge1_deg = $pm_charge1"
-echo "pm_transfer0_deg = $pm_transfer0"
-echo "pm_transfer1_deg = $pm_transfer1"
-echo "cm_pm_charge0_deg = $cm_pm_charge0"
-echo "cm_pm_charge1_deg = $cm_pm_charge1"
-echo "cm_pm_transfer0_deg = $cm_pm_transfer0"
-echo "cm_pm_transfer1_deg = $cm_pm_transfer1"
+* report the worse of the two states
+let outcm = $outcm0
+if abs($outcm1) > abs(outcm)
+  let outcm = $outcm1
+end
+let cmstep = $cmstep0
+if $cmstep1 > cmstep
+  let cmstep = $cmstep1
+end
+let cmloop = $cmloop0
+if $cmloop1 < cmloop
+  let cmloop = $cmloop1
+end
+echo "out_cm_mv = $&outcm"
+echo "cm_step_mv = $&cmstep"
+echo "cm_loop_1hz = $&cmloop"
+* gain curve, the lower of the two states at each level
+let gain = $gain00
+if $gain10 < gain
+  let gain = $gain10
+end
+echo "gain_0_db = $&gain"
+let gain = $gain00.57
+if $gain10.57 < gain
+  let gain = $gain10.57
+end
+echo "gain_p057_db = $&gain"
+let gain = $gain0-0.57
+if $gain1-0.57 < gain
+  let gain = $gain1-0.57
+end
+echo "gain_m057_db = $&gain"
+let gain = $gain00.8
+if $gain10.8 < gain
+  let gain = $gain10.8
+end
+echo "gain_p080_db = $&gain"
+let gain = $gain0-0.8
+if $gain1-0.8 < gain
+  let gain = $gain1-0.8
+end
+echo "gain_m080_db = $&gain"
 let vdsmargin = 1000*$least
 echo "vds_margin_mv = $&vdsmargin"
 
 * worse of the two states
+let ugb = $ugb0
+if $ugb1 < ugb
+  let ugb = $ugb1
+end
 let gainmin = $gainmin0
 if $gainmin1 < gainmin
   let gainmin = $gainmin1
@@ -175,14 +197,15 @@ end
 if $cm_pm_transfer1 < cmpm
   let cmpm = $cm_pm_transfer1
 end
+echo "ugb_mhz = $&ugb"
 
 * Judged figures only when the common mode is held and the CMFB has the right sign
 let held = 1
-if abs($outcm0) > 50 | abs($outcm1) > 50
+if abs(outcm) > 50
   echo "step: output common mode more than 50 mV from VCM"
   let held = 0
 end
-if $cmstep0 >= 0 | $cmloop0 <= 0 | $cmstep1 >= 0 | $cmloop1 <= 0
+if cmstep >= 0 | cmloop <= 0
   echo "step: CMFB sign is wrong"
   let held = 0
 end

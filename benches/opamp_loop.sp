@@ -50,19 +50,18 @@ Xcore vdd 0 gp gn vop von cmg vbn vbp vcn vcp vdd ch1 ch1b ch2 ch2b opamp_core
 Xcmfb vdd 0 vop von cmn p1 p1b p2 p2b vdd vcm vbp opamp_cmfb
 
 * DC-closing loop across each CF, near 25 Hz with CF of 6 pF
-* At 1 Gohm the few pA that the input junctions leak at fast_hot move the summing
-* nodes by 3 mV (50 mV at 30 Gohm).
+* Each closes through 1 Gohm for small signals, and the few pA that the input
+* junctions leak at fast_hot move the summing nodes by 3 mV. Its current is held
+* within 20 pA, because a plain 1 Gohm resistor also supports an operating point
+* with the outputs at VDD and the input pair off, which the solver found at
+* slow_cold and at ss 1.62 V 0 C with low passives.
 Vdiff diff 0 0
-Rclosep vop closep 1G noisy=0
-Bclosep closep sp v=v(vcm)-v(vicm)+0.5*v(diff)
-Rclosen von closen 1G noisy=0
-Bclosen closen sn v=v(vcm)-v(vicm)-0.5*v(diff)
+Bclosep vop sp i=20p*tanh((v(vop)-v(sp)-v(vcm)+v(vicm)-0.5*v(diff))/0.02)
+Bclosen von sn i=20p*tanh((v(von)-v(sn)-v(vcm)+v(vicm)+0.5*v(diff))/0.02)
 
 * Pin the input common mode to VICM as the array does, to avoid the latched
 * solution in which the closing loop drives the input common mode to the rail.
-* At 10 Gohm the pins keep the noise gain near its value in the circuit down to
-* 20 Hz. With 30 Gohm pins and 1 Gohm closing resistors the operating point at
-* slow_cold latched with the outputs at VDD.
+* At 10 Gohm the pins keep the noise gain near its value in the circuit down to 20 Hz.
 Rpinp sp vicm 10G noisy=0
 Rpinn sn vicm 10G noisy=0
 

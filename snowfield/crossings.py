@@ -143,7 +143,9 @@ def read_log(path, crossing, benches):
                 figure = FIGURE_PAIR.match(pair.strip())
                 if not figure:
                     raise CrossingsError(f"{where}: cannot read the {bench} figure '{pair}'")
-                number(figure["value"], f"{where}: {bench}.{figure['name']}")
+                # a figure printed in several runs of a deck comes as lowest..highest
+                for part in figure["value"].split(".."):
+                    number(part, f"{where}: {bench}.{figure['name']}")
                 printed.setdefault(figure["name"], []).append(figure["value"])
             figures[bench] = printed
             continue

@@ -78,6 +78,9 @@ def band_rms(frequency, density, band=BAND, points=400):
 MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 RESISTOR_PARTS = {"1overf", "thermal"}
 
+# name prefix of each kind of device line, the separator before a part, and the parts
+DEVICE_KINDS = (("onoise_total.m.", ".", MOS_PARTS), ("onoise_total_r.", "_", RESISTOR_PARTS))
+
 
 def read_contributions(path):
     """In-band output noise of each device (V rms) from ngspice's print of the integrated noise plot.
@@ -108,20 +111,11 @@ def read_contributions(path):
         if name == "onoise_total":
             total = value
             continue
-        if name.startswith("onoise_total.m."):
-            device = name[len("onoise_total.m."):]
-            stem, _, part = device.rpartition(".")
-            if part in MOS_PARTS:
-                device = stem
-            else:
-                part = ""
-        elif name.startswith("onoise_total_r."):
-            device = name[len("onoise_total_r."):]
-            stem, _, part = device.rpartition("_")
-            if part in RESISTOR_PARTS:
-                device = stem
-            else:
-                part = ""
+        for prefix, separator, parts in DEVICE_KINDS:
+            if name.startswith(prefix):
+                stem, _, part = name[len(prefix):].rpartition(separator)
+                device, part = (stem, part) if part in parts else (name[len(prefix):], "")
+                break
         else:
             raise measure.MeasurementError(f"{path}:{number}: unparsed line {text!r}")
         devices.setdefault(device, {})[part] = value

@@ -110,6 +110,14 @@ def test_known_run_gives_the_expected_tables(tmp_path):
     assert "- fast_low_supply: Not a sign-off." in page
 
 
+def test_a_figure_printed_by_several_runs_is_shown_as_its_range(tmp_path):
+    logs = dict(LOGS)
+    logs["slow_high_supply"] = ["opamp slow_high_supply: gain_db=92.978, vds_margin_mv=145.21, ugb_mhz=17.2..17.5"]
+    logs["slow_high_supply"] += LOGS["slow_high_supply"][1:]
+    page, _ = write(tmp_path, make_run(tmp_path, logs=logs))
+    assert "| ugb_mhz | not printed | 17.2..17.5 |" in page
+
+
 def test_project_row_and_changed_tree_are_named(tmp_path):
     logs = dict(LOGS)
     logs["slow_high_supply"] = LOGS["slow_high_supply"][:3] + [
@@ -189,6 +197,7 @@ def test_garbled_values_line_fails(tmp_path, line, message):
 
 @pytest.mark.parametrize("line, message", [
     ("opamp slow_high_supply: gain_db=92.978, vds_margin_mv=1a5", "not a number"),
+    ("opamp slow_high_supply: gain_db=92.978, ugb_mhz=17.2..1x", "not a number"),
     ("opamp slow_high_supply: gain_db 92.978", "cannot read the opamp figure"),
     ("opamp fast_low_supply: gain_db=92.978", "figures at 'fast_low_supply'"),
     ("row opamp_gain met 92.9782 dB", "cannot read the row verdict"),

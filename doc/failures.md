@@ -40,7 +40,7 @@ Each entry is a failure met while the circuit was built or reworked, with its ca
 
 **Summing nodes pulled off VICM by leakage.** At fast_hot the input junctions leak about 3.4 pA, which the 30 Gohm pins and closing resistors turned into a summing-node level 50 mV below VICM. The bench's operating point then understated the pair's Vds by 50 mV. The closing resistors are now 1 Gohm, which holds the level within 3 mV, and the pins 10 Gohm.
 
-**Operating point latched under the sign-off's settings.** With 30 Gohm pins and 1 Gohm closing resistors, the operating point at slow_cold settled with both outputs at VDD (out_cm 720 mV), but only under the ngspice compatibility mode that the sign-off sets (hsa). The bench withheld its judged figures, as it should. With 10 Gohm pins the balanced solution is found at every corner.
+**Operating point latched under the sign-off's settings.** With 30 Gohm pins and 1 Gohm closing resistors, the operating point at slow_cold settled with both outputs at VDD and the input pair off (out_cm 720 mV), but only under the ngspice compatibility mode that the sign-off sets (hsa). Pins of 10 Gohm cured that corner, and the same state came back at ss, 1.62 V, 0 C with low passives in the first crossing run of the chopped op-amp. Each time the bench withheld its judged figures, as it should. The closing elements are now current sources of 20 pA times tanh of their voltage over 20 mV, which act as 1 Gohm for small signals but cannot carry the 70 pA that the latched state needs. The balanced point is found at the three corners and the four crossings.
 
 **Twin resistor written as 500M.** SPICE reads M as milli, so the CMFB twin was 0.5 ohm and pulled the CMFB node to -0.77 V. It is written 500meg.
 
