@@ -134,7 +134,12 @@ def run(codes):
 
 
 def codes_schedule():
-    """Codes 0 to 15 upwards, the end codes held 16 cycles so the gain sees no step residue, the others 8."""
+    """Codes 0 to 15 upwards, the end codes held 16 cycles so the gain sees no step residue, the others 8.
+
+    Every hold is even, so every level is read in a cycle of the same parity.
+    An op-amp chopped once a cycle is then in one chopper state at every level
+    that the line fit compares.
+    """
     codes = [0] * RESET_CYCLES + [0] * 16
     for code in range(1, 15):
         codes += [code] * 8
@@ -169,7 +174,11 @@ SETTLE_STRETCH = 6 * PERIOD
 
 
 def settle_schedule():
-    """Full-scale steps up and down, each once at the normal rate and once with a stretched transfer."""
+    """Full-scale steps up and down, each once at the normal rate and once with a stretched transfer.
+
+    A step and its stretched copy lie 2 (SETTLE_HOLD + 1) cycles apart, so the
+    end of a transfer and its final value are read in cycles of the same parity.
+    """
     codes = [0] * RESET_CYCLES
     steps = []
     for stretched in (False, True):
@@ -193,13 +202,20 @@ def power_schedule():
 
 STARTUP_RAMP_CYCLES = 6
 STARTUP_CODE = 11
+STARTUP_HOLD = 56
 
 
 def startup_schedule():
-    """Supply ramp over the first cycles, reset for four more, then one code held."""
-    cycles = STARTUP_RAMP_CYCLES + RESET_CYCLES + 80
+    """Supply ramp over the first cycles, reset for four more, then one code held.
+
+    The hold runs the readings about 1 us past the 20 us limit of the startup
+    row, so a start-up anywhere within the limit still ends on settled cycles.
+    """
+    cycles = STARTUP_RAMP_CYCLES + RESET_CYCLES + STARTUP_HOLD
     schedule = Schedule("startup", run([STARTUP_CODE] * cycles), ramp_cycles=STARTUP_RAMP_CYCLES)
     schedule.marks["ramp_end"] = schedule.start[STARTUP_RAMP_CYCLES]
+    schedule.marks["last_reset_cycle"] = schedule.start[STARTUP_RAMP_CYCLES + RESET_CYCLES - 1]
+    schedule.marks["reset_release"] = schedule.reset_release()
     return schedule
 
 
@@ -207,7 +223,11 @@ TESTMODE_OFF = 15
 
 
 def testmode_schedule():
-    """All off and the first element held 16 cycles, the other elements 4, one element at a time."""
+    """All off and the first element held 16 cycles, the other elements 4, one element at a time.
+
+    Every hold is even, so all-off and every element are read in cycles of the
+    same parity, and so in one chopper state of an op-amp chopped once a cycle.
+    """
     states = [dict(test_one=1, test_sel=TESTMODE_OFF)] * RESET_CYCLES
     states += [dict(test_one=1, test_sel=TESTMODE_OFF)] * 16
     states += [dict(test_one=1, test_sel=0)] * 16

@@ -80,3 +80,21 @@ def test_deck_carries_every_pin_and_the_run_length():
     for pin in [f"therm{bit}" for bit in range(15)] + ["test_hold", "test_one"] + [f"test_sel{bit}" for bit in range(4)]:
         assert f"\nV{pin} {pin} 0 PWL(" in text
     assert ".csparam tstop" in text and "Vclk clk_source 0 PWL(" in text and "Vreset rst_n 0 PWL(" in text
+
+
+def test_compared_levels_are_read_in_cycles_of_one_parity():
+    codes = stimulus.codes_schedule()
+    assert len({cycle % 2 for cycle in stimulus.code_level_cycles(codes)}) == 1
+    off, elements = stimulus.testmode_cycles(stimulus.testmode_schedule())
+    assert len({cycle % 2 for cycle in [off] + elements}) == 1
+    steps = stimulus.settle_schedule().steps
+    for (normal, _), (long, _) in zip(steps[:2], steps[2:]):
+        assert (long - normal) % 2 == 0
+
+
+def test_startup_is_read_past_its_limit():
+    # the startup row allows 20 us from the end of the ramp
+    schedule = stimulus.startup_schedule()
+    last = schedule.held_after(len(schedule.states) - stimulus.TRAILING_CYCLES - 1)
+    assert last - schedule.marks["ramp_end"] > 20e-6
+    assert last < schedule.stop

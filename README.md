@@ -15,7 +15,7 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in CI on this tree. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp rows come from the opamp bench, which places the op-amp in the real array held in each phase's static state.
+Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in CI. That run was made before the transient benches took their present integration settings, and doc/failures.md (Bench run time) gives how far each figure has moved since, at most 2.2% of its margin. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp rows come from the opamp bench, which places the op-amp in the real array held in each phase's static state.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -45,19 +45,19 @@ The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles 
 
 ### Run times
 
-Time of one run of each bench, read off the CI run of this tree on 8 cores. Each ngspice run is single-threaded and the runs share the cores, so these are close to CPU times.
+CPU time of one run of each bench, from `signoff sim` of one bench at one corner on an 8-core host shared with other jobs. The opamp row is from the CI run. Hosts of the same kind differ in speed about five-fold, and doc/failures.md (Bench run time) compares these times with the first cut.
 
-| Bench | Runs | Time each |
+| Bench | Runs | CPU time each |
 |---|---|---|
-| codes | 3 corners | 3.0 to 3.5 min |
-| stream | tt | 5.3 min |
-| settle | 3 corners | 1.8 to 2.1 min |
-| startup | 3 corners | 1.8 to 1.9 min |
-| testmode | 5 samples at tt | 1.5 to 2.1 min |
-| power | tt | 0.7 min |
+| codes | 3 corners | 97 to 112 s |
+| stream | tt | 191 s |
+| settle | 3 corners | 49 to 65 s |
+| startup | 3 corners | 68 to 80 s |
+| testmode | 5 samples at tt | 67 s |
+| power | tt | 23 s |
 | opamp | 3 corners, and the planted fault at 3 corners | 7 s |
 
-The whole CI run, with its installs, build and tests, took 343 s of wall time (aim: 30 minutes). The same CI script on the tree before the reset change, held to two of the eight cores, took 862 s. CI passes signoff one simulation a core, the cores that the host's CPU quota allows.
+Before the present integration settings, the whole CI run, with its installs, build and tests, took 343 s of wall time (aim: 30 minutes). The same CI script on the tree before the reset change, held to two of the eight cores, took 862 s. CI passes signoff one simulation a core, the cores that the host's CPU quota allows.
 
 ## Sign-off
 

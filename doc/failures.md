@@ -43,3 +43,73 @@ Each entry is a failure met while the first whole circuit was built, with its ca
 **References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which included the reset current of the first reset, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
 
 **Output read on the clock edge.** The benches first read the held output at the instant CLK starts to rise. The waveform is interpolated onto a grid of T/32 before it is read, and the simulator's own time points straddle the edge, so each reading mixed in up to 0.3 mV of the next phase. The error grew along the record as the grid drifted against the edges (the grid step was written with seven digits), and it showed as a ramp of the test-mode element errors with the element number (0.063 to 0.086% of a unit against a limit of 0.05%) and as a slow rise of the stream's tracking error. Every reading now sits one grid step (11 ns) before the edge that ends its phase, the grid step is written with ten digits, and the unit tests lay their synthetic waveforms across the edges so that a reading on an edge fails them. The same five mismatch samples then gave 0.003 to 0.005% of a unit.
+
+## Bench run time
+
+**Transient benches too slow for CI on a slower host.** On a slower host of the same kind the settle bench took 460 to 620 s alone and the stream bench 32 to 38 min, and eight runs at once slowed each run a further 1.8 times, so the whole CI run timed out. The XSPICE devices of the encoder make ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). At trtol 1 the trapezoidal rule took 300 to 350 time points a cycle, nearly all of them within 11 ns of a clock edge, and rejected more than a quarter of the points it tried. The whole-core transient benches now set the integration in their control blocks:
+
+| Benches | Settings |
+|---|---|
+| codes, stream, settle, testmode, power | `set xtrtol=14` and `option method=gear chgtol=3e-13 klu` |
+| startup | `option klu`, trapezoidal at trtol 14, and trtol 1 from the start of the last reset cycle to the release |
+
+The maximum step is still the grid step GRID = T/32, and every reading instant is where it was. The startup bench holds its code for 56 cycles after reset instead of 80. Its readings then end 21.1 us after the ramp, so a start-up anywhere within the 20 us limit still ends on settled cycles.
+
+The settings were chosen on sample 2 of the testmode bench at tt, the figure that is most sensitive to numerical error, because its limit of 0.05% of a unit is 53 uV on an element step. The table compares single runs of the same deck with each setting (schematic, KLU in every row but the first). 
+| Integration | CPU time (s) | Largest change of an element error (% of a unit) |
+|---|---|---|
+| trapezoidal, trtol 1 (first cut) | 385 | |
+| Gear, trtol 7 | 215 | 0.0003 |
+| Gear, trtol 50 | 64 | 0.0033 |
+| Gear, trtol 7, chgtol 1e-12 | 66 | 0.0042 |
+| Gear, trtol 7, chgtol 1e-13 | 115 | 0.0002 |
+| Gear, trtol 14, chgtol 3e-13 (adopted) | 67 | 0.0002 |
+
+Note the following about the choice:
+
+- The trapezoidal rule at trtol 7 moved the held levels of the settle bench by up to 131 uV at tt, four times as far as the adopted setting. The adopted setting shifts every held level in proportion to the level (about 30 uV at full scale at tt and 60 uV at fast_hot), which cancels in the line fit of the codes bench and in the test-mode element errors.
+- chgtol is the charge below which a capacitance's truncation error is judged as if it held that much. At 0.3 pC the floor lies above the charge of each device and wire capacitance on the clock and driver nodes, so their fast edges no longer set the time step. At 1 pC the element levels moved in two groups about 7 uV apart.
+- KLU factors and solves the matrix in about 40% less time than the default solver, which saves about a tenth of the CPU time of each iteration (settle bench at tt).
+- A maximum step of 2 GRID saved only 5% of the iterations and read the end of the transfer phase up to 98 uV off, which raised the settling figure to 0.0066% at tt.
+
+The startup bench cannot use the Gear setting. Its reset figures are read on the tail of the kick that the last transfer phase of reset gives the differential output (about -80 mV, decaying to -7.6 mV at the release at slow_cold), and the Gear setting of the other benches read that tail 0.39 mV off at slow_cold, 16% of the margin of reset_output_differential. The trapezoidal rule at trtol 14 with trtol 1 in the last reset cycle reads it within 0.01 mV. ngspice takes the integration method and chgtol only when a run starts but reads xtrtol again when it resumes, so the deck stops the run at the start of that cycle and at the release, sets xtrtol and resumes. Each stop must be deleted before the run resumes, or it stops again at once.
+
+### CPU time
+
+User CPU time of `signoff sim signoff/snowfield_dac.toml BENCH --corner CORNER`, measured with GNU time on this host, one run per bench and corner. The first cut at tt is the reference run of the first-cut tree, and its slow_cold and fast_hot runs were made here from the same tree. The testmode rows are per sample (five samples in one run). The same run can take up to half as long again when the host is busy. Repeated first-cut runs took 266 s (settle, tt) and 1665 s (stream, tt), and the startup runs at the present settings took 91 to 98 s at a busier time.
+
+| Bench | Corner | First cut (s) | Now (s) | Ratio |
+|---|---|---|---|---|
+| codes | tt | 598 | 110 | 5.4 |
+| codes | slow_cold | 635 | 112 | 5.7 |
+| codes | fast_hot | 653 | 97 | 6.8 |
+| stream | tt | 1209 | 191 | 6.3 |
+| settle | tt | 320 | 65 | 4.9 |
+| settle | slow_cold | 300 | 60 | 5.0 |
+| settle | fast_hot | 327 | 49 | 6.7 |
+| startup | tt | 391 | 68 | 5.7 |
+| startup | slow_cold | 336 | 80 | 4.2 |
+| startup | fast_hot | 352 | 76 | 4.6 |
+| testmode | tt | 396 | 67 | 5.9 |
+| power | tt | 131 | 23 | 5.7 |
+
+Each of these benches has a minutes in signoff/snowfield_dac.toml for a host five times slower than this one that runs eight simulations at once, nine times the CPU time in the table. Half as much again is allowed for the spread of CPU time with load, and the sum is rounded up to 5 minutes.
+
+### Figures
+
+Largest change of each figure from the first cut to the present settings, over the corners where the row is judged (one run each, schematic). The margin is the distance of the first-cut figure from its limit.
+
+| Figure | Limit | Largest change | Corner | Of the limit | Of the margin |
+|---|---|---|---|---|---|
+| codes.inl_lsb | at most 0.1 LSB | -0.000008 LSB | fast_hot | 0.008% | 0.008% |
+| codes.gain_error_pct | at most 1% | -0.016% | fast_hot | 1.6% | 1.7% |
+| stream.tracking_lsb | at most 0.25 LSB | -0.00008 LSB | tt | 0.03% | 0.03% |
+| stream.selection_errors | 0 cycles | 0 | tt | | |
+| settle.error_pct | at most 0.1% of step | +0.0022% | tt | 2.2% | 2.2% |
+| startup.settle_us | at most 20 us | 0 | all | 0 | 0 |
+| startup.reset_vod_mv | -10 to 10 mV | -0.007 mV | slow_cold | 0.07% | 0.3% |
+| startup.reset_cf_mv | -20 to 20 mV | +0.010 mV | slow_cold | 0.05% | 0.15% |
+| power.idd_ua | at most 500 uA | -0.13 uA | tt | 0.03% | 0.06% |
+| testmode.element_error_pct | at most 0.05% of a unit | +0.00055% of a unit | tt, sample 3 | 1.1% | 1.2% |
+
+Over the five test-mode samples the changes were -0.00024, +0.00014, +0.00055, -0.00001 and -0.00046% of a unit, and the row's figure (the worst sample) went from 0.00514 to 0.00528%. The held levels moved by at most 0.06 mV (0.0006 LSB, codes at fast_hot): 0.03 mV in codes at tt and 0.01 mV at slow_cold, 54 uV in settle (fast_hot), 44 uV in testmode (sample 2, the same shift for every element), 12 uV in stream, and 0.05 mV in the final startup level (fast_hot). The settling figure is the worst of these changes against its margin. It compares the ends of a normal and a stretched transfer phase, 3.6 uV apart in the first cut, and every loosened setting tried put them 15 to 55 uV apart.
