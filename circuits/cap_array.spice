@@ -55,7 +55,9 @@ XRTN TN RST VICM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * Reset the outputs to VCM
 XROP VCM VOP RST RST_N VDD VSS switch_out $ 1.6 kohm, a railed output reaches VCM in one cycle
+XROP2 VCM VOP RST RST_N VDD VSS switch_out $ second tie, halves the output shift from the op-amp's reset offset
 XRON VCM VON RST RST_N VDD VSS switch_out $ as XROP
+XRON2 VCM VON RST RST_N VDD VSS switch_out $ as XROP2
 
 * Switch the top plates
 XP1P VICM TP P1 P1B VDD VSS switch_top $ 130 ohm, fifteen units settle in 25 ns

@@ -4,14 +4,14 @@
 
 * input chopper, CH1 straight and CH2 crossed
 * CH1 and CH2 never overlap, because these switches would short VIP to VIN.
-XCI1 VIP CH1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 ohm at 0.4 V, 2 nV/rtHz against the pair's 9
+XCI1 VIP CH1 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 ohm at 0.4 V, 2 nV/rtHz of thermal noise
 XCI2 VIN CH1 G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
 XCI3 VIP CH2 G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
 XCI4 VIN CH2 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
 
 * tail and input pair
 XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units, for a pair gm well above the loads'
-XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id 13.6 at 28 uA, 9 nV/rtHz a device
+XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id 13.6 at 28 uA for a low white floor
 XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as XM1
 
 * output chopper of the pair, into the pmos cascodes
@@ -57,7 +57,7 @@ XM14 VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 ad=25.52 as=25.52 pd=176.5
 * miller compensation with nulling resistor
 XRZ1 X1 Z1 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ 1 kohm, zero in the left half plane near 90 MHz and its pole with the 2 pF at X1 near 80 MHz
 XRZ2 X2 Z2 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ as XRZ1
-XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 24 MHz loop crossover at tt
+XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 17 MHz loop crossover at tt
 XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 
 * cmfb transconductor and diode
@@ -65,13 +65,16 @@ XM15 VLG VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XM16 VLG VLG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode for the 12/3 load halves
 * reset: the second-stage gates are held at a replica of their working level, so the
 * outputs stay near VCM against the array's ties and the op-amp is released balanced
+* The replica runs at 60 uA and the gate switches at 500 ohm, because the first
+* stage's common-mode current flows into them in reset, and a 10 uA replica let it
+* lift the outputs 30 mV at slow_cold.
 XMR1 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the two gate switches
 XMR2 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMR1
-XMR3 VDD RST_N RS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ powers the replica in reset only, 10 mV drop at 10 uA
-XMR4 XR VBP RS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, one bias unit against eleven in XM13
-XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=27.3 l=1 ad=7.92 as=7.92 pd=55.18 ps=55.18 $ XM11 scaled by 10/110, same current density
-XMR6 X1 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 kohm at 0.5 V, off leakage equal on both sides
-XMR7 X2 RST XR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMR6
+XMR3 VDD RST_N RS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ powers the replica in reset only, 10 mV drop at 60 uA
+XMR4 XR VBP RS VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60 uA, six bias units against eleven in XM13
+XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=163.6 l=1 ad=47.44 as=47.44 pd=327.78 ps=327.78 $ XM11 scaled by 60/110, same current density
+XMR6 X1 RST XR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 500 ohm at 0.5 V, off leakage equal on both sides
+XMR7 X2 RST XR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMR6
 .ends opamp_core
 
 .subckt opamp_cmfb VDD VSS VOP VON VCMFB P1 P1B P2 P2B RST_N VCM VBP

@@ -52,6 +52,8 @@ Each entry is a failure met while the circuit was built or reworked, with its ca
 
 **Second stage switched off in reset, released into the dead state.** The first fix pulled both second-stage gates to ground and switched the PMOS loads off in reset. The ties then held the outputs at VCM, but at release the loads came on at once while the gates still sat at ground, the outputs rose to VDD within half a cycle, the summing nodes followed through CF to 1.0 to 1.4 V and the input pair turned off. At slow_cold the core stayed in that state for 3.5 us and start-up took 8.0 us (startup bench, slow_cold, schematic). The gates are now held at the voltage of a diode-connected replica of the second-stage NMOS (13.6/0.5 um at 10 uA, the same current density as the 150/0.5 um device at 110 uA), which is powered only in reset, and the loads stay on. The op-amp is released at its working point: at slow_cold the differential output at the end of reset is -7.6 mV, each CF holds VCM - VICM within 13 mV, and start-up takes 4.4 us.
 
+**Reset rows missed at slow_cold after the first stage was doubled.** The first CI run of the chopped op-amp read -17.9 mV of differential output (limit 10 mV) and a CF precharge error of 39.5 mV (limit 20 mV) at the end of reset at slow_cold, and -19.9 mV of precharge error at fast_hot. In reset the CMFB node is held at VBP, so the first stage's common-mode current, now twice as large, flows through the 2 kohm gate switches into the 10 uA replica diode. At slow_cold it moved the second-stage gates by about 6 mV and lifted both outputs 30 mV against the 1.6 kohm ties, and the larger Miller capacitor slowed the decay of each reset cycle's transfer kick through the same switches. The replica now runs at 60 uA (six bias units, powered in reset only), the gate switches are 4 um wide (about 500 ohm), and each output has two ties in parallel. The startup bench then read -0.05 mV and 8.2 mV at slow_cold (schematic).
+
 ## Whole-core measurements
 
 **References averaged over the reset.** The codes bench first took REFP and REFN as their means over the whole record, which included the reset current of the first reset, and read a gain error of 0.157% at tt against 0.002% at slow_cold. The references are now read at the same instants as the output levels (0.007% at tt).
