@@ -11,11 +11,11 @@ Vbench vdd_bench 0 {vdd}
 .control
 set num_threads=1
 
-* Raise trtol to 14, which the encoder's XSPICE devices would lower to 1 for the
+* Raise trtol to 20, which the encoder's XSPICE devices would lower to 1 for the
 * whole circuit, and integrate with Gear and a 0.1 pC charge floor. The 0.3 pC of
 * the other benches moved an element error of the chopped core by 0.008% of a unit.
 * doc/failures.md gives the accuracy of these settings.
-set xtrtol=14
+set xtrtol=20
 option method=gear chgtol=1e-13 klu
 
 save v(outp) v(outn) v(refp) v(refn)

@@ -2,62 +2,86 @@
 
 snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It converts the 16-level output of an audio delta-sigma modulator (15-bit thermometer code, 2.8224 MHz, OSR 64) into a fully differential voltage of +/-0.8 V. It is a direct-charge-transfer (DCT) switched-capacitor DAC: fifteen cap_mim_m3_1 units a side are charged to REFP or REFN in the charge phase and placed across the op-amp, in parallel with the feedback capacitor CF, in the transfer phase. A data-weighted-averaging (DWA) encoder chooses the units, so that element mismatch is shaped out of the 20 kHz band. The aim is 90 dB of in-band SNDR below a milliwatt.
 
-The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 and Vd = (REFP - REFN)(2k - 15)/15 for k selected units. The DC gain is one whatever the capacitor ratio, and the pole at 325 kHz filters the out-of-band quantization noise.
+The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 and Vd = (REFP - REFN)(2k - 15)/15 for k selected units. The DC gain is one whatever the capacitor ratio, and the pole at 325 kHz filters the out-of-band quantization noise. The op-amp's first stage is chopped at half the clock rate (1.4112 MHz), so the flicker noise of its input pair and loads lies outside the band.
 
 ```
  THERM[14:0], RST_N --> dwa_encoder --SEL[14:0]--> drivers --EP/EN per element--+
  CLK --> clkgen --P1 P1D P2 P2D--+----------------------------------------------+
                 |                |                                              v
                 +--CKE (encoder) +-------------------------------> cap_array (2 x 15 units, CF, switches)
- IBIAS --> bias --VBN VBP VCN VCP VICM--> opamp (telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
+                +--CH1 CH2 (chopper)-----------+
+ IBIAS --> bias --VBN VBP VCN VCP VICM--> opamp (chopped telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
  REFP REFN VCM (references), RST_N (reset switches) ---------------------------^
 ```
 
 ## Results
 
-Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in CI. That run was made before the transient benches took their present integration settings, and doc/failures.md (Bench run time) gives how far each figure has moved since, at most 2.2% of its margin. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp rows come from the opamp bench, which places the op-amp in the real array held in each phase's static state.
+Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in the CI run of commit 031b27b on a clean clone. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the real array held in each phase's static state, in both chopper states, and judge the worse state.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| codes_linearity (LSB) | at most 0.1 | 0.0035 | 0.0035 | 0.0034 | codes |
-| codes_gain_error (%) | at most 1 | 0.0081 | 0.0071 | 0.025 | codes |
-| stream_tracking (LSB) | at most 0.25 | 0.0003 | | | stream |
+| codes_linearity (LSB) | at most 0.1 | 0.0035 | 0.0035 | 0.0035 | codes |
+| codes_gain_error (%) | at most 1 | 0.0060 | 0.0053 | 0.011 | codes |
+| stream_tracking (LSB) | at most 0.25 | 0.0002 | | | stream |
 | stream_selection (cycles) | 0 | 0 | | | stream |
-| settling (% of step) | at most 0.1 | 0.00045 | 0.0022 | 0.00022 | settle |
-| opamp_gain (dB) | at least 66 | 89.1 | 90.1 | 80.9 | opamp |
-| opamp_phase_margin_charge (deg) | at least 55 | 84.5 | 90.2 | 78.1 | opamp |
-| opamp_phase_margin_transfer (deg) | at least 55 | 81.3 | 87.3 | 75.2 | opamp |
-| cmfb_phase_margin (deg) | at least 45 | 87.6 | 90.0 | 84.3 | opamp |
+| settling (% of step) | at most 0.1 | 0.0050 | 0.0005 | 0.0021 | settle |
+| opamp_gain (dB) | at least 66 | 85.8 | 86.2 | 79.9 | opamp |
+| opamp_phase_margin_charge (deg) | at least 55 | 83.7 | 90.1 | 76.5 | opamp |
+| opamp_phase_margin_transfer (deg) | at least 55 | 78.9 | 85.6 | 71.6 | opamp |
+| cmfb_phase_margin (deg) | at least 45 | 79.2 | 83.1 | 74.5 | opamp |
 | startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup |
-| supply_current (uA) | at most 500 | 275 | | | power |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0035 to 0.0051 (5 samples) | | | testmode |
-| reset_output_differential (mV), the project's own | -10 to 10 | -0.11 | -7.6 | -0.004 | startup |
-| reset_cf_precharge (mV), the project's own | -20 to 20 | -4.3 | 13.2 | -10.8 | startup |
+| supply_current (uA) | at most 500 | 305 | | | power |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0032 to 0.0091 (5 samples) | | | testmode |
+| reset_output_differential (mV), the project's own | -10 to 10 | -0.0001 | -0.052 | 0.0000 | startup |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.6 | 8.2 | -0.45 | startup |
+| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 2.68 | 2.45 | 3.15 | noise |
 | sndr, mismatch_shaping, model_agreement | | not built | | | model benches |
 
 The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
 
-The opamp bench also prints the gain curve that the distortion budget needs (schematic, the same CI run). At tt the gain is 89.8 dB at mid-scale and 89.5 dB at +/-0.57 V differential, at slow_cold 91.2 and 90.8 dB, and at fast_hot 81.6 and 81.3 dB, which is short of the 90 and 85 dB aimed at for fast_hot. Its unity-gain frequency with the transfer-phase load is 14.9 to 15.8 MHz, and the least Vds over Vdsat of the stacked devices is 85 mV (fast_hot) to 128 mV (tt).
+### Op-amp
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0003 LSB (schematic, the stream bench of the CI run, which also made the plot below).
+The opamp bench also prints the gain curve that the distortion budget needs (schematic, the same CI run). At tt the gain is 86.2 dB at mid-scale and 86.0 dB at +/-0.57 V differential, at slow_cold 87.2 and 86.9 dB, and at fast_hot 80.3 and 80.1 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 0.8 dB over +/-0.8 V at every corner. The loop crosses unity at 17.3, 17.9 and 16.0 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 66, 63 and 56 mV at tt, slow_cold and fast_hot.
+
+The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). The figures below are from the same CI run (schematic, .noise).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| in-band output noise, chopped estimate (uV rms) | 2.68 | 2.45 | 3.15 |
+| in-band output noise, static state (uV rms) | 11.96 | 11.74 | 12.20 |
+| input-referred density at 1 kHz, static (nV/rtHz) | 141.9 | 139.6 | 144.1 |
+| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.4 | 19.9 |
+| largest static contribution, a CMFB load half (uV rms) | 5.85 | 5.66 | 6.03 |
+| flicker noise of the devices outside the chopper (uV rms) | 0.53 | 0.42 | 1.01 |
+
+The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic).
+
+![Op-amp noise at tt](doc/noise.png)
+
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 4 to 1340 uV differential (0.013 LSB at most), far outside the band.
+
+### Stream
+
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0002 LSB (schematic, the stream bench of the CI run, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 
 ### Run times
 
-CPU time of one run of each bench, from `signoff sim` of one bench at one corner on an 8-core host shared with other jobs. The opamp row is from the CI run. Hosts of the same kind differ in speed about five-fold, and doc/failures.md (Bench run time) compares these times with the first cut.
+Time of one run of each bench in the CI run of commit 031b27b on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times. The first-cut column is the CPU time of the first cut's run on the same host with its old settings (doc/failures.md, Bench run time).
 
-| Bench | Runs | CPU time each |
-|---|---|---|
-| codes | 3 corners | 97 to 112 s |
-| stream | tt | 191 s |
-| settle | 3 corners | 49 to 65 s |
-| startup | 3 corners | 68 to 80 s |
-| testmode | 5 samples at tt | 67 s |
-| power | tt | 23 s |
-| opamp | 3 corners, and the planted fault at 3 corners | 7 s |
+| Bench | Runs | Time each | First cut | Ratio |
+|---|---|---|---|---|
+| codes | tt, slow_cold, fast_hot | 179, 158, 178 s | 598, 635, 653 s | 3.3, 4.0, 3.7 |
+| stream | tt | 293 s | 1209 s | 4.1 |
+| settle | tt, slow_cold, fast_hot | 81, 81, 83 s | 320, 300, 327 s | 4.0, 3.7, 3.9 |
+| startup | tt, slow_cold, fast_hot | 92, 76, 84 s | 391, 336, 352 s | 4.3, 4.4, 4.2 |
+| testmode | 5 samples at tt | 104 to 144 s | 396 s a sample | 2.8 to 3.8 |
+| power | tt | 28 s | 131 s | 4.7 |
+| opamp | 3 corners, and the planted fault at 3 corners | 17 to 21 s | | |
+| noise | 3 corners | 1 to 3 s | | |
 
-Before the present integration settings, the whole CI run, with its installs, build and tests, took 343 s of wall time (aim: 30 minutes). The same CI script on the tree before the reset change, held to two of the eight cores, took 862 s. CI passes signoff one simulation a core, the cores that the host's CPU quota allows.
+The whole CI run, with its installs, build and tests, took 346 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower running eight at once.
 
 ## Sign-off
 
@@ -65,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Getting started
 
-The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
+The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. Every make target that runs Python first installs the packages of requirements.txt with pip. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
 
     make stream-plot
 
@@ -77,7 +101,11 @@ The whole sign-off, as CI runs it:
 
     make signoff
 
-Before the corners are closed, the short benches (opamp, clocks, switches, startup and settle) must run once at the crossings of the specification's ranges, where process, supply, temperature and passives do not move together. They run outside CI from crossings/snowfield_dac.toml, two simulations at once unless you set CROSSING_JOBS, and the target writes doc/crossings.md with every figure, the commit that it ran on and every row that was missed:
+The op-amp's noise at typical against the first cut's spectrum (doc/noise.png):
+
+    make noise-plot
+
+Before the corners are closed, the short benches (opamp, noise, clocks, switches, startup and settle) must run once at the crossings of the specification's ranges, where process, supply, temperature and passives do not move together. They run outside CI from crossings/snowfield_dac.toml, two simulations at once unless you set CROSSING_JOBS, and the target writes doc/crossings.md with every figure, the commit that it ran on and every row that was missed:
 
     make crossings
 
@@ -102,9 +130,9 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 
 | Block | File | Contents |
 |---|---|---|
-| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM, telescopic first stage, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load, and in reset the second-stage gates held at a replica of their working level |
+| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM (56 uA, gm/Id 13.6), telescopic first stage chopped at fs/2 at its inputs and at the pair's and the loads' drains, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load, and in reset the second-stage gates held at a 60 uA replica of their working level |
 | bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
-| cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches |
+| cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches with two output ties a side |
 | drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
 | clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements, and the op-amp's chopper clock from a master-slave toggle flip-flop with reset and a cross-coupled non-overlap stage |
 | dwa_encoder | rtl/dwa_encoder.sv | pointer modulo 15 whose wrap is the carry of the 5-bit sum, XOR and XNOR of the decoded pointers, test_hold and test_one |

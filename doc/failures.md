@@ -129,3 +129,19 @@ Largest change of each figure from the first cut to the present settings, over t
 | testmode.element_error_pct | at most 0.05% of a unit | +0.00055% of a unit | tt, sample 3 | 1.1% | 1.2% |
 
 Over the five test-mode samples the changes were -0.00024, +0.00014, +0.00055, -0.00001 and -0.00046% of a unit, and the row's figure (the worst sample) went from 0.00514 to 0.00528%. The held levels moved by at most 0.06 mV (0.0006 LSB, codes at fast_hot): 0.03 mV in codes at tt and 0.01 mV at slow_cold, 54 uV in settle (fast_hot), 44 uV in testmode (sample 2, the same shift for every element), 12 uV in stream, and 0.05 mV in the final startup level (fast_hot). The settling figure is the worst of these changes against its margin. It compares the ends of a normal and a stretched transfer phase, 3.6 uV apart in the first cut, and every loosened setting tried put them 15 to 55 uV apart.
+
+### The chopped core
+
+The settings were chosen on the first cut and checked again on the chopped core, whose chopper adds a fast transient to every cycle. The comparison is between single runs at tt with the first cut's tolerances (trapezoidal, trtol 1) on commit ba18f99 and the CI run of commit 031b27b (schematic). The startup rows compare with the first CI run of the chopped core (commit 0fdf7a1), before the reset replica changed.
+
+| Figure | First cut's tolerances | Present settings | Change against the limit |
+|---|---|---|---|
+| codes.inl_lsb | 0.00347 LSB | 0.00348 LSB | 0.01% |
+| codes.gain_error_pct | 0.0103% | 0.0060% | 0.4% |
+| settle.error_pct | 0.0019% | 0.0050% | 3.1% |
+| startup.reset_vod_mv | -0.79 mV | -0.79 mV | 0.01% |
+| startup.reset_cf_mv | -1.27 mV | -1.28 mV | 0.003% |
+| power.idd_ua | 304.7 uA | 304.5 uA | 0.04% |
+| testmode.element_error_pct, samples 1 and 2 | 0.0037%, 0.0057% | 0.0036%, 0.0057% (trtol 20 and 0.1 pC, from a separate run) | 0.2% |
+
+**Test-mode errors moved by the charge floor.** At the 0.3 pC floor of the other benches, sample 2 of the chopped core's testmode bench read 0.0135% of a unit against 0.0057% at the first cut's tolerances, a change of 16% of the limit. A 0.1 pC floor at trtol 14 read 0.0075% (3.6% of the limit), but cost 104 to 144 s a sample in a CI run against 396 s for the first cut, so two of the five samples missed the aim of a third. The testmode bench now runs at trtol 20 with the 0.1 pC floor. Its samples 1 and 2 read 0.0036% and 0.0057%, within 0.0001% of the first cut's tolerances (run before the reset replica changed, and the replica is off in conversion), at 113 s a sample on this host with five other runs going.
