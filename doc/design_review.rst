@@ -105,7 +105,7 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
    * - F1
      - The op-amp's in-band output noise in the transfer-phase configuration is 25 uV rms at tt and 27 uV at fast_hot, mostly flicker noise of the four NMOS load halves, which caps the SNR near 84 dB against the 90 dB of the ``sndr`` row.
      - serious
-     - The first stage is chopped at fs/2 (1.4112 MHz), with the chopper clock divided from CLK in the clock generator, and the pair now runs at twice the current and a higher gm/Id than the lengthened loads. The estimate from the static spectrum is 2.7 uV at tt, 2.5 uV at slow_cold and 3.1 uV at fast_hot.
+     - The first stage is chopped at fs/2 (1.4112 MHz), with the chopper clock divided from CLK in the clock generator, and the pair now runs at twice the current and a higher gm/Id than the lengthened loads. The estimate from the static spectrum is 2.68 uV at tt, 2.45 uV at slow_cold and 3.15 uV at fast_hot (CI run, schematic).
      - noise bench at every corner, the project's row ``opamp_noise`` (at most 5 uV). The ``sndr`` row of the model is not built yet (listed in signoff/pending).
    * - F2
      - A whole CI run timed out on a slower host of the same kind: the transient benches took up to five times longer than recorded, and the XSPICE encoder lowered trtol to 1 for the whole circuit.
@@ -120,7 +120,7 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
    * - F4
      - At the crossing ff, 1.62 V, 70 C the op-amp's gain is 72.2 dB at mid-scale, the thinnest margin seen and 18 dB short of the distortion aim.
      - minor
-     - The crossings are a make target with a recorded page, and the noise bench runs there too.
+     - The crossings are a make target with a recorded page, and the noise bench runs there too. With the chopped op-amp the gain at that crossing is 71.8 dB at mid-scale and 70.5 dB at +/-0.8 V, every row is met at the four crossings, and at ff, 1.98 V, 70 C with high passives the NMOS cascodes sit up to 10 mV below Vdsat, which is listed in signoff/pending.
      - ``make crossings`` and doc/crossings.md. The model that weighs the gain curve is not built yet.
    * - F5
      - A wrap tested as a sum above 15, instead of 15 or more, changes no output, because pointer 15 acts as pointer 0.

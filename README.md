@@ -175,6 +175,8 @@ In the clocks bench at every corner the lines hold the straight state through re
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, the crossing runs on the final circuit and three of the four planted faults. The op-amp's gain at fast_hot (81 dB) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh. The first-cut circuit meets every row at the crossings (doc/crossings.md, schematic), but there the op-amp's gain falls to 70.7 dB (fast_low_supply) and the least Vds over Vdsat of its stacked devices to 12 mV (fast_high_passives) and 23 mV (fast_low_supply).
+signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, and three of the four planted faults. The op-amp's gain (80 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+
+The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
 
 The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

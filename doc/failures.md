@@ -34,6 +34,8 @@ Each entry is a failure met while the circuit was built or reworked, with its ca
 
 **Miller capacitors of two sizes.** When the Miller capacitors were enlarged for the doubled pair, only XCC1 was redrawn at 40 um and XCC2 stayed at 28 um. The phase margin in the transfer phase fell to 61 degrees at tt, against 81 with both at 40 um. Both capacitors now carry the same size.
 
+**NMOS cascodes below Vdsat at ff with high passives.** At the crossing fast_high_passives (ff, 1.98 V, 70 C, high resistance) the NMOS cascodes XM5/XM6 sit 6 mV below Vdsat at mid-scale and 10 mV at +/-0.8 V (crossing run of commit 031b27b, schematic), against 12 mV above in the first cut. The VCN replica's 45 kohm resistor sets the loads' Vds, so the high resistor corner lifts the cascodes' sources while the fast devices lower the first-stage output, and the lengthened loads leave less room than before. Every row is still met there. It is not mended yet and stands in signoff/pending.
+
 ## Op-amp bench
 
 **Operating point latched at a rail.** The resistors that close the differential loop at DC also carry the output common mode to the inputs, and the operating point settled with the outputs at VDD and the inputs at 1.3 V. Each summing node is now held to VICM through 30 Gohm, and a .nodeset starts the solver at the balanced state.
