@@ -98,3 +98,17 @@ def test_startup_is_read_past_its_limit():
     last = schedule.held_after(len(schedule.states) - stimulus.TRAILING_CYCLES - 1)
     assert last - schedule.marks["ramp_end"] > 20e-6
     assert last < schedule.stop
+
+
+def test_stream_title_comes_from_the_record(tmp_path):
+    assert stimulus.stream_title() == "a 1 kHz tone at -3 dBFS, 2.8224 MHz clock"
+    record = tmp_path / "record.txt"
+    record.write_text("# Modulator record for the stream bench: a 9 kHz tone at -1.5 dBFS.\n8\n")
+    assert stimulus.stream_title(record) == "a 9 kHz tone at -1.5 dBFS"
+
+
+def test_stream_title_refuses_a_record_without_one(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text("8\n7\n")
+    with pytest.raises(ValueError):
+        stimulus.stream_title(record)
