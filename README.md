@@ -81,7 +81,7 @@ Time of one run of each bench in the CI run of commit d76c1fc on 8 cores, eight 
 | opamp | 3 corners, and the planted fault at 3 corners | 15 to 20 s | | |
 | noise | 3 corners | 1 to 3 s | | |
 
-Note that one test-mode sample took 134 s in this run, just short of a third of the first cut's 396 s, while the five averaged 111 s.
+Note that one test-mode sample took 134 s in this run, just short of a third of the first cut's 396 s, while the five averaged 111 s. The test-mode settings also resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
 The whole CI run, with its installs, build and tests, took 337 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower running eight at once.
 
