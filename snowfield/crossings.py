@@ -234,7 +234,7 @@ def minutes(seconds):
     return f"{seconds / 60:.1f} min"
 
 
-def render(runs, crossings, benches, corners, locked, source, jobs, wall_seconds, config):
+def render(runs, crossings, benches, corners, missed, source, jobs, wall_seconds, config):
     commit, changed = source
     netlists = sorted({value["netlist"] for run in runs.values() for value in run["values"].values()})
     lines = [
@@ -269,7 +269,6 @@ def render(runs, crossings, benches, corners, locked, source, jobs, wall_seconds
         lines += ["", f"### {bench}", "", *bench_table(bench, runs, crossings)]
 
     lines += ["", "## Missed rows", ""]
-    missed = missed_rows(runs, crossings, locked)
     if missed:
         lines.append("These rows were not met at the crossings, in the words of signoff's verdict.")
         lines += ["", *markdown_table(["Row", "Limit of", "Crossing", "Figure", "Limit", "Verdict"], missed)]
@@ -301,9 +300,9 @@ def write_page(folder, output, crossings, benches, config, limits, jobs, wall_se
         print(f"crossings: reading {crossing}")
         runs[crossing] = read_crossing(folder, crossing, benches)
 
-    page = render(runs, crossings, benches, corners, locked, source, jobs, wall_seconds, config)
-    output.write_text(page)
     missed = missed_rows(runs, crossings, locked)
+    page = render(runs, crossings, benches, corners, missed, source, jobs, wall_seconds, config)
+    output.write_text(page)
     print(f"crossings: wrote {output}, {len(missed)} rows missed")
     return missed
 
