@@ -133,6 +133,25 @@ def testmode(folder):
     yield "ripple_uv", 1e6 * measure.alternating_ripple(ripple)
 
 
+def array(folder):
+    """Element errors of the drawn array alone, each element's step against the mean step.
+
+    Every unit is drawn equal, so an element error here comes from the layout's
+    wiring and from nothing in the schematic.
+    """
+    table = measure.read_table(folder / "array.txt", WAVES)
+    schedule = stimulus.array_schedule()
+    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
+    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
+    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
+    steps = levels - level_off[0]
+    errors = measure.element_errors(steps)
+    for element, error in enumerate(errors):
+        yield f"element{element}_pct", 100 * float(error)
+    yield "step_mv", 1e3 * float(np.mean(steps))
+    yield "element_error_pct", 100 * float(np.max(np.abs(errors)))
+
+
 RESET_WAVES = WAVES + ["v(vcm)", "v(xcore.vip)", "v(xcore.vin)", "v(xcore.vicm)"]
 
 
@@ -195,7 +214,7 @@ def noise(folder):
 
 
 BENCHES = {"codes": codes, "stream": stream, "settle": settle, "testmode": testmode, "startup": startup,
-           "noise": noise}
+           "noise": noise, "array": array}
 
 
 def main(argv):

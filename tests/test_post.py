@@ -8,7 +8,7 @@ from snowfield import dwa, measure, post, stimulus
 REFP, REFN = 1.3, 0.5
 
 
-def ideal_core(schedule, latency=1, gain=1.0, bump=None, ripple=0.0):
+def ideal_core(schedule, latency=1, gain=1.0, bump=None, ripple=0.0, element_bumps=None):
     """Waveform rows of an ideal DCT core: each transfer moves the output half-way at once.
 
     Like a simulator's coarse steps, the rows straddle each clock edge, so a
@@ -29,11 +29,13 @@ def ideal_core(schedule, latency=1, gain=1.0, bump=None, ripple=0.0):
         target = gain * measure.code_level(code, REFP - REFN)
         if bump is not None and code == bump[0]:
             target += bump[1]
+        if element_bumps and len(chosen) == 1:
+            target += element_bumps.get(chosen[0], 0.0)
         transfer = cycle + latency
         if transfer >= len(schedule.states):
             break
         held = outputs[-1]
-        times += [schedule.start[transfer] - 3e-9, schedule.start[transfer] + 2e-9]
+        times += [max(schedule.start[transfer] - 3e-9, 1e-12), schedule.start[transfer] + 2e-9]
         outputs += [held, held]
         plates += [plates[-1], [REFP if element in chosen else REFN for element in range(15)]]
         times += [schedule.rise(transfer) - 3e-9, schedule.rise(transfer) + 2e-9]
@@ -140,6 +142,39 @@ def test_testmode_sees_a_unit_the_core_does_not_show(tmp_path):
     (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
     result = figures(post.testmode, tmp_path)
     assert result["element_error_pct"] == pytest.approx(0.05, rel=0.1)
+
+
+STEP = 2 * (REFP - REFN) / 15
+
+
+def test_array_of_equal_units(tmp_path):
+    write(tmp_path, "array.txt", stimulus.array_schedule(), latency=0)
+    result = figures(post.array, tmp_path)
+    assert result["step_mv"] == pytest.approx(1e3 * STEP, rel=1e-4)
+    assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
+
+
+@pytest.mark.parametrize("bumps, worst, element", [
+    ({3: 0.0004 * STEP, 9: -0.0006 * STEP}, 0.06, 9),
+    ({3: -0.0006 * STEP, 9: 0.0004 * STEP}, 0.06, 3),
+])
+def test_array_picks_the_largest_error_of_either_sign(tmp_path, bumps, worst, element):
+    write(tmp_path, "array.txt", stimulus.array_schedule(), latency=0, element_bumps=bumps)
+    result = figures(post.array, tmp_path)
+    # four transfers at p = 0.5 leave 1/16 of the step from the element before
+    settled = worst * 15 / 16
+    assert result["element_error_pct"] == pytest.approx(settled, rel=0.03)
+    assert abs(result[f"element{element}_pct"]) == pytest.approx(settled, rel=0.03)
+    assert result[f"element{element}_pct"] * bumps[element] > 0
+
+
+def test_array_refuses_a_garbled_record(tmp_path):
+    write(tmp_path, "array.txt", stimulus.array_schedule(), latency=0)
+    rows = (tmp_path / "array.txt").read_text().splitlines()
+    rows[40] = rows[40].replace("e", "x", 1)
+    (tmp_path / "array.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        figures(post.array, tmp_path)
 
 
 def test_missing_waveform_fails(tmp_path):

@@ -112,3 +112,38 @@ def test_stream_title_refuses_a_record_without_one(tmp_path):
     record.write_text("8\n7\n")
     with pytest.raises(ValueError):
         stimulus.stream_title(record)
+
+
+def test_array_lines_follow_the_selection_within_the_charge_phase():
+    schedule = stimulus.array_schedule()
+    deck = schedule.deck()
+    for name in ("p1", "p1b", "p2", "p2b", "p2d", "p2db", "ep0", "epb14", "en7", "enb3"):
+        assert f"V{name} {name}_source 0 PWL(" in deck
+    assert "Vp1d " not in deck
+    _, element_cycles = stimulus.testmode_cycles(schedule)
+    cycle = element_cycles[5]
+    points = schedule.element_points(5, selected=True)
+    high = [time for time, level in points if level == 1]
+    start = schedule.start[cycle]
+    assert any(start < time < schedule.rise(cycle) for time in high)
+    assert not any(schedule.rise(cycle) < time < schedule.end(cycle) for time in high)
+    # the element's EN line is low in every cycle in which it is selected
+    low = schedule.element_points(5, selected=False)
+    assert not any(start < time < schedule.rise(cycle) and level == 1 for time, level in low)
+
+
+def test_array_phases_never_overlap():
+    schedule = stimulus.array_schedule()
+    p1 = schedule.phase_points(1)
+    p2d = schedule.phase_points(2, delayed=True)
+    for cycle in range(3):
+        p1_high = [time for time, level in p1 if level == 1 and schedule.start[cycle] <= time < schedule.end(cycle)]
+        p2_high = [time for time, level in p2d if level == 1 and schedule.start[cycle] <= time < schedule.end(cycle)]
+        assert max(p1_high) < min(p2_high)
+
+
+def test_array_output_is_read_in_the_charge_phase_after_its_transfer():
+    schedule = stimulus.array_schedule()
+    for cycle in (4, 40):
+        assert schedule.end(cycle) < schedule.held_after(cycle) < schedule.rise(cycle + 1)
+        assert schedule.rise(cycle + 1) - schedule.held_after(cycle) == pytest.approx(stimulus.GRID)
