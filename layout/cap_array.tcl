@@ -59,6 +59,7 @@ proc site_name {i j} {
 
 # Give the bottom-plate nets of row j in track order
 proc row_tracks {j} {
+    if {$j == 0 || $j == 8} { return {VSS} }
     set tracks {VSS VOP VON}
     for {set i 1} {$i <= 9} {incr i} {
         set unit [site_name $i $j]
@@ -74,3 +75,882 @@ proc track_y {j t} {
     global pitch_y track_pitch
     return [expr {$j * $pitch_y + 0.8 + $track_pitch * $t}]
 }
+
+# Matrix, top-plate wiring and top-plate switches
+
+# Capacitor centre within its site, which leaves the met3 plate 7.8 to
+# 22.2 um above the site's bottom edge
+set array_unit_dx 7.77
+set array_unit_dy 15.0
+
+# Bottom-plate tab, the same for every unit apart from its depth
+set array_tab_x0 8.0
+set array_tab_x1 9.0
+set array_tab_top 7.9
+
+# Met5 strips over each row, lower edge above the site's bottom edge
+set array_strip_y {TP 8.6 TN 12.2 VIP 15.8 VIN 19.4}
+set array_strip_width 2.0
+set array_strip_x0 1.0
+
+# Vertical met4 top-plate buses, left edges
+set array_bus_x {TP 190.4 TN 192.8 VIP 195.2 VIN 197.6}
+set array_bus_width 1.6
+
+# Dummy tracks join the VSS rail on this met3 spine
+set array_spine_x0 188.0
+set array_spine_x1 189.0
+
+# Switch column, left to right: devices, links inside each switch, lines
+set array_switch_x 202.0
+set array_link_x {A 206.0 B 206.8 ON 207.6 ONB 208.4}
+set array_line_x {VICM 209.5 G1 210.5 G2 211.5}
+set array_line_width 0.5
+set array_vss_x0 212.5
+set array_vss_x1 213.5
+set array_vdd_x0 214.0
+set array_vdd_x1 215.0
+
+# Paint one rectangle with coordinates rounded to the database grid
+proc array_rect {layer x0 y0 x1 y1} {
+    rect $layer [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1]
+}
+
+# Draw one MIM unit centred at (cx, cy): capm 14 x 14 on its met3 plate,
+# covered by the top-plate contact and met4. It is painted rather than
+# generated because the generator adds a met4 contact to the bottom plate,
+# which the top-plate strips would cross. A dummy gets that contact as a
+# met4 bridge, which ties its two plates together.
+proc array_mim {cx cy dummy} {
+    set right [expr {$dummy ? 8.2 : 7.2}]
+    array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + $right}] [expr {$cy + 7.2}]
+    array_rect mimcap [expr {$cx - 7.0}] [expr {$cy - 7.0}] [expr {$cx + 7.0}] [expr {$cy + 7.0}]
+    array_rect mimcc [expr {$cx - 6.8}] [expr {$cy - 6.8}] [expr {$cx + 6.8}] [expr {$cy + 6.8}]
+    array_rect metal4 [expr {$cx - 6.805}] [expr {$cy - 6.805}] [expr {$cx + 6.805}] [expr {$cy + 6.805}]
+    if {$dummy} {
+        array_rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
+        array_rect via3 [expr {$cx + 7.54}] [expr {$cy - 6.5}] [expr {$cx + 7.86}] [expr {$cy + 6.5}]
+    }
+}
+
+# Place an instance of a generated cell with its origin at (x, y)
+proc array_place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+# Give the top-plate net of a unit
+proc array_top_net {unit} {
+    switch -regexp -- $unit {
+        {^CP} { return TP }
+        {^CN} { return TN }
+        {^FP} { return VIP }
+        {^FN} { return VIN }
+    }
+    return VSS
+}
+
+# Give the track index of a unit's bottom plate in row j
+proc array_track_of {unit j} {
+    switch -regexp -- $unit {
+        {^D$} { return 0 }
+        {^FP} { return 1 }
+        {^FN} { return 2 }
+    }
+    regexp {^C([PN])(\d+)$} $unit -> side element
+    return [lsearch -exact [row_tracks $j] B$side$element]
+}
+
+# Draw the 99 units with their tabs and top-plate vias
+proc array_units {} {
+    global pitch_x pitch_y array_unit_dx array_unit_dy
+    global array_tab_x0 array_tab_x1 array_tab_top array_strip_y array_strip_width
+    global array_track_end
+
+    for {set j 0} {$j <= 8} {incr j} {
+        for {set i 0} {$i <= 10} {incr i} {
+            set unit [site_name $i $j]
+            set x [expr {$i * $pitch_x}]
+            set y [expr {$j * $pitch_y}]
+            array_mim [expr {$x + $array_unit_dx}] [expr {$y + $array_unit_dy}] [expr {$unit eq "D"}]
+
+            # Run the tab down to the unit's own track
+            set t [array_track_of $unit $j]
+            if {[regexp {^C[PN]} $unit]} {
+                set bottom [expr {[track_y $j 3] - 0.3}]
+            } else {
+                set bottom [expr {[track_y $j $t] - 0.3}]
+            }
+            set ty [track_y $j $t]
+            array_rect metal3 [expr {$x + $array_tab_x0}] $bottom \
+                [expr {$x + $array_tab_x1}] [expr {$y + $array_tab_top}]
+            array_rect via2 [expr {$x + $array_tab_x0 + 0.16}] [expr {$ty - 0.14}] \
+                [expr {$x + $array_tab_x1 - 0.16}] [expr {$ty + 0.14}]
+            set end [expr {$x + $array_tab_x1}]
+            if {![info exists array_track_end($j,$t)] || $array_track_end($j,$t) < $end} {
+                set array_track_end($j,$t) $end
+            }
+
+            if {$unit eq "D"} { continue }
+
+            # Drop the top plate onto its strip
+            set sy [expr {$y + [dict get $array_strip_y [array_top_net $unit]] + $array_strip_width / 2.0}]
+            array_rect via4 [expr {$x + 6.27}] [expr {$sy - 0.59}] [expr {$x + 9.27}] [expr {$sy + 0.59}]
+        }
+    }
+}
+
+# Draw the bottom-plate tracks of every row out to the left edge
+proc array_tracks {} {
+    global array_track_end array_spine_x0 array_spine_x1
+
+    for {set j 0} {$j <= 8} {incr j} {
+        set nets [row_tracks $j]
+        for {set t 0} {$t < [llength $nets]} {incr t} {
+            set ty [track_y $j $t]
+            set end $array_track_end($j,$t)
+            if {$t == 0} {
+                set center [expr {($array_spine_x0 + $array_spine_x1) / 2.0}]
+                set end [expr {$center + 0.3}]
+                array_rect via2 [expr {$center - 0.14}] [expr {$ty - 0.14}] \
+                    [expr {$center + 0.14}] [expr {$ty + 0.14}]
+            }
+            array_rect metal2 -2.0 [expr {$ty - 0.2}] $end [expr {$ty + 0.2}]
+        }
+    }
+
+    # Join the dummy tracks to the VSS rail
+    array_rect metal3 $array_spine_x0 -3.0 $array_spine_x1 [expr {[track_y 8 0] + 0.3}]
+}
+
+# Draw the met5 strips of rows 1 to 7 and the buses they end on
+proc array_top_plates {bus_bottom} {
+    global pitch_y array_strip_y array_strip_width array_strip_x0
+    global array_bus_x array_bus_width
+
+    foreach net {TP TN VIP VIN} {
+        set bx [dict get $array_bus_x $net]
+        set bx1 [expr {$bx + $array_bus_width}]
+        for {set j 1} {$j <= 7} {incr j} {
+            set y0 [expr {$j * $pitch_y + [dict get $array_strip_y $net]}]
+            set y1 [expr {$y0 + $array_strip_width}]
+            set cy [expr {($y0 + $y1) / 2.0}]
+            array_rect metal5 $array_strip_x0 $y0 $bx1 $y1
+            array_rect via4 [expr {$bx + 0.21}] [expr {$cy - 0.59}] [expr {$bx1 - 0.21}] [expr {$cy + 0.59}]
+        }
+        array_rect metal4 $bx [dict get $bus_bottom $net] $bx1 $y1
+    }
+}
+
+# Drop a via1 onto a narrow met1 strip, widening the met1 around it
+proc array_via1 {x0 y0 x1 y1} {
+    array_rect metal1 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
+    array_rect via1 $x0 $y0 $x1 $y1
+}
+
+# Connect a met2 bar at height cy to a top-plate bus
+proc array_bar_to_bus {net cy} {
+    global array_bus_x array_bus_width
+    set bx [dict get $array_bus_x $net]
+    array_rect via2 [expr {$bx + 0.15}] [expr {$cy - 0.14}] [expr {$bx + 0.43}] [expr {$cy + 0.14}]
+    array_rect metal3 [expr {$bx + 0.1}] [expr {$cy - 0.25}] [expr {$bx + 1.5}] [expr {$cy + 0.25}]
+    array_rect via3 [expr {$bx + 1.0}] [expr {$cy - 0.16}] [expr {$bx + 1.32}] [expr {$cy + 0.16}]
+}
+
+# Connect a met2 bar at height cy to a vertical met3 line starting at x0
+proc array_bar_to_line {x0 width cy} {
+    set cx [expr {$x0 + $width / 2.0}]
+    array_rect via2 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + 0.14}] [expr {$cy + 0.14}]
+}
+
+# Draw a met2 bar from x0 to x1 at height cy, height h
+proc array_bar {x0 x1 cy h} {
+    array_rect metal2 $x0 [expr {$cy - $h / 2.0}] $x1 [expr {$cy + $h / 2.0}]
+}
+
+# Find where a bar to a net ends on the side away from the devices
+proc array_net_reach {net} {
+    global array_bus_x array_line_x array_line_width
+    if {$net eq "VICM"} {
+        return [expr {[dict get $array_line_x VICM] + $array_line_width}]
+    }
+    return [expr {[dict get $array_bus_x $net] + 0.1}]
+}
+
+# Draw a horizontal substrate tap strip with its met1 run to x_end
+proc array_ptap {x0 x1 y0 x_end} {
+    array_rect psubdiff $x0 $y0 $x1 [expr {$y0 + 0.5}]
+    array_rect psubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    array_rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.08}] [expr {$x1 - 0.1}] [expr {$y0 + 0.42}]
+    array_rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.05}] $x_end [expr {$y0 + 0.45}]
+    array_strap_up $x_end [expr {$y0 + 0.25}]
+}
+
+# Draw a horizontal n-well tap strip with its met1 run to x_end
+proc array_ntap {x0 x1 y0 x_end} {
+    array_rect nsubdiff $x0 $y0 $x1 [expr {$y0 + 0.5}]
+    array_rect nsubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    array_rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.08}] [expr {$x1 - 0.1}] [expr {$y0 + 0.42}]
+    array_rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
+    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.05}] $x_end [expr {$y0 + 0.45}]
+    array_strap_up $x_end [expr {$y0 + 0.25}]
+}
+
+# Step a met1 strip ending at x_end up to the met3 supply line there
+proc array_strap_up {x_end cy} {
+    array_rect via1 [expr {$x_end - 0.8}] [expr {$cy - 0.13}] [expr {$x_end - 0.54}] [expr {$cy + 0.13}]
+    array_rect metal2 [expr {$x_end - 0.85}] [expr {$cy - 0.2}] $x_end [expr {$cy + 0.2}]
+    array_rect via2 [expr {$x_end - 0.38}] [expr {$cy - 0.14}] [expr {$x_end - 0.1}] [expr {$cy + 0.14}]
+}
+
+# Draw one switch_top at height yn, the NMOS below and the PMOS above in an
+# n-well, with its gates on the G1 (ON) and G2 (ONB) lines
+proc array_switch_top {cells yn a b} {
+    global array_switch_x array_link_x array_line_x array_line_width
+    global array_vss_x1 array_vdd_x1
+    set xn $array_switch_x
+    set xd [expr {$xn + 2.2}]
+    set xp [expr {$xn - 0.4}]
+    set xpd [expr {$xn + 1.6}]
+    set yp [expr {$yn + 4.6}]
+
+    # Place XN as four 4 um fingers and XND as two, both sides of XND on B
+    array_place [dict get $cells n16] $xn $yn
+    array_place [dict get $cells n8] $xd $yn
+
+    # Place XP and its dummy XPD, both sides of XPD on B
+    array_place [dict get $cells p2] $xp $yp
+    array_place [dict get $cells p1] $xpd $yp
+
+    # Join the alternating gate contacts of each NMOS
+    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn + 2.16}] [expr {$xn + 0.865}] [expr {$yn + 2.39}]
+    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn - 2.39}] [expr {$xn + 0.385}] [expr {$yn - 2.16}]
+    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn - 2.39}] [expr {$xn - 1.3}] [expr {$yn + 2.39}]
+    array_rect metal1 [expr {$xd + 0.095}] [expr {$yn + 2.16}] [expr {$xd + 1.3}] [expr {$yn + 2.39}]
+    array_rect metal1 [expr {$xd - 0.385}] [expr {$yn - 2.39}] [expr {$xd + 1.3}] [expr {$yn - 2.16}]
+    array_rect metal1 [expr {$xd + 0.9}] [expr {$yn - 2.39}] [expr {$xd + 1.3}] [expr {$yn + 2.39}]
+
+    # Land the PMOS gates for vias and give the unused pads their met1 area
+    array_rect metal1 [expr {$xp - 0.145}] [expr {$yp - 1.6}] [expr {$xp + 0.145}] [expr {$yp - 1.205}]
+    array_rect metal1 [expr {$xpd - 0.145}] [expr {$yp + 0.705}] [expr {$xpd + 0.145}] [expr {$yp + 1.1}]
+    array_rect metal1 [expr {$xp - 0.2}] [expr {$yp + 1.205}] [expr {$xp + 0.2}] [expr {$yp + 1.85}]
+    array_rect metal1 [expr {$xpd - 0.2}] [expr {$yp - 1.35}] [expr {$xpd + 0.2}] [expr {$yp - 0.705}]
+
+    # Strap the odd NMOS columns to A and the others to B
+    foreach k {-2 -1 0 1 2} {
+        set cx [expr {$xn + 0.48 * $k}]
+        if {$k % 2 == 0} { set cy [expr {$yn - 1.2}] } else { set cy [expr {$yn + 1.2}] }
+        array_via1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.35}]
+    }
+    foreach k {-1 0 1} {
+        set cx [expr {$xd + 0.48 * $k}]
+        set cy [expr {$yn - 1.2}]
+        array_via1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.35}]
+    }
+    array_rect via1 [expr {$xn - 1.63}] [expr {$yn - 0.13}] [expr {$xn - 1.37}] [expr {$yn + 0.13}]
+    array_rect via1 [expr {$xd + 0.97}] [expr {$yn + 2.02}] [expr {$xd + 1.23}] [expr {$yn + 2.28}]
+
+    # Strap the left side of XP to A, its right side and the dummy to B
+    array_via1 [expr {$xp - 0.37}] [expr {$yp - 0.63}] [expr {$xp - 0.11}] [expr {$yp - 0.37}]
+    foreach cx [list [expr {$xp + 0.24}] [expr {$xpd - 0.24}] [expr {$xpd + 0.24}]] {
+        array_via1 [expr {$cx - 0.13}] [expr {$yp + 0.17}] [expr {$cx + 0.13}] [expr {$yp + 0.43}]
+    }
+    array_rect via1 [expr {$xp - 0.13}] [expr {$yp + 1.5}] [expr {$xp + 0.13}] [expr {$yp + 1.76}]
+    array_rect via1 [expr {$xpd - 0.13}] [expr {$yp - 1.3}] [expr {$xpd + 0.13}] [expr {$yp - 1.04}]
+
+    # Run the NMOS bars out to their buses or lines
+    set bars [dict create \
+        A   [list [expr {$yn + 1.2}] 0.8 $a] \
+        B   [list [expr {$yn - 1.2}] 0.8 $b] \
+        ON  [list $yn 0.6 G1] \
+        ONB [list [expr {$yn + 2.15}] 0.5 G2]]
+    dict for {role bar} $bars {
+        lassign $bar cy h net
+        set link [dict get $array_link_x $role]
+        if {$net eq "G1" || $net eq "G2"} {
+            set x0 [expr {$role eq "ON" ? $xn - 1.7 : $xd + 0.9}]
+            set lx [dict get $array_line_x $net]
+            array_bar $x0 [expr {$lx + $array_line_width}] $cy $h
+            array_bar_to_line $lx $array_line_width $cy
+        } elseif {$net eq "VICM"} {
+            set lx [dict get $array_line_x VICM]
+            array_bar [expr {$xn - 1.2}] [expr {$lx + $array_line_width}] $cy $h
+            array_bar_to_line $lx $array_line_width $cy
+        } else {
+            array_bar [array_net_reach $net] [expr {$link + 0.4}] $cy $h
+            array_bar_to_bus $net $cy
+        }
+    }
+
+    # Draw the PMOS bars to the links
+    array_bar [expr {$xp - 0.42}] [expr {[dict get $array_link_x A] + 0.4}] [expr {$yp - 0.5}] 0.4
+    array_bar [expr {$xp + 0.06}] [expr {[dict get $array_link_x B] + 0.4}] [expr {$yp + 0.3}] 0.4
+    array_bar [expr {$xpd - 0.2}] [expr {[dict get $array_link_x ON] + 0.4}] [expr {$yp - 1.17}] 0.36
+    array_bar [expr {$xp - 0.2}] [expr {[dict get $array_link_x ONB] + 0.4}] [expr {$yp + 1.63}] 0.36
+
+    # Link each NMOS bar to its PMOS bar
+    foreach {role low high} [list A [expr {$yn + 1.2}] [expr {$yp - 0.5}] \
+            B [expr {$yn - 1.2}] [expr {$yp + 0.3}] \
+            ON $yn [expr {$yp - 1.17}] \
+            ONB [expr {$yn + 2.15}] [expr {$yp + 1.63}]] {
+        set lx [dict get $array_link_x $role]
+        array_rect metal3 $lx [expr {min($low, $high) - 0.2}] [expr {$lx + 0.4}] [expr {max($low, $high) + 0.2}]
+        array_bar_to_line $lx 0.4 $low
+        array_bar_to_line $lx 0.4 $high
+    }
+
+    # Tap the substrate below and the n-well above
+    array_rect nwell [expr {$xn - 1.4}] [expr {$yp - 1.7}] [expr {$xn + 2.6}] [expr {$yp + 2.75}]
+    array_ptap [expr {$xn - 1.8}] [expr {$xd + 1.4}] [expr {$yn - 3.35}] $array_vss_x1
+    array_ntap [expr {$xn - 1.1}] [expr {$xn + 2.3}] [expr {$yp + 1.95}] $array_vdd_x1
+}
+
+# Draw one reset NMOS at height yr between a top-plate net and VICM
+proc array_reset {cell yr net} {
+    global array_switch_x array_line_x array_line_width array_vss_x1
+    set xr $array_switch_x
+
+    array_place $cell $xr $yr
+
+    # Land the gate below the device and enlarge the unused pad above
+    array_rect metal1 [expr {$xr - 0.145}] [expr {$yr + 1.16}] [expr {$xr + 0.145}] [expr {$yr + 1.55}]
+    array_rect metal1 [expr {$xr - 0.2}] [expr {$yr - 1.8}] [expr {$xr + 0.2}] [expr {$yr - 1.16}]
+    array_rect via1 [expr {$xr - 0.13}] [expr {$yr - 1.75}] [expr {$xr + 0.13}] [expr {$yr - 1.49}]
+
+    # Strap source and drain
+    array_via1 [expr {$xr - 0.37}] [expr {$yr - 0.71}] [expr {$xr - 0.11}] [expr {$yr - 0.45}]
+    array_via1 [expr {$xr + 0.11}] [expr {$yr + 0.45}] [expr {$xr + 0.37}] [expr {$yr + 0.71}]
+
+    # Run the bars to the bus, VICM and RST
+    set cy [expr {$yr - 0.58}]
+    array_bar [array_net_reach $net] [expr {$xr - 0.06}] $cy 0.45
+    array_bar_to_bus $net $cy
+    set vicm [dict get $array_line_x VICM]
+    set cy [expr {$yr + 0.58}]
+    array_bar [expr {$xr + 0.06}] [expr {$vicm + $array_line_width}] $cy 0.45
+    array_bar_to_line $vicm $array_line_width $cy
+    set g1 [dict get $array_line_x G1]
+    set cy [expr {$yr - 1.62}]
+    array_bar [expr {$xr - 0.2}] [expr {$g1 + $array_line_width}] $cy 0.36
+    array_bar_to_line $g1 $array_line_width $cy
+
+    # Tap the substrate
+    array_ptap [expr {$xr - 1.0}] [expr {$xr + 1.0}] [expr {$yr - 2.7}] $array_vss_x1
+}
+
+# Draw the top-plate switches, the resets and their vertical lines
+proc array_switches {} {
+    global array_line_x array_line_width array_vss_x0 array_vss_x1 array_vdd_x0 array_vdd_x1
+
+    set cells [dict create]
+    foreach {key type w nf} {n16 nfet 4 4 n8 nfet 4 2 p2 pfet 2 1 p1 pfet 1 1 n2 nfet 2 1} {
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l 0.15 nf $nf guard 0]
+    }
+
+    # Place XRTP, XRTN, XRIP and XRIN nearest the RST rail
+    set yr 4.0
+    foreach net {TP TN VIP VIN} {
+        array_reset [dict get $cells n2] $yr $net
+        set yr [expr {$yr + 5.0}]
+    }
+
+    # Place XP1P and XP1N on the P1 segments of G1 and G2, then XP2P and XP2N
+    array_switch_top $cells 26.0 VICM TP
+    array_switch_top $cells 38.0 VICM TN
+    array_switch_top $cells 50.0 TP VIP
+    array_switch_top $cells 62.0 TN VIN
+
+    # Draw the vertical lines
+    set vicm [dict get $array_line_x VICM]
+    set g1 [dict get $array_line_x G1]
+    set g2 [dict get $array_line_x G2]
+    array_rect metal3 $vicm 4.2 [expr {$vicm + $array_line_width}] 39.8
+    array_rect metal3 $g1 -0.1 [expr {$g1 + $array_line_width}] 17.7
+    array_rect metal3 $g1 25.5 [expr {$g1 + $array_line_width}] 38.5
+    array_rect metal3 $g1 49.5 [expr {$g1 + $array_line_width}] 62.5
+    array_rect metal3 $g2 27.7 [expr {$g2 + $array_line_width}] 40.6
+    array_rect metal3 $g2 51.7 [expr {$g2 + $array_line_width}] 64.6
+    array_rect metal3 $array_vss_x0 -3.0 $array_vss_x1 59.3
+    array_rect metal3 $array_vdd_x0 -0.1 $array_vdd_x1 69.1
+
+    # Bring RST and VDD up under the VSS rail on met2
+    foreach {x0 x1 bottom} [list $g1 [expr {$g1 + $array_line_width}] -8.0 \
+            [expr {$array_vdd_x0 + 0.2}] [expr {$array_vdd_x1 - 0.2}] -6.0] {
+        set cx [expr {($x0 + $x1) / 2.0}]
+        array_rect metal2 $x0 $bottom $x1 0.3
+        array_rect via2 [expr {$cx - 0.14}] 0.0 [expr {$cx + 0.14}] 0.28
+    }
+    set cx [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}]
+    array_rect via2 [expr {$cx - 0.14}] -5.14 [expr {$cx + 0.14}] -4.86
+
+    # Label the gate and common-mode ports
+    port_label VICM metal3 $vicm 20.0 [expr {$vicm + $array_line_width}] 21.0
+    port_label P1 metal3 $g1 31.0 [expr {$g1 + $array_line_width}] 32.0
+    port_label P1B metal3 $g2 33.0 [expr {$g2 + $array_line_width}] 34.0
+    port_label P2 metal3 $g1 55.0 [expr {$g1 + $array_line_width}] 56.0
+    port_label P2B metal3 $g2 57.0 [expr {$g2 + $array_line_width}] 58.0
+}
+
+# Draw the array part of cap_array: units, tracks, top plates, switches, rails
+proc draw_array {} {
+    global array_track_end array_bus_x array_bus_width array_vdd_x1
+    array unset array_track_end
+
+    # Draw the units
+    array_units
+    array_tracks
+
+    # Draw the top plates down to the switches
+    array_top_plates {TP 3.0 TN 8.0 VIP 13.0 VIN 18.0}
+    array_switches
+
+    # Run the rails below the array
+    array_rect metal3 -2.0 -3.0 $array_vdd_x1 -1.0
+    array_rect metal3 -2.0 -6.0 $array_vdd_x1 -4.0
+    array_rect metal2 -2.0 -8.0 $array_vdd_x1 -7.6
+
+    # Label the summing nodes on their buses
+    foreach net {VIP VIN} {
+        set bx [dict get $array_bus_x $net]
+        port_label $net metal4 $bx 100.0 [expr {$bx + $array_bus_width}] 101.0
+    }
+}
+
+# Switch column
+
+# Column geometry in um. The groups of element k form a pair, XBPk to the
+# right of the pair's centre and XBNk mirrored to its left, so both share
+# one n-well in the middle. Inside a group u runs from the pair's centre
+# outwards: p-channel column, BOTTOM spine, n-channel column. The spine is
+# wide because the native device's thick oxide must stay 0.7 um from the
+# n-well.
+set switch_pair_pitch 7.3
+set switch_pair_half 3.65
+set switch_first_pair -4.85
+set switch_pmos_edge 1.035
+set switch_nmos_edge 2.195
+set switch_well_half 1.245
+
+# Heights in um above the row's lower edge: three device levels (out, then
+# the two reference switches) and the n tap; the p tap lies under track 0
+set switch_level_out 8.0
+set switch_level_low 12.9
+set switch_level_high 17.8
+set switch_ntap_y 22.28
+set switch_well_bottom 7.5
+set switch_well_top 22.67
+
+# Buses on met3 over the groups, centres in um. The clock and reference
+# buses keep clear of every BOTTOM spine, and only the two groups of the
+# third pair (row 4) run their BOTTOM wires under buses.
+set switch_buses {P2D -14.75 P2DB -15.75 REFP -16.75 REFN -18.8 VOP -19.8 VON -21.0 VDD -12.65 VSS -11.65}
+set switch_bus_width 0.6
+set switch_bus_top 185.2
+set switch_left -23.05
+
+# Round a coordinate to the 5 nm grid
+proc switch_snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# Paint a rectangle from two corners in any order
+proc switch_rect {layer x0 y0 x1 y1} {
+    set left [switch_snap [expr {min($x0, $x1)}]]
+    set right [switch_snap [expr {max($x0, $x1)}]]
+    set bottom [switch_snap [expr {min($y0, $y1)}]]
+    set top [switch_snap [expr {max($y0, $y1)}]]
+    rect $layer $left $bottom $right $top
+}
+
+# Queue a via, so that it is painted after every wire it joins
+proc switch_via {level x y {along y}} {
+    global switch_vias
+    lappend switch_vias [list $level $x $y $along]
+}
+
+# Paint the queued vias with their metal pads
+proc switch_paint_vias {} {
+    global switch_vias
+    foreach via $switch_vias {
+        lassign $via level x y along
+        switch $level {
+            1 {
+                if {$along eq "y"} {
+                    switch_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+                } else {
+                    switch_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                }
+                switch_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+                switch_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            2 {
+                switch_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+                switch_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+                switch_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+            3 {
+                switch_rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+                switch_rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+                switch_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+        }
+    }
+    set switch_vias {}
+}
+
+# Draw a met2 line 0.32 um wide along y
+proc switch_line {y x0 x1} {
+    switch_rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+}
+
+# Make one device cell of each kind and note where its channel lies
+proc switch_cell {device w l gate} {
+    global switch_cells
+    set key $device,$w,$l,$gate
+    if {[info exists switch_cells($key)]} { return $switch_cells($key) }
+
+    # Draw only the gate contact the wiring uses, no guard ring
+    set top [expr {$gate eq "top"}]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+        w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
+
+    # Find the channel and the cell's extent in internal units
+    set channel [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt
+        nfet_03v3_nvt nnmos} $device]
+    magic::pushstack $name
+    select top cell
+    set extent [box values]
+    select clear
+    box values {*}$extent
+    select area $channel
+    set gate_box [select bbox]
+    select clear
+    magic::popstack
+
+    set switch_cells($key) [list $name $extent $gate_box]
+    return $switch_cells($key)
+}
+
+# Place a device with its channel centred on x and starting at y
+proc switch_device {device w l gate x y} {
+    lassign [switch_cell $device $w $l $gate] name extent gate_box
+    set centre [expr {([lindex $gate_box 0] + [lindex $gate_box 2]) / 2}]
+    set llx [expr {round($x * 200) - $centre + [lindex $extent 0]}]
+    set lly [expr {round($y * 200) - [lindex $gate_box 1] + [lindex $extent 1]}]
+    box values $llx $lly $llx $lly
+    getcell $name
+}
+
+# Draw one switch group as a column pair of devices per level
+#   xc, side: the pair's centre and +1 (right) or -1 (left, mirrored)
+#   base: the row's lower edge
+#   levels: {bottom pmos w l nmos w l nmos_top terminal_y} per level, or
+#   {pmos_y nmos_y} where the outer terminals differ
+#   spine: {bottom top via_y ...} of the BOTTOM net in absolute y
+proc switch_group {xc side base levels spine} {
+    global switch_pmos_edge switch_nmos_edge
+
+    foreach level $levels {
+        lassign $level bottom pdevice pw pl ndevice nw nl ntop terminal
+        set bottom [expr {$base + $bottom}]
+        set ntop [expr {$base + $ntop}]
+        lassign $terminal pterminal nterminal
+        if {$nterminal eq ""} { set nterminal $pterminal }
+        set pterminal [expr {$base + $pterminal}]
+        set nterminal [expr {$base + $nterminal}]
+
+        # Place the p-channel device, gate contact below
+        set up [expr {$switch_pmos_edge - $pl / 2.0 - 0.26}]
+        set xp [expr {$xc + $side * $up}]
+        switch_device $pdevice $pw $pl bottom $xp $bottom
+        set outer [expr {$xc + $side * ($up - $pl / 2.0 - 0.145)}]
+        set ptop [expr {$bottom + $pw}]
+        switch_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] [expr {$outer + 0.115}] [expr {max($ptop, $bottom + 2.0)}]
+        switch_rect metal1 [expr {$xp - 0.16}] [expr {$bottom - 0.405}] [expr {$xp + 0.16}] [expr {$bottom - 0.145}]
+        switch_via 1 $outer $pterminal
+        switch_via 1 $xp [expr {$bottom - 0.275}] x
+
+        # Place the n-channel device, gate contact above
+        set un [expr {$switch_nmos_edge + $nl / 2.0 + 0.26}]
+        set xn [expr {$xc + $side * $un}]
+        set nbottom [expr {$ntop - $nw}]
+        switch_device $ndevice $nw $nl top $xn $nbottom
+        set outer [expr {$xc + $side * ($un + $nl / 2.0 + 0.145)}]
+        switch_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
+        switch_rect metal1 [expr {$xn - 0.16}] [expr {$ntop + 0.145}] [expr {$xn + 0.16}] [expr {$ntop + 0.405}]
+        switch_via 1 $outer $nterminal
+        switch_via 1 $xn [expr {$ntop + 0.275}] x
+    }
+
+    # Join the inner sides of both columns in one spine
+    set spine_x [expr {$xc + $side * ($switch_pmos_edge + $switch_nmos_edge) / 2.0}]
+    set half [expr {($switch_nmos_edge - $switch_pmos_edge) / 2.0 + 0.03}]
+    lassign $spine spine_bottom spine_top
+    switch_rect metal1 [expr {$spine_x - $half}] $spine_bottom [expr {$spine_x + $half}] $spine_top
+    foreach y [lrange $spine 2 end] {
+        switch_via 1 $spine_x $y
+    }
+    return $spine_x
+}
+
+# Give the x of a group's gate contact in column pmos or nmos
+proc switch_gate_x {xc side column l} {
+    global switch_pmos_edge switch_nmos_edge
+    if {$column eq "pmos"} {
+        return [expr {$xc + $side * ($switch_pmos_edge - $l / 2.0 - 0.26)}]
+    }
+    return [expr {$xc + $side * ($switch_nmos_edge + $l / 2.0 + 0.26)}]
+}
+
+# Draw the n-well and its tap across a pair's p-channel columns
+proc switch_well {xc base well_bottom} {
+    global switch_well_half switch_ntap_y switch_well_top
+    switch_rect nwell [expr {$xc - $switch_well_half}] [expr {$base + $well_bottom}] \
+        [expr {$xc + $switch_well_half}] [expr {$base + $switch_well_top}]
+    set y [expr {$base + $switch_ntap_y}]
+    switch_rect nsd [expr {$xc - 1.0}] [expr {$y - 0.21}] [expr {$xc + 1.0}] [expr {$y + 0.21}]
+    switch_rect locali [expr {$xc - 0.95}] [expr {$y - 0.125}] [expr {$xc + 0.95}] [expr {$y + 0.125}]
+    switch_rect nsc [expr {$xc - 0.85}] [expr {$y - 0.085}] [expr {$xc + 0.85}] [expr {$y + 0.085}]
+    switch_rect metal1 [expr {$xc - 0.35}] [expr {$y - 0.16}] [expr {$xc + 0.35}] [expr {$y + 0.16}]
+    switch_rect mcon [expr {$xc - 0.29}] [expr {$y - 0.085}] [expr {$xc + 0.29}] [expr {$y + 0.085}]
+    switch_via 1 $xc $y
+}
+
+# Draw row j's p tap under track 0 from x0 to x1, joined to it at the given x
+proc switch_ptap {j x0 x1 contacts} {
+    set y [track_y $j 0]
+    switch_rect psd $x0 [expr {$y - 0.225}] $x1 [expr {$y + 0.225}]
+    switch_rect locali [expr {$x0 + 0.05}] [expr {$y - 0.125}] [expr {$x1 - 0.05}] [expr {$y + 0.125}]
+    switch_rect psc [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
+    foreach x $contacts {
+        switch_rect metal1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+        switch_rect mcon [expr {$x - 0.14}] [expr {$y - 0.085}] [expr {$x + 0.14}] [expr {$y + 0.085}]
+        switch_via 1 $x $y
+    }
+}
+
+# Give the x of a bus's centre
+proc switch_bus_x {net} {
+    global switch_buses
+    return [dict get $switch_buses $net]
+}
+
+# Run a met2 line across the row from x1 and drop a via on its bus
+proc switch_to_bus {net y x1} {
+    global switch_left
+    switch_line $y [expr {$switch_left + 0.1}] $x1
+    switch_via 2 [switch_bus_x $net] $y
+}
+
+# List row j's elements in track order; the first pair sits nearest the array
+proc switch_elements {j} {
+    set elements {}
+    foreach net [row_tracks $j] {
+        if {[regexp {^B[PN](\d+)$} $net -> element] && [lsearch $elements $element] < 0} {
+            lappend elements $element
+        }
+    }
+    return $elements
+}
+
+# Draw the groups of one row of elements
+proc switch_row {j} {
+    global pitch_y switch_first_pair switch_pair_pitch switch_pair_half
+    global switch_level_out switch_level_low switch_level_high switch_well_bottom
+    global switch_ntap_y
+    set base [expr {$j * $pitch_y}]
+    set tracks [row_tracks $j]
+    set elements [switch_elements $j]
+    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
+
+    # Levels: out switch, then REFN and REFP switches, swapped on the N side
+    # so that each local gate line joins pads at one height
+    set out [list $switch_level_out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 \
+        [expr {$switch_level_out + 2.5}]]
+    set low $switch_level_low
+    set high $switch_level_high
+    set p_levels [list \
+        [concat $out [expr {$switch_level_out + 0.4}]] \
+        [list $low pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$low + 2.0}] [expr {$low + 0.5}]] \
+        [list $high pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$high + 2.0}] [expr {$high + 0.5}]]]
+    set n_levels [list \
+        [concat $out [expr {$switch_level_out + 1.2}]] \
+        [list $low pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$low + 2.0}] [expr {$low + 1.3}]] \
+        [list $high pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$high + 2.0}] [expr {$high + 1.3}]]]
+
+    set pair 0
+    foreach element $elements {
+        set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
+
+        # Place the element's P group right of the pair centre, N group left
+        foreach side {1 -1} net [list BP$element BN$element] levels [list $p_levels $n_levels] {
+            set track [lsearch $tracks $net]
+            set track_y [track_y $j $track]
+            set top [expr {$base + ($side > 0 ? $high + 4.0 : $high + 2.0)}]
+            set spine_x [switch_group $xc $side $base $levels \
+                [list [expr {$track_y - 0.2}] $top $track_y]]
+
+            # Continue the bottom-plate track to the group's spine
+            switch_rect metal2 [expr {$spine_x - 0.2}] [expr {$track_y - 0.2}] -1.0 [expr {$track_y + 0.2}]
+        }
+
+        # Join the gates of both groups on local lines
+        foreach y [list [expr {$low - 0.275}] [expr {$high - 0.275}]] \
+                net [list ENB$element EPB$element] {
+            set x0 [switch_gate_x $xc -1 pmos 0.15]
+            set x1 [switch_gate_x $xc 1 pmos 0.15]
+            switch_line [expr {$base + $y}] [expr {$x0 - 0.2}] [expr {$x1 + 0.2}]
+            port_label $net metal2 [expr {$xc - 0.1}] [expr {$base + $y - 0.1}] \
+                [expr {$xc + 0.1}] [expr {$base + $y + 0.1}]
+        }
+        foreach y [list [expr {$low + 2.275}] [expr {$high + 2.275}]] \
+                net [list EN$element EP$element] {
+            set x0 [switch_gate_x $xc -1 nmos 0.15]
+            set x1 [switch_gate_x $xc 1 nmos 0.15]
+            switch_line [expr {$base + $y}] [expr {$x0 - 0.2}] [expr {$x1 + 0.2}]
+            port_label $net metal2 [expr {$xc - 0.1}] [expr {$base + $y - 0.1}] \
+                [expr {$xc + 0.1}] [expr {$base + $y + 0.1}]
+        }
+
+        switch_well $xc $base $switch_well_bottom
+        incr pair
+    }
+
+    # Run the shared lines to their buses
+    foreach net {P2DB VOP VON P2D REFN REFP REFP REFN VDD} \
+            y [list [expr {$switch_level_out - 0.275}] \
+                [expr {$switch_level_out + 0.4}] [expr {$switch_level_out + 1.2}] \
+                [expr {$switch_level_out + 2.775}] [expr {$low + 0.5}] [expr {$low + 1.3}] \
+                [expr {$high + 0.5}] [expr {$high + 1.3}] $switch_ntap_y] {
+        switch_to_bus $net [expr {$base + $y}] $right
+    }
+}
+
+# Draw the reset inverter and the output ties in row 0
+proc switch_reset {} {
+    global switch_first_pair switch_pair_pitch switch_pair_half
+    global switch_level_out switch_level_low switch_well_bottom switch_ntap_y
+    set out $switch_level_out
+    set low $switch_level_low
+    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
+
+    # Place the ties, VOP right of each pair centre and VON left
+    foreach pair {0 1} {
+        set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
+        foreach side {1 -1} y [list [expr {$out + 1.2}] [expr {$out + 2.0}]] {
+            set level [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 \
+                [expr {$out + 2.5}] [expr {$out + 0.4}]]
+            switch_group $xc $side 0 [list $level] [list $out [expr {$out + 4.0}] $y]
+        }
+        switch_well $xc 0 $switch_well_bottom
+    }
+
+    # Place the inverter in the third pair's right half; its spine is RST
+    # and runs down to the RST rail below the array
+    set xc [expr {$switch_first_pair - 2 * $switch_pair_pitch}]
+    set level [list $low pfet_01v8 2 0.15 nfet_01v8 1 0.15 [expr {$low + 2.0}] [list [expr {$low + 0.5}] [expr {$low + 1.3}]]]
+    set spine_x [switch_group $xc 1 0 [list $level] [list -7.95 [expr {$low + 2.0}] -7.8 [expr {$out + 2.775}]]]
+    switch_well $xc 0 [expr {$low - 0.6}]
+
+    # Join RST_N from the ties' and the inverter's gates on a met3 jumper
+    set jumper [expr {$xc - 2.9}]
+    switch_rect metal3 [expr {$jumper - 0.2}] [expr {$out - 0.45}] [expr {$jumper + 0.2}] [expr {$low + 2.45}]
+    set tie_gate [switch_gate_x $switch_first_pair 1 pmos 0.35]
+    switch_line [expr {$out - 0.275}] [expr {$jumper - 0.2}] [expr {$tie_gate + 0.2}]
+    switch_line [expr {$low - 0.275}] [expr {$jumper - 0.2}] [expr {[switch_gate_x $xc 1 pmos 0.15] + 0.2}]
+    switch_line [expr {$low + 2.275}] [expr {$jumper - 0.2}] [expr {[switch_gate_x $xc 1 nmos 0.15] + 0.2}]
+    foreach y [list [expr {$out - 0.275}] [expr {$low - 0.275}] [expr {$low + 2.275}]] {
+        switch_via 2 $jumper $y
+    }
+    port_label RST_N metal2 [expr {$jumper + 0.4}] [expr {$out - 0.375}] \
+        [expr {$jumper + 0.6}] [expr {$out - 0.175}]
+
+    # Run RST from the inverter to the ties' n-channel gates
+    switch_line [expr {$out + 2.775}] [expr {$spine_x - 0.2}] \
+        [expr {[switch_gate_x $switch_first_pair 1 nmos 0.65] + 0.2}]
+
+    # Run VCM along the ties' outer terminals
+    set vcm_left [expr {$switch_first_pair - $switch_pair_pitch - $switch_pair_half + 0.4}]
+    set y [expr {$out + 0.4}]
+    switch_line $y $vcm_left [expr {$switch_first_pair + $switch_pair_half - 0.4}]
+    port_label VCM metal2 [expr {$vcm_left + 0.1}] [expr {$y - 0.1}] [expr {$vcm_left + 0.3}] [expr {$y + 0.1}]
+
+    # Run the ties' outputs and the inverter's supplies to the buses
+    foreach net {VOP VON VDD VSS VDD} \
+            y [list [expr {$out + 1.2}] [expr {$out + 2.0}] [expr {$low + 0.5}] [expr {$low + 1.3}] $switch_ntap_y] {
+        switch_to_bus $net $y $right
+    }
+}
+
+# Draw the buses, the tracks' shared nets and the rails below the array
+proc switch_buses {} {
+    global switch_buses switch_bus_width switch_bus_top switch_left
+    global switch_first_pair switch_pair_pitch
+    set half [expr {$switch_bus_width / 2.0}]
+    set left $switch_left
+
+    # Draw the buses; VSS joins its rail, VDD crosses it on met4
+    foreach {net x} $switch_buses {
+        set bottom [expr {$net eq "VSS" ? -2.0 : ($net eq "VDD" ? -0.56 : 0.0)}]
+        switch_rect metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] $switch_bus_top
+        port_label $net metal3 [expr {$x - 0.2}] 20.0 [expr {$x + 0.2}] 20.4
+    }
+    set x [switch_bus_x VDD]
+    switch_rect metal4 [expr {$x - $half}] -5.35 [expr {$x + $half}] -0.1
+    switch_via 3 $x -0.3
+    switch_via 3 $x -5.0
+
+    # Run track 0 of every row and tracks 1 and 2 of the inner rows; tap
+    # the substrate under every track 0
+    set contacts {}
+    foreach pair {0 1 2} {
+        set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
+        lappend contacts [expr {$xc - 2.95}] [expr {$xc + 2.95}]
+    }
+    for {set j 0} {$j <= 8} {incr j} {
+        switch_ptap $j [expr {$left + 0.1}] -1.35 $contacts
+        set nets [expr {$j == 0 || $j == 8 ? {VSS} : {VSS VOP VON}}]
+        foreach net $nets track {0 1 2} {
+            if {$net eq ""} { continue }
+            set y [track_y $j $track]
+            set x [switch_bus_x $net]
+            switch_rect metal2 [expr {$left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
+            switch_via 2 $x $y
+        }
+    }
+
+    # Draw the rails from the column's left edge to the array
+    switch_rect metal3 $left -3.0 0.0 -1.0
+    switch_rect metal3 $left -6.0 0.0 -4.0
+    switch_rect metal2 $left -8.0 0.0 -7.6
+}
+
+# Draw the switch column left of the array
+proc draw_switches {} {
+    global switch_vias
+    set switch_vias {}
+
+    for {set j 1} {$j <= 7} {incr j} {
+        switch_row $j
+    }
+    switch_reset
+    switch_buses
+    switch_paint_vias
+}
+
+# Draw the block and write its GDS; any error leaves no GDS and a failed exit
+drc off
+load cap_array -silent
+if {[catch {
+    draw_switches
+    draw_array
+    select top cell
+    puts "layout: cap_array [box width] x [box height] (internal units)"
+    gds write build/gds/cap_array.gds
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+quit -noprompt
