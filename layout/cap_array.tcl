@@ -219,6 +219,17 @@ proc array_tracks {} {
         }
     }
 
+    # Shield the channels of rows 1 to 7 with a met4 sheet on VSS, because
+    # a track's coupling to the strips and plates above it grows with its
+    # length and becomes an element error (0.05% of a unit unshielded)
+    for {set j 1} {$j <= 7} {incr j} {
+        set y0 [expr {[track_y $j 0] - 0.5}]
+        set y1 [expr {[track_y $j 8] + 0.5}]
+        array_rect metal4 0.0 $y0 [expr {$array_spine_x1 + 0.1}] $y1
+        array_rect via3 [expr {$array_spine_x0 + 0.34}] [expr {$y0 + 0.5}] \
+            [expr {$array_spine_x0 + 0.66}] [expr {$y0 + 0.82}]
+    }
+
     # Join the dummy tracks to the VSS rail
     array_rect metal3 $array_spine_x0 -3.0 $array_spine_x1 [expr {[track_y 8 0] + 0.3}]
 }
