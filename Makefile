@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/dwa_encoder.sv rtl/dwa_encoder_cosim.sv
-STIMULI := $(addprefix $(BUILD)/stimulus/,codes.sp stream.sp settle.sp power.sp startup.sp testmode.sp)
+STIMULI := $(addprefix $(BUILD)/stimulus/,codes.sp stream.sp settle.sp power.sp startup.sp testmode.sp array.sp)
 STREAM := tests/cases/stream_1khz_m3dbfs.txt
 PACKAGES := $(BUILD)/python-packages.stamp
 SIM := $(BUILD)/signoff/snowfield_dac.sim
@@ -18,9 +18,13 @@ CROSSINGS := fast_low_supply slow_high_supply slow_low_passives fast_high_passiv
 CROSSING_BENCHES := opamp noise clocks switches startup settle
 CROSSING_JOBS ?= 2
 
-.PHONY: all cosim stimuli stream stream-plot plot-stream noise-plot test signoff crossings clean
+# the drawn array, and the Python that has KLayout for its picture
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-all: cosim stimuli
+.PHONY: all cosim stimuli layout layout-plot stream stream-plot plot-stream noise-plot test signoff crossings clean
+
+all: cosim stimuli layout
 
 # install what the Python steps import, the bench scripts that signoff runs among them
 $(PACKAGES): requirements.txt
@@ -38,6 +42,20 @@ $(BUILD)/cosim/dwa_encoder.so: $(RTL)
 		|| { tail -20 vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 	@echo "cosim: built $@"
+
+# draw the array; Magic writes the GDS, never committed
+layout: $(BUILD)/gds/cap_array.gds
+
+$(BUILD)/gds/cap_array.gds: layout/cap_array.tcl
+	mkdir -p $(BUILD)/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_array.tcl > $(BUILD)/gds/magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/magic.log; exit 1; }
+	test -s $@ || { tail -20 $(BUILD)/gds/magic.log; echo "layout: Magic wrote no $@"; exit 1; }
+	@echo "layout: built $@"
+
+# picture of the drawn array for the documentation
+layout-plot: layout
+	PYTHONPATH=. $(PYTHON_EXE) -m snowfield.layout_picture $(BUILD)/gds/cap_array.gds doc/cap_array.png
 
 # write the bench stimuli
 stimuli: $(STIMULI)

@@ -34,8 +34,6 @@ XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps
 XREFP REFP BOTTOM HIGH HIGHB VDD VSS switch_refp
 XREFN REFN BOTTOM LOW LOWB VDD VSS switch_refn
 XOUT OUT BOTTOM P2D P2DB VDD VSS switch_out
-CPLATE BOTTOM VSS 5f $ estimated wire load: 14.3 um met3 plate over field, 204 um2 at 12.4 aF/um2 plus 57 um edge at 41 aF/um
-CWIRE BOTTOM VSS 5f $ estimated wire load: 50 um of met2 to the switches at 0.1 fF/um
 .ends unit_bottom
 
 .subckt cap_array VDD VSS VIP VIN VOP VON REFP REFN VICM VCM RST_N P1 P1B P2 P2B P2D P2DB EP0 EP1 EP2
@@ -64,14 +62,6 @@ XP1P VICM TP P1 P1B VDD VSS switch_top $ 130 ohm, fifteen units settle in 25 ns
 XP2P TP VIP P2 P2B VDD VSS switch_top $ as XP1P, dummies on the summing node
 XP1N VICM TN P1 P1B VDD VSS switch_top $ as XP1P
 XP2N TN VIN P2 P2B VDD VSS switch_top $ as XP2P
-
-* Load the shared nodes with estimated wiring
-CTP TP VSS 30f $ estimated wire load: 350 um of met4 over the fifteen units at 0.08 fF/um
-CTN TN VSS 30f $ estimated wire load: as CTP
-CIP VIP VSS 16f $ estimated wire load: 200 um of met4 joining the feedback-unit top plates at 0.08 fF/um
-CIN VIN VSS 16f $ estimated wire load: as CIP
-COP VOP VSS 75f $ estimated wire load: fifteen feedback-unit met3 plates at 4.9 fF, the bus itself is loaded in dac_core
-CON VON VSS 75f $ estimated wire load: as COP
 
 * Place the P side units
 XCP0 TP BP0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.400 pF unit
