@@ -37,47 +37,6 @@ set pitch_y 23.0
 set track_pitch 0.8
 set track_width 0.4
 
-# Paint one rectangle, corners in um
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Label a port on a drawn shape of the top cell
-proc port_label {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-# Name the unit at site (i, j), dummies of the ring included
-proc site_name {i j} {
-    global pattern
-    if {$i < 1 || $i > 9 || $j < 1 || $j > 7} { return D }
-    return [lindex $pattern [expr {7 - $j}] [expr {$i - 1}]]
-}
-
-# Give the bottom-plate nets of row j in track order
-proc row_tracks {j} {
-    if {$j == 0 || $j == 8} { return {VSS} }
-    set tracks {VSS VOP VON}
-    for {set i 1} {$i <= 9} {incr i} {
-        set unit [site_name $i $j]
-        if {[regexp {^C([PN])(\d+)$} $unit -> side element]} {
-            lappend tracks B$side$element
-        }
-    }
-    return $tracks
-}
-
-# Centre of track t of row j in um
-proc track_y {j t} {
-    global pitch_y track_pitch
-    return [expr {$j * $pitch_y + 0.8 + $track_pitch * $t}]
-}
-
-# Matrix, top-plate wiring and top-plate switches
-
 # Capacitor centre within its site, which leaves the met3 plate 7.8 to
 # 22.2 um above the site's bottom edge
 set array_unit_dx 7.77
@@ -101,7 +60,7 @@ set array_bus_width 1.6
 set array_spine_x0 188.0
 set array_spine_x1 189.0
 
-# Switch column, left to right: devices, links inside each switch, lines
+# Top-plate switches, left to right: devices, links inside each switch, lines
 set array_switch_x 202.0
 set array_link_x {A 206.0 B 206.8 ON 207.6 ONB 208.4}
 set array_line_x {VICM 209.5 G1 210.5 G2 211.5}
@@ -111,9 +70,137 @@ set array_vss_x1 213.5
 set array_vdd_x0 214.0
 set array_vdd_x1 215.0
 
-# Paint one rectangle with coordinates rounded to the database grid
+# Switch column geometry in um. The groups of element k form a pair, XBPk to
+# the right of the pair's centre and XBNk mirrored to its left, so both share
+# one n-well in the middle. Inside a group u runs from the pair's centre
+# outwards: p-channel column, BOTTOM spine, n-channel column. The spine is
+# wide because the native device's thick oxide must stay 0.7 um from the
+# n-well.
+set switch_pair_pitch 7.3
+set switch_pair_half 3.65
+set switch_first_pair -4.85
+set switch_pmos_edge 1.035
+set switch_nmos_edge 2.195
+set switch_well_half 1.245
+
+# Heights in um above the row's lower edge: three device levels (out, then
+# the two reference switches) and the n tap; the p tap lies under track 0
+set switch_level_out 8.0
+set switch_level_low 12.9
+set switch_level_high 17.8
+set switch_ntap_y 22.28
+set switch_well_bottom 7.5
+set switch_well_top 22.67
+
+# Buses on met3 over the groups, centres in um. The clock and reference
+# buses keep clear of every BOTTOM spine, and only the two groups of the
+# third pair (row 4) run their BOTTOM wires under buses.
+set switch_buses {P2D -14.75 P2DB -15.75 REFP -16.75 REFN -18.8 VOP -19.8 VON -21.0 VDD -12.65 VSS -11.65}
+set switch_bus_width 0.6
+set switch_bus_top 185.2
+set switch_left -23.05
+
+# Paint a rectangle from two corners in any order, snapped to the 5 nm grid
 proc array_rect {layer x0 y0 x1 y1} {
-    rect $layer [format %.3f $x0] [format %.3f $y0] [format %.3f $x1] [format %.3f $y1]
+    set corners {}
+    foreach value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
+            [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {
+        lappend corners [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+    }
+    box {*}$corners
+    paint $layer
+}
+
+# Paint a rectangle of width w and height h centred at (x, y)
+proc centred {layer x y w h} {
+    array_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Paint rectangles listed as {x x0 y0 x1 y1}, corners relative to (x, y)
+proc offset_rects {layer y rects} {
+    foreach {x x0 y0 x1 y1} $rects {
+        array_rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+    }
+}
+
+# Paint a via centred at (x, y) with its metal pads; the met1 pad of a via1
+# runs along y unless along is x
+proc via {level x y {along y}} {
+    set shapes [dict get {
+        1 {metal1 0.26 0.32 metal2 0.32 0.26 via1 0.26 0.26}
+        2 {metal2 0.37 0.28 metal3 0.33 0.33 via2 0.28 0.28}
+        3 {metal3 0.32 0.38 metal4 0.33 0.33 via3 0.32 0.32}
+    } $level]
+    if {$along eq "x"} { set shapes [lreplace $shapes 1 2 0.32 0.26] }
+    foreach {layer w h} $shapes {
+        centred $layer $x $y $w $h
+    }
+}
+
+# Drop a via1 of height h onto a device's met1 strip, widening the strip
+proc strap {x y h} {
+    centred metal1 $x $y 0.26 [expr {$h + 0.12}]
+    centred via1 $x $y 0.26 $h
+}
+
+# Paint a met2 bar from x0 to x1 centred on y
+proc bar {x0 x1 y {height 0.32}} {
+    array_rect metal2 $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
+}
+
+# Paint a p or n tap strip centred on y with local interconnect inset by
+# inset and a contact row inset 0.1 more. With a supply x, run met1 out to
+# the met3 supply line there and step up to it.
+proc tap {type x0 x1 y height local inset {supply ""}} {
+    set cut [list [expr {$x0 + $inset + 0.1}] [expr {$y - 0.085}] [expr {$x1 - $inset - 0.1}] [expr {$y + 0.085}]]
+    array_rect ${type}subdiff $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
+    array_rect locali [expr {$x0 + $inset}] [expr {$y - $local / 2.0}] [expr {$x1 - $inset}] [expr {$y + $local / 2.0}]
+    array_rect ${type}subdiffcont {*}$cut
+    if {$supply eq ""} { return }
+    array_rect viali {*}$cut
+    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
+    via 1 [expr {$supply - 0.67}] $y
+    array_rect metal2 [expr {$supply - 0.85}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
+    via 2 [expr {$supply - 0.24}] $y
+}
+
+# Label a port on a drawn shape of the top cell
+proc port_label {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+# Run the VSS, VDD and RST rails below the array from x0 to x1
+proc rails {x0 x1} {
+    array_rect metal3 $x0 -3.0 $x1 -1.0
+    array_rect metal3 $x0 -6.0 $x1 -4.0
+    array_rect metal2 $x0 -8.0 $x1 -7.6
+}
+
+# Name the unit at site (i, j), dummies of the ring included
+proc site_name {i j} {
+    global pattern
+    if {$i < 1 || $i > 9 || $j < 1 || $j > 7} { return D }
+    return [lindex $pattern [expr {7 - $j}] [expr {$i - 1}]]
+}
+
+# Give the bottom-plate nets of row j in track order
+proc row_tracks {j} {
+    if {$j == 0 || $j == 8} { return {VSS} }
+    set tracks {VSS VOP VON}
+    for {set i 1} {$i <= 9} {incr i} {
+        set unit [site_name $i $j]
+        if {[string match C* $unit]} { lappend tracks B[string range $unit 1 end] }
+    }
+    return $tracks
+}
+
+# Give the centre of track t of row j in um
+proc track_y {j t} {
+    global pitch_y track_pitch
+    return [expr {$j * $pitch_y + 0.8 + $track_pitch * $t}]
 }
 
 # Draw one MIM unit centred at (cx, cy): capm 14 x 14 on its met3 plate,
@@ -124,12 +211,12 @@ proc array_rect {layer x0 y0 x1 y1} {
 proc array_mim {cx cy dummy} {
     set right [expr {$dummy ? 8.2 : 7.2}]
     array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + $right}] [expr {$cy + 7.2}]
-    array_rect mimcap [expr {$cx - 7.0}] [expr {$cy - 7.0}] [expr {$cx + 7.0}] [expr {$cy + 7.0}]
-    array_rect mimcc [expr {$cx - 6.8}] [expr {$cy - 6.8}] [expr {$cx + 6.8}] [expr {$cy + 6.8}]
-    array_rect metal4 [expr {$cx - 6.805}] [expr {$cy - 6.805}] [expr {$cx + 6.805}] [expr {$cy + 6.805}]
+    centred mimcap $cx $cy 14.0 14.0
+    centred mimcc $cx $cy 13.6 13.6
+    centred metal4 $cx $cy 13.61 13.61
     if {$dummy} {
         array_rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
-        array_rect via3 [expr {$cx + 7.54}] [expr {$cy - 6.5}] [expr {$cx + 7.86}] [expr {$cy + 6.5}]
+        centred via3 [expr {$cx + 7.7}] $cy 0.32 13.0
     }
 }
 
@@ -141,24 +228,17 @@ proc array_place {cell x y} {
 
 # Give the top-plate net of a unit
 proc array_top_net {unit} {
-    switch -regexp -- $unit {
-        {^CP} { return TP }
-        {^CN} { return TN }
-        {^FP} { return VIP }
-        {^FN} { return VIN }
-    }
-    return VSS
+    return [dict get {CP TP CN TN FP VIP FN VIN D VSS} [string range $unit 0 1]]
 }
 
 # Give the track index of a unit's bottom plate in row j
 proc array_track_of {unit j} {
-    switch -regexp -- $unit {
-        {^D$} { return 0 }
-        {^FP} { return 1 }
-        {^FN} { return 2 }
+    switch -- [string range $unit 0 1] {
+        D { return 0 }
+        FP { return 1 }
+        FN { return 2 }
     }
-    regexp {^C([PN])(\d+)$} $unit -> side element
-    return [lsearch -exact [row_tracks $j] B$side$element]
+    return [lsearch -exact [row_tracks $j] B[string range $unit 1 end]]
 }
 
 # Draw the 99 units with their tabs and top-plate vias
@@ -174,15 +254,11 @@ proc array_units {} {
             set y [expr {$j * $pitch_y}]
             array_mim [expr {$x + $array_unit_dx}] [expr {$y + $array_unit_dy}] [expr {$unit eq "D"}]
 
-            # Run the tab down to the unit's own track
+            # Run the tab down to its track; every CS tab reaches track 3
             set t [array_track_of $unit $j]
-            if {[regexp {^C[PN]} $unit]} {
-                set bottom [expr {[track_y $j 3] - 0.3}]
-            } else {
-                set bottom [expr {[track_y $j $t] - 0.3}]
-            }
             set ty [track_y $j $t]
-            array_rect metal3 [expr {$x + $array_tab_x0}] $bottom \
+            set bottom [track_y $j [expr {[string match C* $unit] ? 3 : $t}]]
+            array_rect metal3 [expr {$x + $array_tab_x0}] [expr {$bottom - 0.3}] \
                 [expr {$x + $array_tab_x1}] [expr {$y + $array_tab_top}]
             array_rect via2 [expr {$x + $array_tab_x0 + 0.16}] [expr {$ty - 0.14}] \
                 [expr {$x + $array_tab_x1 - 0.16}] [expr {$ty + 0.14}]
@@ -195,7 +271,7 @@ proc array_units {} {
 
             # Drop the top plate onto its strip
             set sy [expr {$y + [dict get $array_strip_y [array_top_net $unit]] + $array_strip_width / 2.0}]
-            array_rect via4 [expr {$x + 6.27}] [expr {$sy - 0.59}] [expr {$x + 9.27}] [expr {$sy + 0.59}]
+            centred via4 [expr {$x + $array_unit_dx}] $sy 3.0 1.18
         }
     }
 }
@@ -212,8 +288,7 @@ proc array_tracks {} {
             if {$t == 0} {
                 set center [expr {($array_spine_x0 + $array_spine_x1) / 2.0}]
                 set end [expr {$center + 0.3}]
-                array_rect via2 [expr {$center - 0.14}] [expr {$ty - 0.14}] \
-                    [expr {$center + 0.14}] [expr {$ty + 0.14}]
+                via 2 $center $ty
             }
             array_rect metal2 -2.0 [expr {$ty - 0.2}] $end [expr {$ty + 0.2}]
         }
@@ -245,209 +320,124 @@ proc array_top_plates {bus_bottom} {
         for {set j 1} {$j <= 7} {incr j} {
             set y0 [expr {$j * $pitch_y + [dict get $array_strip_y $net]}]
             set y1 [expr {$y0 + $array_strip_width}]
-            set cy [expr {($y0 + $y1) / 2.0}]
             array_rect metal5 $array_strip_x0 $y0 $bx1 $y1
-            array_rect via4 [expr {$bx + 0.21}] [expr {$cy - 0.59}] [expr {$bx1 - 0.21}] [expr {$cy + 0.59}]
+            centred via4 [expr {$bx + $array_bus_width / 2.0}] [expr {($y0 + $y1) / 2.0}] 1.18 1.18
         }
         array_rect metal4 $bx [dict get $bus_bottom $net] $bx1 $y1
     }
 }
 
-# Drop a via1 onto a narrow met1 strip, widening the met1 around it
-proc array_via1 {x0 y0 x1 y1} {
-    array_rect metal1 $x0 [expr {$y0 - 0.06}] $x1 [expr {$y1 + 0.06}]
-    array_rect via1 $x0 $y0 $x1 $y1
-}
-
-# Connect a met2 bar at height cy to a top-plate bus
-proc array_bar_to_bus {net cy} {
-    global array_bus_x array_bus_width
+# Run a met2 bar at height y from x1 to a top-plate bus and step up to it
+proc array_to_bus {net x1 y height} {
+    global array_bus_x
     set bx [dict get $array_bus_x $net]
-    array_rect via2 [expr {$bx + 0.15}] [expr {$cy - 0.14}] [expr {$bx + 0.43}] [expr {$cy + 0.14}]
-    array_rect metal3 [expr {$bx + 0.1}] [expr {$cy - 0.25}] [expr {$bx + 1.5}] [expr {$cy + 0.25}]
-    array_rect via3 [expr {$bx + 1.0}] [expr {$cy - 0.16}] [expr {$bx + 1.32}] [expr {$cy + 0.16}]
+    bar [expr {$bx + 0.1}] $x1 $y $height
+    via 2 [expr {$bx + 0.29}] $y
+    array_rect metal3 [expr {$bx + 0.1}] [expr {$y - 0.25}] [expr {$bx + 1.5}] [expr {$y + 0.25}]
+    via 3 [expr {$bx + 1.16}] $y
 }
 
-# Connect a met2 bar at height cy to a vertical met3 line starting at x0
-proc array_bar_to_line {x0 width cy} {
-    set cx [expr {$x0 + $width / 2.0}]
-    array_rect via2 [expr {$cx - 0.14}] [expr {$cy - 0.14}] [expr {$cx + 0.14}] [expr {$cy + 0.14}]
-}
-
-# Draw a met2 bar from x0 to x1 at height cy, height h
-proc array_bar {x0 x1 cy h} {
-    array_rect metal2 $x0 [expr {$cy - $h / 2.0}] $x1 [expr {$cy + $h / 2.0}]
-}
-
-# Find where a bar to a net ends on the side away from the devices
-proc array_net_reach {net} {
-    global array_bus_x array_line_x array_line_width
-    if {$net eq "VICM"} {
-        return [expr {[dict get $array_line_x VICM] + $array_line_width}]
-    }
-    return [expr {[dict get $array_bus_x $net] + 0.1}]
-}
-
-# Draw a horizontal substrate tap strip with its met1 run to x_end
-proc array_ptap {x0 x1 y0 x_end} {
-    array_rect psubdiff $x0 $y0 $x1 [expr {$y0 + 0.5}]
-    array_rect psubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    array_rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.08}] [expr {$x1 - 0.1}] [expr {$y0 + 0.42}]
-    array_rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.05}] $x_end [expr {$y0 + 0.45}]
-    array_strap_up $x_end [expr {$y0 + 0.25}]
-}
-
-# Draw a horizontal n-well tap strip with its met1 run to x_end
-proc array_ntap {x0 x1 y0 x_end} {
-    array_rect nsubdiff $x0 $y0 $x1 [expr {$y0 + 0.5}]
-    array_rect nsubdiffcont [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    array_rect locali [expr {$x0 + 0.1}] [expr {$y0 + 0.08}] [expr {$x1 - 0.1}] [expr {$y0 + 0.42}]
-    array_rect viali [expr {$x0 + 0.2}] [expr {$y0 + 0.165}] [expr {$x1 - 0.2}] [expr {$y0 + 0.335}]
-    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y0 + 0.05}] $x_end [expr {$y0 + 0.45}]
-    array_strap_up $x_end [expr {$y0 + 0.25}]
-}
-
-# Step a met1 strip ending at x_end up to the met3 supply line there
-proc array_strap_up {x_end cy} {
-    array_rect via1 [expr {$x_end - 0.8}] [expr {$cy - 0.13}] [expr {$x_end - 0.54}] [expr {$cy + 0.13}]
-    array_rect metal2 [expr {$x_end - 0.85}] [expr {$cy - 0.2}] $x_end [expr {$cy + 0.2}]
-    array_rect via2 [expr {$x_end - 0.38}] [expr {$cy - 0.14}] [expr {$x_end - 0.1}] [expr {$cy + 0.14}]
+# Run a met2 bar at height y from x0 to a vertical line and drop a via on it
+proc array_to_line {net x0 y height} {
+    global array_line_x array_line_width
+    set lx [dict get $array_line_x $net]
+    bar $x0 [expr {$lx + $array_line_width}] $y $height
+    via 2 [expr {$lx + $array_line_width / 2.0}] $y
 }
 
 # Draw one switch_top at height yn, the NMOS below and the PMOS above in an
 # n-well, with its gates on the G1 (ON) and G2 (ONB) lines
 proc array_switch_top {cells yn a b} {
-    global array_switch_x array_link_x array_line_x array_line_width
-    global array_vss_x1 array_vdd_x1
+    global array_switch_x array_link_x array_line_x array_vss_x1 array_vdd_x1
     set xn $array_switch_x
     set xd [expr {$xn + 2.2}]
     set xp [expr {$xn - 0.4}]
     set xpd [expr {$xn + 1.6}]
     set yp [expr {$yn + 4.6}]
 
-    # Place XN as four 4 um fingers and XND as two, both sides of XND on B
-    array_place [dict get $cells n16] $xn $yn
-    array_place [dict get $cells n8] $xd $yn
-
-    # Place XP and its dummy XPD, both sides of XPD on B
-    array_place [dict get $cells p2] $xp $yp
-    array_place [dict get $cells p1] $xpd $yp
+    # Place XN as four 4 um fingers, XND as two, XP and its dummy XPD; both
+    # sides of each dummy are on B
+    foreach {key x y} [list n16 $xn $yn n8 $xd $yn p2 $xp $yp p1 $xpd $yp] {
+        array_place [dict get $cells $key] $x $y
+    }
 
     # Join the alternating gate contacts of each NMOS
-    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn + 2.16}] [expr {$xn + 0.865}] [expr {$yn + 2.39}]
-    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn - 2.39}] [expr {$xn + 0.385}] [expr {$yn - 2.16}]
-    array_rect metal1 [expr {$xn - 1.7}] [expr {$yn - 2.39}] [expr {$xn - 1.3}] [expr {$yn + 2.39}]
-    array_rect metal1 [expr {$xd + 0.095}] [expr {$yn + 2.16}] [expr {$xd + 1.3}] [expr {$yn + 2.39}]
-    array_rect metal1 [expr {$xd - 0.385}] [expr {$yn - 2.39}] [expr {$xd + 1.3}] [expr {$yn - 2.16}]
-    array_rect metal1 [expr {$xd + 0.9}] [expr {$yn - 2.39}] [expr {$xd + 1.3}] [expr {$yn + 2.39}]
+    offset_rects metal1 $yn [list \
+        $xn -1.7 2.16 0.865 2.39   $xn -1.7 -2.39 0.385 -2.16   $xn -1.7 -2.39 -1.3 2.39 \
+        $xd 0.095 2.16 1.3 2.39    $xd -0.385 -2.39 1.3 -2.16   $xd 0.9 -2.39 1.3 2.39]
 
     # Land the PMOS gates for vias and give the unused pads their met1 area
-    array_rect metal1 [expr {$xp - 0.145}] [expr {$yp - 1.6}] [expr {$xp + 0.145}] [expr {$yp - 1.205}]
-    array_rect metal1 [expr {$xpd - 0.145}] [expr {$yp + 0.705}] [expr {$xpd + 0.145}] [expr {$yp + 1.1}]
-    array_rect metal1 [expr {$xp - 0.2}] [expr {$yp + 1.205}] [expr {$xp + 0.2}] [expr {$yp + 1.85}]
-    array_rect metal1 [expr {$xpd - 0.2}] [expr {$yp - 1.35}] [expr {$xpd + 0.2}] [expr {$yp - 0.705}]
+    offset_rects metal1 $yp [list \
+        $xp -0.145 -1.6 0.145 -1.205   $xpd -0.145 0.705 0.145 1.1 \
+        $xp -0.2 1.205 0.2 1.85        $xpd -0.2 -1.35 0.2 -0.705]
 
     # Strap the odd NMOS columns to A and the others to B
     foreach k {-2 -1 0 1 2} {
-        set cx [expr {$xn + 0.48 * $k}]
-        if {$k % 2 == 0} { set cy [expr {$yn - 1.2}] } else { set cy [expr {$yn + 1.2}] }
-        array_via1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.35}]
+        strap [expr {$xn + 0.48 * $k}] [expr {$yn + ($k % 2 == 0 ? -1.2 : 1.2)}] 0.7
     }
     foreach k {-1 0 1} {
-        set cx [expr {$xd + 0.48 * $k}]
-        set cy [expr {$yn - 1.2}]
-        array_via1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.35}]
+        strap [expr {$xd + 0.48 * $k}] [expr {$yn - 1.2}] 0.7
     }
-    array_rect via1 [expr {$xn - 1.63}] [expr {$yn - 0.13}] [expr {$xn - 1.37}] [expr {$yn + 0.13}]
-    array_rect via1 [expr {$xd + 0.97}] [expr {$yn + 2.02}] [expr {$xd + 1.23}] [expr {$yn + 2.28}]
+    via 1 [expr {$xn - 1.5}] $yn
+    via 1 [expr {$xd + 1.1}] [expr {$yn + 2.15}]
 
     # Strap the left side of XP to A, its right side and the dummy to B
-    array_via1 [expr {$xp - 0.37}] [expr {$yp - 0.63}] [expr {$xp - 0.11}] [expr {$yp - 0.37}]
-    foreach cx [list [expr {$xp + 0.24}] [expr {$xpd - 0.24}] [expr {$xpd + 0.24}]] {
-        array_via1 [expr {$cx - 0.13}] [expr {$yp + 0.17}] [expr {$cx + 0.13}] [expr {$yp + 0.43}]
+    strap [expr {$xp - 0.24}] [expr {$yp - 0.5}] 0.26
+    foreach x [list [expr {$xp + 0.24}] [expr {$xpd - 0.24}] [expr {$xpd + 0.24}]] {
+        strap $x [expr {$yp + 0.3}] 0.26
     }
-    array_rect via1 [expr {$xp - 0.13}] [expr {$yp + 1.5}] [expr {$xp + 0.13}] [expr {$yp + 1.76}]
-    array_rect via1 [expr {$xpd - 0.13}] [expr {$yp - 1.3}] [expr {$xpd + 0.13}] [expr {$yp - 1.04}]
+    via 1 $xp [expr {$yp + 1.63}]
+    via 1 $xpd [expr {$yp - 1.17}]
 
     # Run the NMOS bars out to their buses or lines
-    set bars [dict create \
-        A   [list [expr {$yn + 1.2}] 0.8 $a] \
-        B   [list [expr {$yn - 1.2}] 0.8 $b] \
-        ON  [list $yn 0.6 G1] \
-        ONB [list [expr {$yn + 2.15}] 0.5 G2]]
-    dict for {role bar} $bars {
-        lassign $bar cy h net
-        set link [dict get $array_link_x $role]
-        if {$net eq "G1" || $net eq "G2"} {
-            set x0 [expr {$role eq "ON" ? $xn - 1.7 : $xd + 0.9}]
-            set lx [dict get $array_line_x $net]
-            array_bar $x0 [expr {$lx + $array_line_width}] $cy $h
-            array_bar_to_line $lx $array_line_width $cy
-        } elseif {$net eq "VICM"} {
-            set lx [dict get $array_line_x VICM]
-            array_bar [expr {$xn - 1.2}] [expr {$lx + $array_line_width}] $cy $h
-            array_bar_to_line $lx $array_line_width $cy
+    foreach {role dy height net x0} [list A 1.2 0.8 $a [expr {$xn - 1.2}] B -1.2 0.8 $b {} \
+            ON 0.0 0.6 G1 [expr {$xn - 1.7}] ONB 2.15 0.5 G2 [expr {$xd + 0.9}]] {
+        set y [expr {$yn + $dy}]
+        if {[dict exists $array_line_x $net]} {
+            array_to_line $net $x0 $y $height
         } else {
-            array_bar [array_net_reach $net] [expr {$link + 0.4}] $cy $h
-            array_bar_to_bus $net $cy
+            array_to_bus $net [expr {[dict get $array_link_x $role] + 0.4}] $y $height
         }
     }
 
-    # Draw the PMOS bars to the links
-    array_bar [expr {$xp - 0.42}] [expr {[dict get $array_link_x A] + 0.4}] [expr {$yp - 0.5}] 0.4
-    array_bar [expr {$xp + 0.06}] [expr {[dict get $array_link_x B] + 0.4}] [expr {$yp + 0.3}] 0.4
-    array_bar [expr {$xpd - 0.2}] [expr {[dict get $array_link_x ON] + 0.4}] [expr {$yp - 1.17}] 0.36
-    array_bar [expr {$xp - 0.2}] [expr {[dict get $array_link_x ONB] + 0.4}] [expr {$yp + 1.63}] 0.36
-
-    # Link each NMOS bar to its PMOS bar
-    foreach {role low high} [list A [expr {$yn + 1.2}] [expr {$yp - 0.5}] \
-            B [expr {$yn - 1.2}] [expr {$yp + 0.3}] \
-            ON $yn [expr {$yp - 1.17}] \
-            ONB [expr {$yn + 2.15}] [expr {$yp + 1.63}]] {
+    # Draw the PMOS bars and link each to its NMOS bar
+    foreach {role x0 dn dp height} [list A [expr {$xp - 0.42}] 1.2 -0.5 0.4 \
+            B [expr {$xp + 0.06}] -1.2 0.3 0.4 ON [expr {$xpd - 0.2}] 0.0 -1.17 0.36 \
+            ONB [expr {$xp - 0.2}] 2.15 1.63 0.36] {
         set lx [dict get $array_link_x $role]
+        set low [expr {$yn + $dn}]
+        set high [expr {$yp + $dp}]
+        bar $x0 [expr {$lx + 0.4}] $high $height
         array_rect metal3 $lx [expr {min($low, $high) - 0.2}] [expr {$lx + 0.4}] [expr {max($low, $high) + 0.2}]
-        array_bar_to_line $lx 0.4 $low
-        array_bar_to_line $lx 0.4 $high
+        via 2 [expr {$lx + 0.2}] $low
+        via 2 [expr {$lx + 0.2}] $high
     }
 
     # Tap the substrate below and the n-well above
     array_rect nwell [expr {$xn - 1.4}] [expr {$yp - 1.7}] [expr {$xn + 2.6}] [expr {$yp + 2.75}]
-    array_ptap [expr {$xn - 1.8}] [expr {$xd + 1.4}] [expr {$yn - 3.35}] $array_vss_x1
-    array_ntap [expr {$xn - 1.1}] [expr {$xn + 2.3}] [expr {$yp + 1.95}] $array_vdd_x1
+    tap p [expr {$xn - 1.8}] [expr {$xd + 1.4}] [expr {$yn - 3.1}] 0.5 0.34 0.1 $array_vss_x1
+    tap n [expr {$xn - 1.1}] [expr {$xn + 2.3}] [expr {$yp + 2.2}] 0.5 0.34 0.1 $array_vdd_x1
 }
 
 # Draw one reset NMOS at height yr between a top-plate net and VICM
 proc array_reset {cell yr net} {
-    global array_switch_x array_line_x array_line_width array_vss_x1
+    global array_switch_x array_vss_x1
     set xr $array_switch_x
-
     array_place $cell $xr $yr
 
     # Land the gate below the device and enlarge the unused pad above
-    array_rect metal1 [expr {$xr - 0.145}] [expr {$yr + 1.16}] [expr {$xr + 0.145}] [expr {$yr + 1.55}]
-    array_rect metal1 [expr {$xr - 0.2}] [expr {$yr - 1.8}] [expr {$xr + 0.2}] [expr {$yr - 1.16}]
-    array_rect via1 [expr {$xr - 0.13}] [expr {$yr - 1.75}] [expr {$xr + 0.13}] [expr {$yr - 1.49}]
+    offset_rects metal1 $yr [list $xr -0.145 1.16 0.145 1.55 $xr -0.2 -1.8 0.2 -1.16]
+    via 1 $xr [expr {$yr - 1.62}]
 
-    # Strap source and drain
-    array_via1 [expr {$xr - 0.37}] [expr {$yr - 0.71}] [expr {$xr - 0.11}] [expr {$yr - 0.45}]
-    array_via1 [expr {$xr + 0.11}] [expr {$yr + 0.45}] [expr {$xr + 0.37}] [expr {$yr + 0.71}]
-
-    # Run the bars to the bus, VICM and RST
-    set cy [expr {$yr - 0.58}]
-    array_bar [array_net_reach $net] [expr {$xr - 0.06}] $cy 0.45
-    array_bar_to_bus $net $cy
-    set vicm [dict get $array_line_x VICM]
-    set cy [expr {$yr + 0.58}]
-    array_bar [expr {$xr + 0.06}] [expr {$vicm + $array_line_width}] $cy 0.45
-    array_bar_to_line $vicm $array_line_width $cy
-    set g1 [dict get $array_line_x G1]
-    set cy [expr {$yr - 1.62}]
-    array_bar [expr {$xr - 0.2}] [expr {$g1 + $array_line_width}] $cy 0.36
-    array_bar_to_line $g1 $array_line_width $cy
+    # Strap source and drain and run them to the bus and VICM, the gate to RST
+    strap [expr {$xr - 0.24}] [expr {$yr - 0.58}] 0.26
+    strap [expr {$xr + 0.24}] [expr {$yr + 0.58}] 0.26
+    array_to_bus $net [expr {$xr - 0.06}] [expr {$yr - 0.58}] 0.45
+    array_to_line VICM [expr {$xr + 0.06}] [expr {$yr + 0.58}] 0.45
+    array_to_line G1 [expr {$xr - 0.2}] [expr {$yr - 1.62}] 0.36
 
     # Tap the substrate
-    array_ptap [expr {$xr - 1.0}] [expr {$xr + 1.0}] [expr {$yr - 2.7}] $array_vss_x1
+    tap p [expr {$xr - 1.0}] [expr {$xr + 1.0}] [expr {$yr - 2.45}] 0.5 0.34 0.1 $array_vss_x1
 }
 
 # Draw the top-plate switches, the resets and their vertical lines
@@ -461,47 +451,38 @@ proc array_switches {} {
     }
 
     # Place XRTP, XRTN, XRIP and XRIN nearest the RST rail
-    set yr 4.0
-    foreach net {TP TN VIP VIN} {
+    foreach net {TP TN VIP VIN} yr {4.0 9.0 14.0 19.0} {
         array_reset [dict get $cells n2] $yr $net
-        set yr [expr {$yr + 5.0}]
     }
 
     # Place XP1P and XP1N on the P1 segments of G1 and G2, then XP2P and XP2N
-    array_switch_top $cells 26.0 VICM TP
-    array_switch_top $cells 38.0 VICM TN
-    array_switch_top $cells 50.0 TP VIP
-    array_switch_top $cells 62.0 TN VIN
+    foreach {yn a b} {26.0 VICM TP 38.0 VICM TN 50.0 TP VIP 62.0 TN VIN} {
+        array_switch_top $cells $yn $a $b
+    }
 
     # Draw the vertical lines
-    set vicm [dict get $array_line_x VICM]
-    set g1 [dict get $array_line_x G1]
-    set g2 [dict get $array_line_x G2]
-    array_rect metal3 $vicm 4.2 [expr {$vicm + $array_line_width}] 39.8
-    array_rect metal3 $g1 -0.1 [expr {$g1 + $array_line_width}] 17.7
-    array_rect metal3 $g1 25.5 [expr {$g1 + $array_line_width}] 38.5
-    array_rect metal3 $g1 49.5 [expr {$g1 + $array_line_width}] 62.5
-    array_rect metal3 $g2 27.7 [expr {$g2 + $array_line_width}] 40.6
-    array_rect metal3 $g2 51.7 [expr {$g2 + $array_line_width}] 64.6
+    foreach {net bottom top} {VICM 4.2 39.8 G1 -0.1 17.7 G1 25.5 38.5 G1 49.5 62.5 G2 27.7 40.6 G2 51.7 64.6} {
+        set x [dict get $array_line_x $net]
+        array_rect metal3 $x $bottom [expr {$x + $array_line_width}] $top
+    }
     array_rect metal3 $array_vss_x0 -3.0 $array_vss_x1 59.3
     array_rect metal3 $array_vdd_x0 -0.1 $array_vdd_x1 69.1
 
     # Bring RST and VDD up under the VSS rail on met2
-    foreach {x0 x1 bottom} [list $g1 [expr {$g1 + $array_line_width}] -8.0 \
-            [expr {$array_vdd_x0 + 0.2}] [expr {$array_vdd_x1 - 0.2}] -6.0] {
-        set cx [expr {($x0 + $x1) / 2.0}]
-        array_rect metal2 $x0 $bottom $x1 0.3
-        array_rect via2 [expr {$cx - 0.14}] 0.0 [expr {$cx + 0.14}] 0.28
+    set g1 [dict get $array_line_x G1]
+    array_rect metal2 $g1 -8.0 [expr {$g1 + $array_line_width}] 0.3
+    array_rect metal2 [expr {$array_vdd_x0 + 0.2}] -6.0 [expr {$array_vdd_x1 - 0.2}] 0.3
+    foreach {x y} [list [expr {$g1 + $array_line_width / 2.0}] 0.14 \
+            [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}] 0.14 \
+            [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}] -5.0] {
+        via 2 $x $y
     }
-    set cx [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}]
-    array_rect via2 [expr {$cx - 0.14}] -5.14 [expr {$cx + 0.14}] -4.86
 
     # Label the gate and common-mode ports
-    port_label VICM metal3 $vicm 20.0 [expr {$vicm + $array_line_width}] 21.0
-    port_label P1 metal3 $g1 31.0 [expr {$g1 + $array_line_width}] 32.0
-    port_label P1B metal3 $g2 33.0 [expr {$g2 + $array_line_width}] 34.0
-    port_label P2 metal3 $g1 55.0 [expr {$g1 + $array_line_width}] 56.0
-    port_label P2B metal3 $g2 57.0 [expr {$g2 + $array_line_width}] 58.0
+    foreach {name net y} {VICM VICM 20.0 P1 G1 31.0 P1B G2 33.0 P2 G1 55.0 P2B G2 57.0} {
+        set x [dict get $array_line_x $net]
+        port_label $name metal3 $x $y [expr {$x + $array_line_width}] [expr {$y + 1.0}]
+    }
 }
 
 # Draw the array part of cap_array: units, tracks, top plates, switches, rails
@@ -509,111 +490,17 @@ proc draw_array {} {
     global array_track_end array_bus_x array_bus_width array_vdd_x1
     array unset array_track_end
 
-    # Draw the units
     array_units
     array_tracks
-
-    # Draw the top plates down to the switches
     array_top_plates {TP 3.0 TN 8.0 VIP 13.0 VIN 18.0}
     array_switches
-
-    # Run the rails below the array
-    array_rect metal3 -2.0 -3.0 $array_vdd_x1 -1.0
-    array_rect metal3 -2.0 -6.0 $array_vdd_x1 -4.0
-    array_rect metal2 -2.0 -8.0 $array_vdd_x1 -7.6
+    rails -2.0 $array_vdd_x1
 
     # Label the summing nodes on their buses
     foreach net {VIP VIN} {
         set bx [dict get $array_bus_x $net]
         port_label $net metal4 $bx 100.0 [expr {$bx + $array_bus_width}] 101.0
     }
-}
-
-# Switch column
-
-# Column geometry in um. The groups of element k form a pair, XBPk to the
-# right of the pair's centre and XBNk mirrored to its left, so both share
-# one n-well in the middle. Inside a group u runs from the pair's centre
-# outwards: p-channel column, BOTTOM spine, n-channel column. The spine is
-# wide because the native device's thick oxide must stay 0.7 um from the
-# n-well.
-set switch_pair_pitch 7.3
-set switch_pair_half 3.65
-set switch_first_pair -4.85
-set switch_pmos_edge 1.035
-set switch_nmos_edge 2.195
-set switch_well_half 1.245
-
-# Heights in um above the row's lower edge: three device levels (out, then
-# the two reference switches) and the n tap; the p tap lies under track 0
-set switch_level_out 8.0
-set switch_level_low 12.9
-set switch_level_high 17.8
-set switch_ntap_y 22.28
-set switch_well_bottom 7.5
-set switch_well_top 22.67
-
-# Buses on met3 over the groups, centres in um. The clock and reference
-# buses keep clear of every BOTTOM spine, and only the two groups of the
-# third pair (row 4) run their BOTTOM wires under buses.
-set switch_buses {P2D -14.75 P2DB -15.75 REFP -16.75 REFN -18.8 VOP -19.8 VON -21.0 VDD -12.65 VSS -11.65}
-set switch_bus_width 0.6
-set switch_bus_top 185.2
-set switch_left -23.05
-
-# Round a coordinate to the 5 nm grid
-proc switch_snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Paint a rectangle from two corners in any order
-proc switch_rect {layer x0 y0 x1 y1} {
-    set left [switch_snap [expr {min($x0, $x1)}]]
-    set right [switch_snap [expr {max($x0, $x1)}]]
-    set bottom [switch_snap [expr {min($y0, $y1)}]]
-    set top [switch_snap [expr {max($y0, $y1)}]]
-    rect $layer $left $bottom $right $top
-}
-
-# Queue a via, so that it is painted after every wire it joins
-proc switch_via {level x y {along y}} {
-    global switch_vias
-    lappend switch_vias [list $level $x $y $along]
-}
-
-# Paint the queued vias with their metal pads
-proc switch_paint_vias {} {
-    global switch_vias
-    foreach via $switch_vias {
-        lassign $via level x y along
-        switch $level {
-            1 {
-                if {$along eq "y"} {
-                    switch_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                } else {
-                    switch_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                }
-                switch_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                switch_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            2 {
-                switch_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-                switch_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-                switch_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-            3 {
-                switch_rect metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-                switch_rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-                switch_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
-    set switch_vias {}
-}
-
-# Draw a met2 line 0.32 um wide along y
-proc switch_line {y x0 x1} {
-    switch_rect metal2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
 }
 
 # Make one device cell of each kind and note where its channel lies
@@ -654,6 +541,15 @@ proc switch_device {device w l gate x y} {
     getcell $name
 }
 
+# Give the x of a group's gate contact in column pmos or nmos
+proc switch_gate_x {xc side column l} {
+    global switch_pmos_edge switch_nmos_edge
+    if {$column eq "pmos"} {
+        return [expr {$xc + $side * ($switch_pmos_edge - $l / 2.0 - 0.26)}]
+    }
+    return [expr {$xc + $side * ($switch_nmos_edge + $l / 2.0 + 0.26)}]
+}
+
 # Draw one switch group as a column pair of devices per level
 #   xc, side: the pair's centre and +1 (right) or -1 (left, mirrored)
 #   base: the row's lower edge
@@ -669,90 +565,57 @@ proc switch_group {xc side base levels spine} {
         set ntop [expr {$base + $ntop}]
         lassign $terminal pterminal nterminal
         if {$nterminal eq ""} { set nterminal $pterminal }
-        set pterminal [expr {$base + $pterminal}]
-        set nterminal [expr {$base + $nterminal}]
 
         # Place the p-channel device, gate contact below
-        set up [expr {$switch_pmos_edge - $pl / 2.0 - 0.26}]
-        set xp [expr {$xc + $side * $up}]
+        set xp [switch_gate_x $xc $side pmos $pl]
         switch_device $pdevice $pw $pl bottom $xp $bottom
-        set outer [expr {$xc + $side * ($up - $pl / 2.0 - 0.145)}]
-        set ptop [expr {$bottom + $pw}]
-        switch_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] [expr {$outer + 0.115}] [expr {max($ptop, $bottom + 2.0)}]
-        switch_rect metal1 [expr {$xp - 0.16}] [expr {$bottom - 0.405}] [expr {$xp + 0.16}] [expr {$bottom - 0.145}]
-        switch_via 1 $outer $pterminal
-        switch_via 1 $xp [expr {$bottom - 0.275}] x
+        set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]
+        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] \
+            [expr {$outer + 0.115}] [expr {max($bottom + $pw, $bottom + 2.0)}]
+        centred metal1 $xp [expr {$bottom - 0.275}] 0.32 0.26
+        via 1 $outer [expr {$base + $pterminal}]
+        via 1 $xp [expr {$bottom - 0.275}] x
 
         # Place the n-channel device, gate contact above
-        set un [expr {$switch_nmos_edge + $nl / 2.0 + 0.26}]
-        set xn [expr {$xc + $side * $un}]
+        set xn [switch_gate_x $xc $side nmos $nl]
         set nbottom [expr {$ntop - $nw}]
         switch_device $ndevice $nw $nl top $xn $nbottom
-        set outer [expr {$xc + $side * ($un + $nl / 2.0 + 0.145)}]
-        switch_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
-        switch_rect metal1 [expr {$xn - 0.16}] [expr {$ntop + 0.145}] [expr {$xn + 0.16}] [expr {$ntop + 0.405}]
-        switch_via 1 $outer $nterminal
-        switch_via 1 $xn [expr {$ntop + 0.275}] x
+        set outer [expr {$xc + $side * ($switch_nmos_edge + $nl + 0.405)}]
+        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] \
+            [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
+        centred metal1 $xn [expr {$ntop + 0.275}] 0.32 0.26
+        via 1 $outer [expr {$base + $nterminal}]
+        via 1 $xn [expr {$ntop + 0.275}] x
     }
 
     # Join the inner sides of both columns in one spine
     set spine_x [expr {$xc + $side * ($switch_pmos_edge + $switch_nmos_edge) / 2.0}]
     set half [expr {($switch_nmos_edge - $switch_pmos_edge) / 2.0 + 0.03}]
     lassign $spine spine_bottom spine_top
-    switch_rect metal1 [expr {$spine_x - $half}] $spine_bottom [expr {$spine_x + $half}] $spine_top
+    array_rect metal1 [expr {$spine_x - $half}] $spine_bottom [expr {$spine_x + $half}] $spine_top
     foreach y [lrange $spine 2 end] {
-        switch_via 1 $spine_x $y
+        via 1 $spine_x $y
     }
     return $spine_x
-}
-
-# Give the x of a group's gate contact in column pmos or nmos
-proc switch_gate_x {xc side column l} {
-    global switch_pmos_edge switch_nmos_edge
-    if {$column eq "pmos"} {
-        return [expr {$xc + $side * ($switch_pmos_edge - $l / 2.0 - 0.26)}]
-    }
-    return [expr {$xc + $side * ($switch_nmos_edge + $l / 2.0 + 0.26)}]
 }
 
 # Draw the n-well and its tap across a pair's p-channel columns
 proc switch_well {xc base well_bottom} {
     global switch_well_half switch_ntap_y switch_well_top
-    switch_rect nwell [expr {$xc - $switch_well_half}] [expr {$base + $well_bottom}] \
+    array_rect nwell [expr {$xc - $switch_well_half}] [expr {$base + $well_bottom}] \
         [expr {$xc + $switch_well_half}] [expr {$base + $switch_well_top}]
     set y [expr {$base + $switch_ntap_y}]
-    switch_rect nsd [expr {$xc - 1.0}] [expr {$y - 0.21}] [expr {$xc + 1.0}] [expr {$y + 0.21}]
-    switch_rect locali [expr {$xc - 0.95}] [expr {$y - 0.125}] [expr {$xc + 0.95}] [expr {$y + 0.125}]
-    switch_rect nsc [expr {$xc - 0.85}] [expr {$y - 0.085}] [expr {$xc + 0.85}] [expr {$y + 0.085}]
-    switch_rect metal1 [expr {$xc - 0.35}] [expr {$y - 0.16}] [expr {$xc + 0.35}] [expr {$y + 0.16}]
-    switch_rect mcon [expr {$xc - 0.29}] [expr {$y - 0.085}] [expr {$xc + 0.29}] [expr {$y + 0.085}]
-    switch_via 1 $xc $y
-}
-
-# Draw row j's p tap under track 0 from x0 to x1, joined to it at the given x
-proc switch_ptap {j x0 x1 contacts} {
-    set y [track_y $j 0]
-    switch_rect psd $x0 [expr {$y - 0.225}] $x1 [expr {$y + 0.225}]
-    switch_rect locali [expr {$x0 + 0.05}] [expr {$y - 0.125}] [expr {$x1 - 0.05}] [expr {$y + 0.125}]
-    switch_rect psc [expr {$x0 + 0.15}] [expr {$y - 0.085}] [expr {$x1 - 0.15}] [expr {$y + 0.085}]
-    foreach x $contacts {
-        switch_rect metal1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-        switch_rect mcon [expr {$x - 0.14}] [expr {$y - 0.085}] [expr {$x + 0.14}] [expr {$y + 0.085}]
-        switch_via 1 $x $y
-    }
-}
-
-# Give the x of a bus's centre
-proc switch_bus_x {net} {
-    global switch_buses
-    return [dict get $switch_buses $net]
+    tap n [expr {$xc - 1.0}] [expr {$xc + 1.0}] $y 0.42 0.25 0.05
+    centred metal1 $xc $y 0.7 0.32
+    centred mcon $xc $y 0.58 0.17
+    via 1 $xc $y
 }
 
 # Run a met2 line across the row from x1 and drop a via on its bus
 proc switch_to_bus {net y x1} {
-    global switch_left
-    switch_line $y [expr {$switch_left + 0.1}] $x1
-    switch_via 2 [switch_bus_x $net] $y
+    global switch_buses switch_left
+    bar [expr {$switch_left + 0.1}] $x1 $y
+    via 2 [dict get $switch_buses $net] $y
 }
 
 # List row j's elements in track order; the first pair sits nearest the array
@@ -773,56 +636,39 @@ proc switch_row {j} {
     global switch_ntap_y
     set base [expr {$j * $pitch_y}]
     set tracks [row_tracks $j]
-    set elements [switch_elements $j]
-    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
-
-    # Levels: out switch, then REFN and REFP switches, swapped on the N side
-    # so that each local gate line joins pads at one height
-    set out [list $switch_level_out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 \
-        [expr {$switch_level_out + 2.5}]]
+    set out $switch_level_out
     set low $switch_level_low
     set high $switch_level_high
-    set p_levels [list \
-        [concat $out [expr {$switch_level_out + 0.4}]] \
+
+    # Stack the out switch, then the REFN and REFP switches, swapped on the
+    # N side so that each local gate line joins pads at one height
+    set level_out [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 [expr {$out + 2.5}]]
+    set p_levels [list [concat $level_out [expr {$out + 0.4}]] \
         [list $low pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$low + 2.0}] [expr {$low + 0.5}]] \
         [list $high pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$high + 2.0}] [expr {$high + 0.5}]]]
-    set n_levels [list \
-        [concat $out [expr {$switch_level_out + 1.2}]] \
+    set n_levels [list [concat $level_out [expr {$out + 1.2}]] \
         [list $low pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$low + 2.0}] [expr {$low + 1.3}]] \
         [list $high pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$high + 2.0}] [expr {$high + 1.3}]]]
 
     set pair 0
-    foreach element $elements {
+    foreach element [switch_elements $j] {
         set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
 
-        # Place the element's P group right of the pair centre, N group left
+        # Place the element's P group right of the pair centre, N group left,
+        # and continue each bottom-plate track to its group's spine
         foreach side {1 -1} net [list BP$element BN$element] levels [list $p_levels $n_levels] {
-            set track [lsearch $tracks $net]
-            set track_y [track_y $j $track]
-            set top [expr {$base + ($side > 0 ? $high + 4.0 : $high + 2.0)}]
-            set spine_x [switch_group $xc $side $base $levels \
-                [list [expr {$track_y - 0.2}] $top $track_y]]
-
-            # Continue the bottom-plate track to the group's spine
-            switch_rect metal2 [expr {$spine_x - 0.2}] [expr {$track_y - 0.2}] -1.0 [expr {$track_y + 0.2}]
+            set y [track_y $j [lsearch $tracks $net]]
+            set top [expr {$base + $high + ($side > 0 ? 4.0 : 2.0)}]
+            set spine_x [switch_group $xc $side $base $levels [list [expr {$y - 0.2}] $top $y]]
+            array_rect metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
         }
 
         # Join the gates of both groups on local lines
-        foreach y [list [expr {$low - 0.275}] [expr {$high - 0.275}]] \
-                net [list ENB$element EPB$element] {
-            set x0 [switch_gate_x $xc -1 pmos 0.15]
-            set x1 [switch_gate_x $xc 1 pmos 0.15]
-            switch_line [expr {$base + $y}] [expr {$x0 - 0.2}] [expr {$x1 + 0.2}]
-            port_label $net metal2 [expr {$xc - 0.1}] [expr {$base + $y - 0.1}] \
-                [expr {$xc + 0.1}] [expr {$base + $y + 0.1}]
-        }
-        foreach y [list [expr {$low + 2.275}] [expr {$high + 2.275}]] \
-                net [list EN$element EP$element] {
-            set x0 [switch_gate_x $xc -1 nmos 0.15]
-            set x1 [switch_gate_x $xc 1 nmos 0.15]
-            switch_line [expr {$base + $y}] [expr {$x0 - 0.2}] [expr {$x1 + 0.2}]
-            port_label $net metal2 [expr {$xc - 0.1}] [expr {$base + $y - 0.1}] \
-                [expr {$xc + 0.1}] [expr {$base + $y + 0.1}]
+        foreach column {pmos pmos nmos nmos} dy {-0.275 -0.275 2.275 2.275} level [list $low $high $low $high] \
+                net [list ENB$element EPB$element EN$element EP$element] {
+            set y [expr {$base + $level + $dy}]
+            bar [expr {[switch_gate_x $xc -1 $column 0.15] - 0.2}] [expr {[switch_gate_x $xc 1 $column 0.15] + 0.2}] $y
+            port_label $net metal2 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
         }
 
         switch_well $xc $base $switch_well_bottom
@@ -830,11 +676,10 @@ proc switch_row {j} {
     }
 
     # Run the shared lines to their buses
+    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
     foreach net {P2DB VOP VON P2D REFN REFP REFP REFN VDD} \
-            y [list [expr {$switch_level_out - 0.275}] \
-                [expr {$switch_level_out + 0.4}] [expr {$switch_level_out + 1.2}] \
-                [expr {$switch_level_out + 2.775}] [expr {$low + 0.5}] [expr {$low + 1.3}] \
-                [expr {$high + 0.5}] [expr {$high + 1.3}] $switch_ntap_y] {
+            y [list [expr {$out - 0.275}] [expr {$out + 0.4}] [expr {$out + 1.2}] [expr {$out + 2.775}] \
+                [expr {$low + 0.5}] [expr {$low + 1.3}] [expr {$high + 0.5}] [expr {$high + 1.3}] $switch_ntap_y] {
         switch_to_bus $net [expr {$base + $y}] $right
     }
 }
@@ -845,14 +690,12 @@ proc switch_reset {} {
     global switch_level_out switch_level_low switch_well_bottom switch_ntap_y
     set out $switch_level_out
     set low $switch_level_low
-    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
 
     # Place the ties, VOP right of each pair centre and VON left
+    set level [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 [expr {$out + 2.5}] [expr {$out + 0.4}]]
     foreach pair {0 1} {
         set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
         foreach side {1 -1} y [list [expr {$out + 1.2}] [expr {$out + 2.0}]] {
-            set level [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 \
-                [expr {$out + 2.5}] [expr {$out + 0.4}]]
             switch_group $xc $side 0 [list $level] [list $out [expr {$out + 4.0}] $y]
         }
         switch_well $xc 0 $switch_well_bottom
@@ -867,28 +710,27 @@ proc switch_reset {} {
 
     # Join RST_N from the ties' and the inverter's gates on a met3 jumper
     set jumper [expr {$xc - 2.9}]
-    switch_rect metal3 [expr {$jumper - 0.2}] [expr {$out - 0.45}] [expr {$jumper + 0.2}] [expr {$low + 2.45}]
-    set tie_gate [switch_gate_x $switch_first_pair 1 pmos 0.35]
-    switch_line [expr {$out - 0.275}] [expr {$jumper - 0.2}] [expr {$tie_gate + 0.2}]
-    switch_line [expr {$low - 0.275}] [expr {$jumper - 0.2}] [expr {[switch_gate_x $xc 1 pmos 0.15] + 0.2}]
-    switch_line [expr {$low + 2.275}] [expr {$jumper - 0.2}] [expr {[switch_gate_x $xc 1 nmos 0.15] + 0.2}]
-    foreach y [list [expr {$out - 0.275}] [expr {$low - 0.275}] [expr {$low + 2.275}]] {
-        switch_via 2 $jumper $y
+    array_rect metal3 [expr {$jumper - 0.2}] [expr {$out - 0.45}] [expr {$jumper + 0.2}] [expr {$low + 2.45}]
+    foreach y [list [expr {$out - 0.275}] [expr {$low - 0.275}] [expr {$low + 2.275}]] \
+            gate [list [switch_gate_x $switch_first_pair 1 pmos 0.35] [switch_gate_x $xc 1 pmos 0.15] \
+                [switch_gate_x $xc 1 nmos 0.15]] {
+        bar [expr {$jumper - 0.2}] [expr {$gate + 0.2}] $y
+        via 2 $jumper $y
     }
     port_label RST_N metal2 [expr {$jumper + 0.4}] [expr {$out - 0.375}] \
         [expr {$jumper + 0.6}] [expr {$out - 0.175}]
 
     # Run RST from the inverter to the ties' n-channel gates
-    switch_line [expr {$out + 2.775}] [expr {$spine_x - 0.2}] \
-        [expr {[switch_gate_x $switch_first_pair 1 nmos 0.65] + 0.2}]
+    bar [expr {$spine_x - 0.2}] [expr {[switch_gate_x $switch_first_pair 1 nmos 0.65] + 0.2}] [expr {$out + 2.775}]
 
     # Run VCM along the ties' outer terminals
     set vcm_left [expr {$switch_first_pair - $switch_pair_pitch - $switch_pair_half + 0.4}]
     set y [expr {$out + 0.4}]
-    switch_line $y $vcm_left [expr {$switch_first_pair + $switch_pair_half - 0.4}]
+    bar $vcm_left [expr {$switch_first_pair + $switch_pair_half - 0.4}] $y
     port_label VCM metal2 [expr {$vcm_left + 0.1}] [expr {$y - 0.1}] [expr {$vcm_left + 0.3}] [expr {$y + 0.1}]
 
     # Run the ties' outputs and the inverter's supplies to the buses
+    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
     foreach net {VOP VON VDD VSS VDD} \
             y [list [expr {$out + 1.2}] [expr {$out + 2.0}] [expr {$low + 0.5}] [expr {$low + 1.3}] $switch_ntap_y] {
         switch_to_bus $net $y $right
@@ -900,18 +742,17 @@ proc switch_buses {} {
     global switch_buses switch_bus_width switch_bus_top switch_left
     global switch_first_pair switch_pair_pitch
     set half [expr {$switch_bus_width / 2.0}]
-    set left $switch_left
 
     # Draw the buses; VSS joins its rail, VDD crosses it on met4
     foreach {net x} $switch_buses {
         set bottom [expr {$net eq "VSS" ? -2.0 : ($net eq "VDD" ? -0.56 : 0.0)}]
-        switch_rect metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] $switch_bus_top
+        array_rect metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] $switch_bus_top
         port_label $net metal3 [expr {$x - 0.2}] 20.0 [expr {$x + 0.2}] 20.4
     }
-    set x [switch_bus_x VDD]
-    switch_rect metal4 [expr {$x - $half}] -5.35 [expr {$x + $half}] -0.1
-    switch_via 3 $x -0.3
-    switch_via 3 $x -5.0
+    set x [dict get $switch_buses VDD]
+    array_rect metal4 [expr {$x - $half}] -5.35 [expr {$x + $half}] -0.1
+    via 3 $x -0.3
+    via 3 $x -5.0
 
     # Run track 0 of every row and tracks 1 and 2 of the inner rows; tap
     # the substrate under every track 0
@@ -921,34 +762,31 @@ proc switch_buses {} {
         lappend contacts [expr {$xc - 2.95}] [expr {$xc + 2.95}]
     }
     for {set j 0} {$j <= 8} {incr j} {
-        switch_ptap $j [expr {$left + 0.1}] -1.35 $contacts
-        set nets [expr {$j == 0 || $j == 8 ? {VSS} : {VSS VOP VON}}]
-        foreach net $nets track {0 1 2} {
-            if {$net eq ""} { continue }
-            set y [track_y $j $track]
-            set x [switch_bus_x $net]
-            switch_rect metal2 [expr {$left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
-            switch_via 2 $x $y
+        set y [track_y $j 0]
+        tap p [expr {$switch_left + 0.1}] -1.35 $y 0.45 0.25 0.05
+        foreach x $contacts {
+            centred metal1 $x $y 0.4 0.32
+            centred mcon $x $y 0.28 0.17
+            via 1 $x $y
+        }
+        set nets [lrange [row_tracks $j] 0 2]
+        for {set t 0} {$t < [llength $nets]} {incr t} {
+            set y [track_y $j $t]
+            array_rect metal2 [expr {$switch_left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
+            via 2 [dict get $switch_buses [lindex $nets $t]] $y
         }
     }
 
-    # Draw the rails from the column's left edge to the array
-    switch_rect metal3 $left -3.0 0.0 -1.0
-    switch_rect metal3 $left -6.0 0.0 -4.0
-    switch_rect metal2 $left -8.0 0.0 -7.6
+    rails $switch_left 0.0
 }
 
 # Draw the switch column left of the array
 proc draw_switches {} {
-    global switch_vias
-    set switch_vias {}
-
     for {set j 1} {$j <= 7} {incr j} {
         switch_row $j
     }
     switch_reset
     switch_buses
-    switch_paint_vias
 }
 
 # Draw the block and write its GDS; any error leaves no GDS and a failed exit
