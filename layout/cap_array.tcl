@@ -103,8 +103,7 @@ set switch_left -23.05
 # Paint a rectangle from two corners in any order, snapped to the 5 nm grid
 proc array_rect {layer x0 y0 x1 y1} {
     set corners {}
-    foreach value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-            [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {
+    foreach value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {
         lappend corners [format %.3fum [expr {round($value * 200.0) / 200.0}]]
     }
     box {*}$corners
@@ -113,8 +112,7 @@ proc array_rect {layer x0 y0 x1 y1} {
 
 # Paint a rectangle of width w and height h centred at (x, y)
 proc centred {layer x y w h} {
-    array_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    array_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
 # Paint rectangles listed as {x x0 y0 x1 y1}, corners relative to (x, y)
@@ -133,9 +131,7 @@ proc via {level x y {along y}} {
         3 {metal3 0.32 0.38 metal4 0.33 0.33 via3 0.32 0.32}
     } $level]
     if {$along eq "x"} { set shapes [lreplace $shapes 1 2 0.32 0.26] }
-    foreach {layer w h} $shapes {
-        centred $layer $x $y $w $h
-    }
+    foreach {layer w h} $shapes { centred $layer $x $y $w $h }
 }
 
 # Drop a via1 of height h onto a device's met1 strip, widening the strip
@@ -172,13 +168,6 @@ proc port_label {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Run the VSS, VDD and RST rails below the array from x0 to x1
-proc rails {x0 x1} {
-    array_rect metal3 $x0 -3.0 $x1 -1.0
-    array_rect metal3 $x0 -6.0 $x1 -4.0
-    array_rect metal2 $x0 -8.0 $x1 -7.6
-}
-
 # Name the unit at site (i, j), dummies of the ring included
 proc site_name {i j} {
     global pattern
@@ -188,16 +177,15 @@ proc site_name {i j} {
 
 # Give the bottom-plate nets of row j in track order
 proc row_tracks {j} {
+    global pattern
     if {$j == 0 || $j == 8} { return {VSS} }
     set tracks {VSS VOP VON}
-    for {set i 1} {$i <= 9} {incr i} {
-        set unit [site_name $i $j]
+    foreach unit [lindex $pattern [expr {7 - $j}]] {
         if {[string match C* $unit]} { lappend tracks B[string range $unit 1 end] }
     }
     return $tracks
 }
 
-# Give the centre of track t of row j in um
 proc track_y {j t} {
     global pitch_y track_pitch
     return [expr {$j * $pitch_y + 0.8 + $track_pitch * $t}]
@@ -209,11 +197,8 @@ proc track_y {j t} {
 # which the top-plate strips would cross. A dummy gets that contact as a
 # met4 bridge, which ties its two plates together.
 proc array_mim {cx cy dummy} {
-    set right [expr {$dummy ? 8.2 : 7.2}]
-    array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + $right}] [expr {$cy + 7.2}]
-    centred mimcap $cx $cy 14.0 14.0
-    centred mimcc $cx $cy 13.6 13.6
-    centred metal4 $cx $cy 13.61 13.61
+    array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + ($dummy ? 8.2 : 7.2)}] [expr {$cy + 7.2}]
+    foreach {layer size} {mimcap 14.0 mimcc 13.6 metal4 13.61} { centred $layer $cx $cy $size $size }
     if {$dummy} {
         array_rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
         centred via3 [expr {$cx + 7.7}] $cy 0.32 13.0
@@ -226,9 +211,8 @@ proc array_place {cell x y} {
     getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
-# Give the top-plate net of a unit
 proc array_top_net {unit} {
-    return [dict get {CP TP CN TN FP VIP FN VIN D VSS} [string range $unit 0 1]]
+    return [dict get {CP TP CN TN FP VIP FN VIN} [string range $unit 0 1]]
 }
 
 # Give the track index of a unit's bottom plate in row j
@@ -311,19 +295,16 @@ proc array_tracks {} {
 
 # Draw the met5 strips of rows 1 to 7 and the buses they end on
 proc array_top_plates {bus_bottom} {
-    global pitch_y array_strip_y array_strip_width array_strip_x0
-    global array_bus_x array_bus_width
+    global pitch_y array_strip_y array_strip_width array_strip_x0 array_bus_x array_bus_width
 
     foreach net {TP TN VIP VIN} {
         set bx [dict get $array_bus_x $net]
-        set bx1 [expr {$bx + $array_bus_width}]
         for {set j 1} {$j <= 7} {incr j} {
             set y0 [expr {$j * $pitch_y + [dict get $array_strip_y $net]}]
-            set y1 [expr {$y0 + $array_strip_width}]
-            array_rect metal5 $array_strip_x0 $y0 $bx1 $y1
-            centred via4 [expr {$bx + $array_bus_width / 2.0}] [expr {($y0 + $y1) / 2.0}] 1.18 1.18
+            array_rect metal5 $array_strip_x0 $y0 [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
+            centred via4 [expr {$bx + $array_bus_width / 2.0}] [expr {$y0 + $array_strip_width / 2.0}] 1.18 1.18
         }
-        array_rect metal4 $bx [dict get $bus_bottom $net] $bx1 $y1
+        array_rect metal4 $bx [dict get $bus_bottom $net] [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
     }
 }
 
@@ -362,52 +343,40 @@ proc array_switch_top {cells yn a b} {
     }
 
     # Join the alternating gate contacts of each NMOS
-    offset_rects metal1 $yn [list \
-        $xn -1.7 2.16 0.865 2.39   $xn -1.7 -2.39 0.385 -2.16   $xn -1.7 -2.39 -1.3 2.39 \
-        $xd 0.095 2.16 1.3 2.39    $xd -0.385 -2.39 1.3 -2.16   $xd 0.9 -2.39 1.3 2.39]
+    offset_rects metal1 $yn [list $xn -1.7 2.16 0.865 2.39  $xn -1.7 -2.39 0.385 -2.16  $xn -1.7 -2.39 -1.3 2.39 \
+        $xd 0.095 2.16 1.3 2.39  $xd -0.385 -2.39 1.3 -2.16  $xd 0.9 -2.39 1.3 2.39]
 
     # Land the PMOS gates for vias and give the unused pads their met1 area
-    offset_rects metal1 $yp [list \
-        $xp -0.145 -1.6 0.145 -1.205   $xpd -0.145 0.705 0.145 1.1 \
-        $xp -0.2 1.205 0.2 1.85        $xpd -0.2 -1.35 0.2 -0.705]
+    offset_rects metal1 $yp [list $xp -0.145 -1.6 0.145 -1.205  $xpd -0.145 0.705 0.145 1.1 \
+        $xp -0.2 1.205 0.2 1.85  $xpd -0.2 -1.35 0.2 -0.705]
 
     # Strap the odd NMOS columns to A and the others to B
-    foreach k {-2 -1 0 1 2} {
-        strap [expr {$xn + 0.48 * $k}] [expr {$yn + ($k % 2 == 0 ? -1.2 : 1.2)}] 0.7
-    }
-    foreach k {-1 0 1} {
-        strap [expr {$xd + 0.48 * $k}] [expr {$yn - 1.2}] 0.7
-    }
+    foreach k {-2 -1 0 1 2} { strap [expr {$xn + 0.48 * $k}] [expr {$yn + ($k % 2 == 0 ? -1.2 : 1.2)}] 0.7 }
+    foreach k {-1 0 1} { strap [expr {$xd + 0.48 * $k}] [expr {$yn - 1.2}] 0.7 }
     via 1 [expr {$xn - 1.5}] $yn
     via 1 [expr {$xd + 1.1}] [expr {$yn + 2.15}]
 
     # Strap the left side of XP to A, its right side and the dummy to B
     strap [expr {$xp - 0.24}] [expr {$yp - 0.5}] 0.26
-    foreach x [list [expr {$xp + 0.24}] [expr {$xpd - 0.24}] [expr {$xpd + 0.24}]] {
-        strap $x [expr {$yp + 0.3}] 0.26
-    }
+    foreach x [list [expr {$xp + 0.24}] [expr {$xpd - 0.24}] [expr {$xpd + 0.24}]] { strap $x [expr {$yp + 0.3}] 0.26 }
     via 1 $xp [expr {$yp + 1.63}]
     via 1 $xpd [expr {$yp - 1.17}]
 
-    # Run the NMOS bars out to their buses or lines
-    foreach {role dy height net x0} [list A 1.2 0.8 $a [expr {$xn - 1.2}] B -1.2 0.8 $b {} \
-            ON 0.0 0.6 G1 [expr {$xn - 1.7}] ONB 2.15 0.5 G2 [expr {$xd + 0.9}]] {
-        set y [expr {$yn + $dy}]
-        if {[dict exists $array_line_x $net]} {
-            array_to_line $net $x0 $y $height
-        } else {
-            array_to_bus $net [expr {[dict get $array_link_x $role] + 0.4}] $y $height
-        }
-    }
-
-    # Draw the PMOS bars and link each to its NMOS bar
-    foreach {role x0 dn dp height} [list A [expr {$xp - 0.42}] 1.2 -0.5 0.4 \
-            B [expr {$xp + 0.06}] -1.2 0.3 0.4 ON [expr {$xpd - 0.2}] 0.0 -1.17 0.36 \
-            ONB [expr {$xp - 0.2}] 2.15 1.63 0.36] {
+    # Run each NMOS bar out to its bus or line and link it to its PMOS bar
+    foreach {role net nx dn nh px dp ph} [list \
+            A $a [expr {$xn - 1.2}] 1.2 0.8 [expr {$xp - 0.42}] -0.5 0.4 \
+            B $b {} -1.2 0.8 [expr {$xp + 0.06}] 0.3 0.4 \
+            ON G1 [expr {$xn - 1.7}] 0.0 0.6 [expr {$xpd - 0.2}] -1.17 0.36 \
+            ONB G2 [expr {$xd + 0.9}] 2.15 0.5 [expr {$xp - 0.2}] 1.63 0.36] {
         set lx [dict get $array_link_x $role]
         set low [expr {$yn + $dn}]
         set high [expr {$yp + $dp}]
-        bar $x0 [expr {$lx + 0.4}] $high $height
+        if {[dict exists $array_line_x $net]} {
+            array_to_line $net $nx $low $nh
+        } else {
+            array_to_bus $net [expr {$lx + 0.4}] $low $nh
+        }
+        bar $px [expr {$lx + 0.4}] $high $ph
         array_rect metal3 $lx [expr {min($low, $high) - 0.2}] [expr {$lx + 0.4}] [expr {max($low, $high) + 0.2}]
         via 2 [expr {$lx + 0.2}] $low
         via 2 [expr {$lx + 0.2}] $high
@@ -443,58 +412,51 @@ proc array_reset {cell yr net} {
 # Draw the top-plate switches, the resets and their vertical lines
 proc array_switches {} {
     global array_line_x array_line_width array_vss_x0 array_vss_x1 array_vdd_x0 array_vdd_x1
-
-    set cells [dict create]
     foreach {key type w nf} {n16 nfet 4 4 n8 nfet 4 2 p2 pfet 2 1 p1 pfet 1 1 n2 nfet 2 1} {
-        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-            w $w l 0.15 nf $nf guard 0]
+        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 w $w l 0.15 nf $nf guard 0]
     }
 
     # Place XRTP, XRTN, XRIP and XRIN nearest the RST rail
-    foreach net {TP TN VIP VIN} yr {4.0 9.0 14.0 19.0} {
-        array_reset [dict get $cells n2] $yr $net
-    }
+    foreach net {TP TN VIP VIN} yr {4.0 9.0 14.0 19.0} { array_reset [dict get $cells n2] $yr $net }
 
     # Place XP1P and XP1N on the P1 segments of G1 and G2, then XP2P and XP2N
-    foreach {yn a b} {26.0 VICM TP 38.0 VICM TN 50.0 TP VIP 62.0 TN VIN} {
-        array_switch_top $cells $yn $a $b
-    }
+    foreach {yn a b} {26.0 VICM TP 38.0 VICM TN 50.0 TP VIP 62.0 TN VIN} { array_switch_top $cells $yn $a $b }
 
-    # Draw the vertical lines
+    # Draw the vertical lines and label the gate and common-mode ports
     foreach {net bottom top} {VICM 4.2 39.8 G1 -0.1 17.7 G1 25.5 38.5 G1 49.5 62.5 G2 27.7 40.6 G2 51.7 64.6} {
         set x [dict get $array_line_x $net]
         array_rect metal3 $x $bottom [expr {$x + $array_line_width}] $top
     }
     array_rect metal3 $array_vss_x0 -3.0 $array_vss_x1 59.3
     array_rect metal3 $array_vdd_x0 -0.1 $array_vdd_x1 69.1
-
-    # Bring RST and VDD up under the VSS rail on met2
-    set g1 [dict get $array_line_x G1]
-    array_rect metal2 $g1 -8.0 [expr {$g1 + $array_line_width}] 0.3
-    array_rect metal2 [expr {$array_vdd_x0 + 0.2}] -6.0 [expr {$array_vdd_x1 - 0.2}] 0.3
-    foreach {x y} [list [expr {$g1 + $array_line_width / 2.0}] 0.14 \
-            [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}] 0.14 \
-            [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}] -5.0] {
-        via 2 $x $y
-    }
-
-    # Label the gate and common-mode ports
     foreach {name net y} {VICM VICM 20.0 P1 G1 31.0 P1B G2 33.0 P2 G1 55.0 P2B G2 57.0} {
         set x [dict get $array_line_x $net]
         port_label $name metal3 $x $y [expr {$x + $array_line_width}] [expr {$y + 1.0}]
     }
+
+    # Bring RST and VDD up under the VSS rail on met2
+    set g1 [dict get $array_line_x G1]
+    set vdd [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}]
+    array_rect metal2 $g1 -8.0 [expr {$g1 + $array_line_width}] 0.3
+    array_rect metal2 [expr {$vdd - 0.3}] -6.0 [expr {$vdd + 0.3}] 0.3
+    via 2 [expr {$g1 + $array_line_width / 2.0}] 0.14
+    via 2 $vdd 0.14
+    via 2 $vdd -5.0
 }
 
-# Draw the array part of cap_array: units, tracks, top plates, switches, rails
+# Draw the array with its top-plate switches and the rails below both parts
 proc draw_array {} {
-    global array_track_end array_bus_x array_bus_width array_vdd_x1
+    global array_track_end array_bus_x array_bus_width array_vdd_x1 switch_left
     array unset array_track_end
-
     array_units
     array_tracks
     array_top_plates {TP 3.0 TN 8.0 VIP 13.0 VIN 18.0}
     array_switches
-    rails -2.0 $array_vdd_x1
+
+    # Run the VSS, VDD and RST rails below the array and the switch column
+    array_rect metal3 $switch_left -3.0 $array_vdd_x1 -1.0
+    array_rect metal3 $switch_left -6.0 $array_vdd_x1 -4.0
+    array_rect metal2 $switch_left -8.0 $array_vdd_x1 -7.6
 
     # Label the summing nodes on their buses
     foreach net {VIP VIN} {
@@ -503,40 +465,33 @@ proc draw_array {} {
     }
 }
 
-# Make one device cell of each kind and note where its channel lies
-proc switch_cell {device w l gate} {
+# Place a device with its channel centred on x and starting at y. Each kind
+# is generated once, with only the gate contact the wiring uses and no
+# guard ring.
+proc switch_device {device w l gate x y} {
     global switch_cells
     set key $device,$w,$l,$gate
-    if {[info exists switch_cells($key)]} { return $switch_cells($key) }
+    if {![info exists switch_cells($key)]} {
+        set top [expr {$gate eq "top"}]
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+            w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
 
-    # Draw only the gate contact the wiring uses, no guard ring
-    set top [expr {$gate eq "top"}]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
-        w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
+        # Find the channel and the cell's extent in internal units
+        magic::pushstack $name
+        select top cell
+        set extent [box values]
+        select clear
+        box values {*}$extent
+        select area [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt nfet_03v3_nvt nnmos} $device]
+        set switch_cells($key) [list $name $extent [select bbox]]
+        select clear
+        magic::popstack
+    }
 
-    # Find the channel and the cell's extent in internal units
-    set channel [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt
-        nfet_03v3_nvt nnmos} $device]
-    magic::pushstack $name
-    select top cell
-    set extent [box values]
-    select clear
-    box values {*}$extent
-    select area $channel
-    set gate_box [select bbox]
-    select clear
-    magic::popstack
-
-    set switch_cells($key) [list $name $extent $gate_box]
-    return $switch_cells($key)
-}
-
-# Place a device with its channel centred on x and starting at y
-proc switch_device {device w l gate x y} {
-    lassign [switch_cell $device $w $l $gate] name extent gate_box
-    set centre [expr {([lindex $gate_box 0] + [lindex $gate_box 2]) / 2}]
-    set llx [expr {round($x * 200) - $centre + [lindex $extent 0]}]
-    set lly [expr {round($y * 200) - [lindex $gate_box 1] + [lindex $extent 1]}]
+    lassign $switch_cells($key) name extent gate_box
+    lassign $gate_box gate_x0 gate_y0 gate_x1
+    set llx [expr {round($x * 200) - ($gate_x0 + $gate_x1) / 2 + [lindex $extent 0]}]
+    set lly [expr {round($y * 200) - $gate_y0 + [lindex $extent 1]}]
     box values $llx $lly $llx $lly
     getcell $name
 }
@@ -544,18 +499,15 @@ proc switch_device {device w l gate x y} {
 # Give the x of a group's gate contact in column pmos or nmos
 proc switch_gate_x {xc side column l} {
     global switch_pmos_edge switch_nmos_edge
-    if {$column eq "pmos"} {
-        return [expr {$xc + $side * ($switch_pmos_edge - $l / 2.0 - 0.26)}]
-    }
+    if {$column eq "pmos"} { return [expr {$xc + $side * ($switch_pmos_edge - $l / 2.0 - 0.26)}] }
     return [expr {$xc + $side * ($switch_nmos_edge + $l / 2.0 + 0.26)}]
 }
 
-# Draw one switch group as a column pair of devices per level
-#   xc, side: the pair's centre and +1 (right) or -1 (left, mirrored)
-#   base: the row's lower edge
-#   levels: {bottom pmos w l nmos w l nmos_top terminal_y} per level, or
-#   {pmos_y nmos_y} where the outer terminals differ
-#   spine: {bottom top via_y ...} of the BOTTOM net in absolute y
+# Draw one switch group as a column pair of devices per level. The pair's
+# centre is xc and side is +1 (right) or -1 (left, mirrored), base is the
+# row's lower edge. A level is {bottom pmos w l nmos w l nmos_top terminal},
+# terminal being one y or {pmos_y nmos_y}. The BOTTOM spine is {bottom top
+# via_y ...} in absolute y.
 proc switch_group {xc side base levels spine} {
     global switch_pmos_edge switch_nmos_edge
 
@@ -563,39 +515,34 @@ proc switch_group {xc side base levels spine} {
         lassign $level bottom pdevice pw pl ndevice nw nl ntop terminal
         set bottom [expr {$base + $bottom}]
         set ntop [expr {$base + $ntop}]
+        set nbottom [expr {$ntop - $nw}]
         lassign $terminal pterminal nterminal
         if {$nterminal eq ""} { set nterminal $pterminal }
 
-        # Place the p-channel device, gate contact below
+        # Place the p-channel device with its gate contact below, the n-channel device with its gate above
         set xp [switch_gate_x $xc $side pmos $pl]
-        switch_device $pdevice $pw $pl bottom $xp $bottom
-        set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] \
-            [expr {$outer + 0.115}] [expr {max($bottom + $pw, $bottom + 2.0)}]
-        centred metal1 $xp [expr {$bottom - 0.275}] 0.32 0.26
-        via 1 $outer [expr {$base + $pterminal}]
-        via 1 $xp [expr {$bottom - 0.275}] x
-
-        # Place the n-channel device, gate contact above
         set xn [switch_gate_x $xc $side nmos $nl]
-        set nbottom [expr {$ntop - $nw}]
+        switch_device $pdevice $pw $pl bottom $xp $bottom
         switch_device $ndevice $nw $nl top $xn $nbottom
+
+        # Bring the outer terminals and the gates out on met1
+        set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]
+        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] [expr {$outer + 0.115}] [expr {$bottom + max($pw, 2.0)}]
+        via 1 $outer [expr {$base + $pterminal}]
         set outer [expr {$xc + $side * ($switch_nmos_edge + $nl + 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] \
-            [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
-        centred metal1 $xn [expr {$ntop + 0.275}] 0.32 0.26
+        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
         via 1 $outer [expr {$base + $nterminal}]
-        via 1 $xn [expr {$ntop + 0.275}] x
+        foreach x [list $xp $xn] y [list [expr {$bottom - 0.275}] [expr {$ntop + 0.275}]] {
+            centred metal1 $x $y 0.32 0.26
+            via 1 $x $y x
+        }
     }
 
     # Join the inner sides of both columns in one spine
     set spine_x [expr {$xc + $side * ($switch_pmos_edge + $switch_nmos_edge) / 2.0}]
     set half [expr {($switch_nmos_edge - $switch_pmos_edge) / 2.0 + 0.03}]
-    lassign $spine spine_bottom spine_top
-    array_rect metal1 [expr {$spine_x - $half}] $spine_bottom [expr {$spine_x + $half}] $spine_top
-    foreach y [lrange $spine 2 end] {
-        via 1 $spine_x $y
-    }
+    array_rect metal1 [expr {$spine_x - $half}] [lindex $spine 0] [expr {$spine_x + $half}] [lindex $spine 1]
+    foreach y [lrange $spine 2 end] { via 1 $spine_x $y }
     return $spine_x
 }
 
@@ -611,83 +558,79 @@ proc switch_well {xc base well_bottom} {
     via 1 $xc $y
 }
 
-# Run a met2 line across the row from x1 and drop a via on its bus
-proc switch_to_bus {net y x1} {
+# Run met2 lines across the row from x1 to the buses, one per {net y}
+proc switch_to_buses {x1 lines} {
     global switch_buses switch_left
-    bar [expr {$switch_left + 0.1}] $x1 $y
-    via 2 [dict get $switch_buses $net] $y
-}
-
-# List row j's elements in track order; the first pair sits nearest the array
-proc switch_elements {j} {
-    set elements {}
-    foreach net [row_tracks $j] {
-        if {[regexp {^B[PN](\d+)$} $net -> element] && [lsearch $elements $element] < 0} {
-            lappend elements $element
-        }
+    foreach {net y} $lines {
+        bar [expr {$switch_left + 0.1}] $x1 $y
+        via 2 [dict get $switch_buses $net] $y
     }
-    return $elements
 }
 
 # Draw the groups of one row of elements
 proc switch_row {j} {
-    global pitch_y switch_first_pair switch_pair_pitch switch_pair_half
-    global switch_level_out switch_level_low switch_level_high switch_well_bottom
-    global switch_ntap_y
-    set base [expr {$j * $pitch_y}]
-    set tracks [row_tracks $j]
+    global pitch_y switch_first_pair switch_pair_pitch switch_pair_half switch_well_bottom switch_ntap_y
+    global switch_level_out switch_level_low switch_level_high
     set out $switch_level_out
     set low $switch_level_low
     set high $switch_level_high
+    set base [expr {$j * $pitch_y}]
+    set tracks [row_tracks $j]
 
     # Stack the out switch, then the REFN and REFP switches, swapped on the
     # N side so that each local gate line joins pads at one height
-    set level_out [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 [expr {$out + 2.5}]]
-    set p_levels [list [concat $level_out [expr {$out + 0.4}]] \
-        [list $low pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$low + 2.0}] [expr {$low + 0.5}]] \
-        [list $high pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$high + 2.0}] [expr {$high + 0.5}]]]
-    set n_levels [list [concat $level_out [expr {$out + 1.2}]] \
-        [list $low pfet_01v8 4 0.15 nfet_01v8 0.5 0.15 [expr {$low + 2.0}] [expr {$low + 1.3}]] \
-        [list $high pfet_01v8 0.5 0.15 nfet_01v8 2 0.15 [expr {$high + 2.0}] [expr {$high + 1.3}]]]
+    set refn {pfet_01v8 0.5 0.15 nfet_01v8 2 0.15}
+    set refp {pfet_01v8 4 0.15 nfet_01v8 0.5 0.15}
+    foreach side {P N} dy {0.4 1.2} lower [list $refn $refp] upper [list $refp $refn] {
+        set levels($side) [list \
+            [list $out pfet_01v8_lvt 4 0.35 nfet_03v3_nvt 2.5 0.65 [expr {$out + 2.5}] [expr {$out + $dy}]] \
+            [list $low {*}$lower [expr {$low + 2.0}] [expr {$low + $dy + 0.1}]] \
+            [list $high {*}$upper [expr {$high + 2.0}] [expr {$high + $dy + 0.1}]]]
+    }
 
-    set pair 0
-    foreach element [switch_elements $j] {
-        set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
+    # List the row's elements in track order; the first pair sits nearest the array
+    set elements {}
+    foreach net [lrange $tracks 3 end] {
+        set element [string range $net 2 end]
+        if {$element ni $elements} { lappend elements $element }
+    }
+
+    foreach element $elements {
+        set xc [expr {$switch_first_pair - [lsearch $elements $element] * $switch_pair_pitch}]
 
         # Place the element's P group right of the pair centre, N group left,
         # and continue each bottom-plate track to its group's spine
-        foreach side {1 -1} net [list BP$element BN$element] levels [list $p_levels $n_levels] {
-            set y [track_y $j [lsearch $tracks $net]]
+        foreach side {1 -1} name {P N} {
+            set y [track_y $j [lsearch $tracks B$name$element]]
             set top [expr {$base + $high + ($side > 0 ? 4.0 : 2.0)}]
-            set spine_x [switch_group $xc $side $base $levels [list [expr {$y - 0.2}] $top $y]]
+            set spine_x [switch_group $xc $side $base $levels($name) [list [expr {$y - 0.2}] $top $y]]
             array_rect metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
         }
 
         # Join the gates of both groups on local lines
-        foreach column {pmos pmos nmos nmos} dy {-0.275 -0.275 2.275 2.275} level [list $low $high $low $high] \
-                net [list ENB$element EPB$element EN$element EP$element] {
-            set y [expr {$base + $level + $dy}]
+        foreach column {pmos pmos nmos nmos} y [list [expr {$low - 0.275}] [expr {$high - 0.275}] \
+                [expr {$low + 2.275}] [expr {$high + 2.275}]] net {ENB EPB EN EP} {
+            set y [expr {$base + $y}]
             bar [expr {[switch_gate_x $xc -1 $column 0.15] - 0.2}] [expr {[switch_gate_x $xc 1 $column 0.15] + 0.2}] $y
-            port_label $net metal2 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
+            port_label $net$element metal2 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
         }
-
         switch_well $xc $base $switch_well_bottom
-        incr pair
     }
 
     # Run the shared lines to their buses
-    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
-    foreach net {P2DB VOP VON P2D REFN REFP REFP REFN VDD} \
-            y [list [expr {$out - 0.275}] [expr {$out + 0.4}] [expr {$out + 1.2}] [expr {$out + 2.775}] \
-                [expr {$low + 0.5}] [expr {$low + 1.3}] [expr {$high + 0.5}] [expr {$high + 1.3}] $switch_ntap_y] {
-        switch_to_bus $net [expr {$base + $y}] $right
+    set lines {}
+    foreach {net y} [list P2DB [expr {$out - 0.275}] VOP [expr {$out + 0.4}] VON [expr {$out + 1.2}] \
+            P2D [expr {$out + 2.775}] REFN [expr {$low + 0.5}] REFP [expr {$low + 1.3}] \
+            REFP [expr {$high + 0.5}] REFN [expr {$high + 1.3}] VDD $switch_ntap_y] {
+        lappend lines $net [expr {$base + $y}]
     }
+    switch_to_buses [expr {$switch_first_pair + $switch_pair_half - 0.45}] $lines
 }
 
 # Draw the reset inverter and the output ties in row 0
 proc switch_reset {} {
-    global switch_first_pair switch_pair_pitch switch_pair_half
-    global switch_level_out switch_level_low switch_well_bottom switch_ntap_y
+    global switch_first_pair switch_pair_pitch switch_pair_half switch_well_bottom switch_ntap_y
+    global switch_level_out switch_level_low
     set out $switch_level_out
     set low $switch_level_low
 
@@ -717,8 +660,7 @@ proc switch_reset {} {
         bar [expr {$jumper - 0.2}] [expr {$gate + 0.2}] $y
         via 2 $jumper $y
     }
-    port_label RST_N metal2 [expr {$jumper + 0.4}] [expr {$out - 0.375}] \
-        [expr {$jumper + 0.6}] [expr {$out - 0.175}]
+    port_label RST_N metal2 [expr {$jumper + 0.4}] [expr {$out - 0.375}] [expr {$jumper + 0.6}] [expr {$out - 0.175}]
 
     # Run RST from the inverter to the ties' n-channel gates
     bar [expr {$spine_x - 0.2}] [expr {[switch_gate_x $switch_first_pair 1 nmos 0.65] + 0.2}] [expr {$out + 2.775}]
@@ -730,17 +672,13 @@ proc switch_reset {} {
     port_label VCM metal2 [expr {$vcm_left + 0.1}] [expr {$y - 0.1}] [expr {$vcm_left + 0.3}] [expr {$y + 0.1}]
 
     # Run the ties' outputs and the inverter's supplies to the buses
-    set right [expr {$switch_first_pair + $switch_pair_half - 0.45}]
-    foreach net {VOP VON VDD VSS VDD} \
-            y [list [expr {$out + 1.2}] [expr {$out + 2.0}] [expr {$low + 0.5}] [expr {$low + 1.3}] $switch_ntap_y] {
-        switch_to_bus $net $y $right
-    }
+    switch_to_buses [expr {$switch_first_pair + $switch_pair_half - 0.45}] [list VOP [expr {$out + 1.2}] \
+        VON [expr {$out + 2.0}] VDD [expr {$low + 0.5}] VSS [expr {$low + 1.3}] VDD $switch_ntap_y]
 }
 
-# Draw the buses, the tracks' shared nets and the rails below the array
+# Draw the buses and the tracks' shared nets
 proc switch_buses {} {
-    global switch_buses switch_bus_width switch_bus_top switch_left
-    global switch_first_pair switch_pair_pitch
+    global switch_buses switch_bus_width switch_bus_top switch_left switch_first_pair switch_pair_pitch
     set half [expr {$switch_bus_width / 2.0}]
 
     # Draw the buses; VSS joins its rail, VDD crosses it on met4
@@ -756,35 +694,29 @@ proc switch_buses {} {
 
     # Run track 0 of every row and tracks 1 and 2 of the inner rows; tap
     # the substrate under every track 0
-    set contacts {}
-    foreach pair {0 1 2} {
-        set xc [expr {$switch_first_pair - $pair * $switch_pair_pitch}]
-        lappend contacts [expr {$xc - 2.95}] [expr {$xc + 2.95}]
-    }
     for {set j 0} {$j <= 8} {incr j} {
         set y [track_y $j 0]
         tap p [expr {$switch_left + 0.1}] -1.35 $y 0.45 0.25 0.05
-        foreach x $contacts {
-            centred metal1 $x $y 0.4 0.32
-            centred mcon $x $y 0.28 0.17
-            via 1 $x $y
+        foreach pair {0 1 2} {
+            foreach dx {-2.95 2.95} {
+                set x [expr {$switch_first_pair - $pair * $switch_pair_pitch + $dx}]
+                centred metal1 $x $y 0.4 0.32
+                centred mcon $x $y 0.28 0.17
+                via 1 $x $y
+            }
         }
-        set nets [lrange [row_tracks $j] 0 2]
-        for {set t 0} {$t < [llength $nets]} {incr t} {
+        foreach net [lrange [row_tracks $j] 0 2] t {0 1 2} {
+            if {$net eq ""} { continue }
             set y [track_y $j $t]
             array_rect metal2 [expr {$switch_left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
-            via 2 [dict get $switch_buses [lindex $nets $t]] $y
+            via 2 [dict get $switch_buses $net] $y
         }
     }
-
-    rails $switch_left 0.0
 }
 
 # Draw the switch column left of the array
 proc draw_switches {} {
-    for {set j 1} {$j <= 7} {incr j} {
-        switch_row $j
-    }
+    for {set j 1} {$j <= 7} {incr j} { switch_row $j }
     switch_reset
     switch_buses
 }
