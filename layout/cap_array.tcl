@@ -145,9 +145,8 @@ proc bar {x0 x1 y {height 0.32}} {
     array_rect metal2 $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
 }
 
-# Paint a p or n tap strip centred on y with local interconnect inset by
-# inset and a contact row inset 0.1 more. With a supply x, run met1 out to
-# the met3 supply line there and step up to it.
+# Paint a p or n tap strip centred on y, its contacts inset 0.1 more than its
+# local interconnect. With a supply x, run met1 out to that met3 line.
 proc tap {type x0 x1 y height local inset {supply ""}} {
     set cut [list [expr {$x0 + $inset + 0.1}] [expr {$y - 0.085}] [expr {$x1 - $inset - 0.1}] [expr {$y + 0.085}]]
     array_rect ${type}subdiff $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
@@ -338,9 +337,7 @@ proc array_switch_top {cells yn a b} {
 
     # Place XN as four 4 um fingers, XND as two, XP and its dummy XPD; both
     # sides of each dummy are on B
-    foreach {key x y} [list n16 $xn $yn n8 $xd $yn p2 $xp $yp p1 $xpd $yp] {
-        array_place [dict get $cells $key] $x $y
-    }
+    foreach {key x y} [list n16 $xn $yn n8 $xd $yn p2 $xp $yp p1 $xpd $yp] { array_place [dict get $cells $key] $x $y }
 
     # Join the alternating gate contacts of each NMOS
     offset_rects metal1 $yn [list $xn -1.7 2.16 0.865 2.39  $xn -1.7 -2.39 0.385 -2.16  $xn -1.7 -2.39 -1.3 2.39 \
@@ -465,9 +462,8 @@ proc draw_array {} {
     }
 }
 
-# Place a device with its channel centred on x and starting at y. Each kind
-# is generated once, with only the gate contact the wiring uses and no
-# guard ring.
+# Place a device with its channel centred on x and starting at y; each kind
+# is generated once, with only the gate contact in use and no guard ring
 proc switch_device {device w l gate x y} {
     global switch_cells
     set key $device,$w,$l,$gate
@@ -519,7 +515,7 @@ proc switch_group {xc side base levels spine} {
         lassign $terminal pterminal nterminal
         if {$nterminal eq ""} { set nterminal $pterminal }
 
-        # Place the p-channel device with its gate contact below, the n-channel device with its gate above
+        # Place the p-channel device gate down and the n-channel device gate up
         set xp [switch_gate_x $xc $side pmos $pl]
         set xn [switch_gate_x $xc $side nmos $nl]
         switch_device $pdevice $pw $pl bottom $xp $bottom
@@ -527,10 +523,12 @@ proc switch_group {xc side base levels spine} {
 
         # Bring the outer terminals and the gates out on met1
         set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] [expr {$outer + 0.115}] [expr {$bottom + max($pw, 2.0)}]
+        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] \
+            [expr {$outer + 0.115}] [expr {$bottom + max($pw, 2.0)}]
         via 1 $outer [expr {$base + $pterminal}]
         set outer [expr {$xc + $side * ($switch_nmos_edge + $nl + 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
+        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] \
+            [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
         via 1 $outer [expr {$base + $nterminal}]
         foreach x [list $xp $xn] y [list [expr {$bottom - 0.275}] [expr {$ntop + 0.275}]] {
             centred metal1 $x $y 0.32 0.26
