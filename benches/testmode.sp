@@ -25,22 +25,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt v(outp) v(outn) v(refp) v(refn)
 
-* write the sampled unit capacitors of both sides, the reference of the element errors
-echo "element positive negative" > units.txt
-echo "0 $&@c.xcore.xarray.xcp0.c1[capacitance] $&@c.xcore.xarray.xcn0.c1[capacitance]" >> units.txt
-echo "1 $&@c.xcore.xarray.xcp1.c1[capacitance] $&@c.xcore.xarray.xcn1.c1[capacitance]" >> units.txt
-echo "2 $&@c.xcore.xarray.xcp2.c1[capacitance] $&@c.xcore.xarray.xcn2.c1[capacitance]" >> units.txt
-echo "3 $&@c.xcore.xarray.xcp3.c1[capacitance] $&@c.xcore.xarray.xcn3.c1[capacitance]" >> units.txt
-echo "4 $&@c.xcore.xarray.xcp4.c1[capacitance] $&@c.xcore.xarray.xcn4.c1[capacitance]" >> units.txt
-echo "5 $&@c.xcore.xarray.xcp5.c1[capacitance] $&@c.xcore.xarray.xcn5.c1[capacitance]" >> units.txt
-echo "6 $&@c.xcore.xarray.xcp6.c1[capacitance] $&@c.xcore.xarray.xcn6.c1[capacitance]" >> units.txt
-echo "7 $&@c.xcore.xarray.xcp7.c1[capacitance] $&@c.xcore.xarray.xcn7.c1[capacitance]" >> units.txt
-echo "8 $&@c.xcore.xarray.xcp8.c1[capacitance] $&@c.xcore.xarray.xcn8.c1[capacitance]" >> units.txt
-echo "9 $&@c.xcore.xarray.xcp9.c1[capacitance] $&@c.xcore.xarray.xcn9.c1[capacitance]" >> units.txt
-echo "10 $&@c.xcore.xarray.xcp10.c1[capacitance] $&@c.xcore.xarray.xcn10.c1[capacitance]" >> units.txt
-echo "11 $&@c.xcore.xarray.xcp11.c1[capacitance] $&@c.xcore.xarray.xcn11.c1[capacitance]" >> units.txt
-echo "12 $&@c.xcore.xarray.xcp12.c1[capacitance] $&@c.xcore.xarray.xcn12.c1[capacitance]" >> units.txt
-echo "13 $&@c.xcore.xarray.xcp13.c1[capacitance] $&@c.xcore.xarray.xcn13.c1[capacitance]" >> units.txt
-echo "14 $&@c.xcore.xarray.xcp14.c1[capacitance] $&@c.xcore.xarray.xcn14.c1[capacitance]" >> units.txt
+* List every capacitor with its sampled value, the reference of the element
+* errors. An extracted array numbers its units anew, so the post script finds
+* each element's units by their plates in the run's netlist.
+show c : capacitance > capacitors.txt
 .endc
 .end

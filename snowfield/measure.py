@@ -1,6 +1,7 @@
 """Figures that the benches print, computed from sampled bench output."""
 
 import math
+import pathlib
 
 import numpy as np
 
@@ -169,6 +170,105 @@ def farthest_from_zero(values):
     """The figure of largest size, with its sign, refusing an empty or non-finite list."""
     values = finite_array(values, "figures")
     return float(values[int(np.argmax(np.abs(values)))])
+
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def array_units(netlist, cell="cap_array"):
+    """Instance names of each element's P and N sampling units in a netlist of the array.
+
+    The schematic names its units XCPk and XCNk; an extracted netlist numbers
+    them anew, so the units are found by their plates: element k's P unit has
+    its top plate on TP and its bottom plate on BPk, its N unit TN and BNk.
+    Returns two lists of lower-case instance names, element 0 to 14.
+    """
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {netlist}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside = False
+    plates = {}
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = True
+        elif fields[0] == ".ends" and inside:
+            break
+        elif inside and fields[0].startswith("x") and MIM_MODEL in fields:
+            position = fields.index(MIM_MODEL)
+            if position != 3:
+                raise MeasurementError(f"{netlist}: unparsed capacitor line {line!r}")
+            plates.setdefault((fields[1], fields[2]), []).append(fields[0])
+    if not inside:
+        raise MeasurementError(f"{netlist}: no subcircuit {cell}")
+    units = {"positive": [], "negative": []}
+    for side, top in (("positive", "tp"), ("negative", "tn")):
+        for element in range(ELEMENTS):
+            bottom = f"b{top[1]}{element}"
+            found = plates.get((top, bottom), [])
+            if len(found) != 1:
+                raise MeasurementError(f"{netlist}: {len(found)} units between {top} and {bottom}, expected one")
+            units[side].append(found[0])
+    return units["positive"], units["negative"]
+
+
+def shown_capacitances(path):
+    """Capacitance of every capacitor in an ngspice 'show c : capacitance' listing, by device name."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    values = {}
+    devices = None
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            devices = [name.lower() for name in fields[1:]]
+        elif fields[0] == "capacitance":
+            if devices is None or len(fields) - 1 != len(devices):
+                raise MeasurementError(f"{path}:{number}: capacitances without their devices")
+            try:
+                values.update(zip(devices, (float(field) for field in fields[1:])))
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+            devices = None
+    if not values:
+        raise MeasurementError(f"{path}: no capacitances")
+    return values
+
+
+def unit_capacitances(netlist, listing, prefix):
+    """Sampled capacitance of each element's P and N units, from the netlist and the listing."""
+    positive, negative = array_units(netlist)
+    values = shown_capacitances(listing)
+    result = []
+    for names in (positive, negative):
+        side = []
+        for name in names:
+            side.append(values[listed_name(f"c.{prefix}.{name}.c1", values, listing)])
+        result.append(np.array(side))
+    return result
+
+
+def listed_name(device, values, listing):
+    """The listing's name of a device: ngspice cuts names to its column width, 21 characters."""
+    if device in values:
+        return device
+    cut = [name for name in values if len(name) >= 21 and device.startswith(name)]
+    if len(cut) != 1:
+        raise MeasurementError(f"{listing}: {len(cut)} capacitances that may be {device}, expected one")
+    return cut[0]
 
 
 def element_errors(steps):

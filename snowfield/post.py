@@ -114,19 +114,16 @@ def settle(folder):
 
 def testmode(folder):
     table = measure.read_table(folder / "testmode.txt", WAVES)
-    capacitors = measure.read_table(folder / "units.txt", ["element", "positive", "negative"])
+    positive, negative = measure.unit_capacitances(folder / "cells.spice", folder / "capacitors.txt", "xcore.xarray")
     schedule = stimulus.testmode_schedule()
     off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
     level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
     levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
-    if list(capacitors["element"]) != list(range(dwa.ELEMENTS)):
-        raise measure.MeasurementError("units.txt must list elements 0 to 14 in order")
     measured = measure.element_errors(levels - level_off[0])
-    expected = measure.capacitor_errors(capacitors["positive"], capacitors["negative"])
+    expected = measure.capacitor_errors(positive, negative)
     yield "largest_element_error_pct", 100 * float(np.max(np.abs(measured)))
     yield "largest_capacitor_error_pct", 100 * float(np.max(np.abs(expected)))
-    yield "element_error_pct", measure.testmode_error_pct(
-        level_off[0], levels, capacitors["positive"], capacitors["negative"])
+    yield "element_error_pct", measure.testmode_error_pct(level_off[0], levels, positive, negative)
 
     # the chopper's residual offset alternates the held output at fs/2
     ripple, _ = outputs(table, [schedule.held_after(cycle) for cycle in stimulus.testmode_ripple_cycles(schedule)])

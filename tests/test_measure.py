@@ -285,3 +285,71 @@ def test_alternating_ripple_of_a_settling_level_is_small():
 def test_alternating_ripple_refuses_short_or_garbled_levels(levels):
     with pytest.raises(measure.MeasurementError):
         measure.alternating_ripple(levels)
+
+
+SCHEMATIC_ARRAY = """.subckt cap_array VDD VSS VIP VIN VOP VON
++ REFP REFN
+""" + "".join(
+    f"XCP{k} TP BP{k} sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.400 pF unit\n"
+    f"XCN{k} TN BN{k} sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.400 pF unit\n" for k in range(15)
+) + "XFP0 VIP VOP sky130_fd_pr__cap_mim_m3_1 w=14 l=14\n.ends cap_array\n"
+
+
+def test_array_units_of_the_schematic_follow_the_plates(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC_ARRAY.replace("XCP4 TP BP4", "XCP4 TP BP9").replace("XCP9 TP BP9", "XCP9 TP BP4"))
+    positive, negative = measure.array_units(path)
+    assert positive[4] == "xcp9" and positive[9] == "xcp4"
+    assert negative == [f"xcn{k}" for k in range(15)]
+
+
+@pytest.mark.parametrize("change", [
+    ("XCN7 TN BN7", "XCN7 TP BN7"),
+    ("XCP2 TP BP2", "XCP2 TP BP3"),
+    (".subckt cap_array", ".subckt other_array"),
+])
+def test_array_units_refuse_a_missing_or_doubled_unit(tmp_path, change):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC_ARRAY.replace(*change))
+    with pytest.raises(measure.MeasurementError):
+        measure.array_units(path)
+
+
+def test_shown_capacitances_read_every_block(tmp_path):
+    path = tmp_path / "capacitors.txt"
+    path.write_text(
+        " Capacitor: Fixed capacitor\n"
+        "     device            c.xa.x9.c1            c.xa.x4.c1\n"
+        "      model                     C                     C\n"
+        "capacitance           4.00445e-13           3.99e-13\n\n"
+        "     device                 c.cw0\n"
+        "      model                     C\n"
+        "capacitance              1.5e-15\n")
+    values = measure.shown_capacitances(path)
+    assert values == {"c.xa.x9.c1": 4.00445e-13, "c.xa.x4.c1": 3.99e-13, "c.cw0": 1.5e-15}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "     device            c.xa.x9.c1\ncapacitance           4.0e-13   5.0e-13\n",
+    "     device            c.xa.x9.c1\ncapacitance           4.0x-13\n",
+])
+def test_shown_capacitances_refuse_a_garbled_listing(tmp_path, text):
+    path = tmp_path / "capacitors.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.shown_capacitances(path)
+
+
+def test_unit_capacitances_take_names_cut_to_the_listing_width(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cap_array VDD\n" + "".join(
+        f"X{17 if k == 0 else 170 + k} tp bp{k} sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n"
+        f"X{200 + k} tn bn{k} sky130_fd_pr__cap_mim_m3_1 l=14 w=14\n" for k in range(15)) + ".ends\n")
+    names = {f"c.xcore.xarray.x{17 if k == 0 else 170 + k}.c1": 4e-13 + k * 1e-16 for k in range(15)}
+    names.update({f"c.xcore.xarray.x{200 + k}.c1": 4e-13 - k * 1e-16 for k in range(15)})
+    listing = tmp_path / "capacitors.txt"
+    listing.write_text("".join(f"     device {name[:21]:>21}\ncapacitance {value:21.6e}\n" for name, value in names.items()))
+    positive, negative = measure.unit_capacitances(netlist, listing, "xcore.xarray")
+    assert positive == pytest.approx([4e-13 + k * 1e-16 for k in range(15)], rel=1e-6)
+    assert negative == pytest.approx([4e-13 - k * 1e-16 for k in range(15)], rel=1e-6)

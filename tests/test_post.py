@@ -108,11 +108,35 @@ def test_settle_of_an_ideal_core_is_zero(tmp_path):
     assert result["error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
+def write_units(folder, positive=None, negative=None):
+    """An extracted-style array netlist with numbered units, and ngspice's listing of their values."""
+    positive = positive or [4.0e-13] * 15
+    negative = negative or [4.0e-13] * 15
+    netlist = [".subckt cap_array VDD VSS VIP VIN VOP VON", "X900 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=14 w=14"]
+    values = {}
+    for element in reversed(range(15)):
+        for side, top, value in (("p", "tp", positive[element]), ("n", "tn", negative[element])):
+            name = f"x{100 + 3 * element + (1 if side == 'p' else 2)}"
+            netlist.append(f"{name.upper()} {top} b{side}{element} sky130_fd_pr__cap_mim_m3_1 l=14 w=14")
+            values[f"c.xcore.xarray.{name}.c1"] = value
+    netlist += ["Cw0 tp VSS 1.5e-15", ".ends", ".subckt opamp VDD VSS", "X1 tp bp0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40", ".ends"]
+    (folder / "cells.spice").write_text("\n".join(netlist) + "\n")
+    values["c.xcore.xopamp.xcc1.c1"] = 3.3e-12
+    names = list(values)
+    listing = [" Capacitor: Fixed capacitor"]
+    for start in range(0, len(names), 3):
+        block = names[start:start + 3]
+        listing.append("     device " + " ".join(f"{name[:21]:>21}" for name in block))
+        listing.append("      model " + " ".join(f"{'C':>21}" for _ in block))
+        listing.append("capacitance " + " ".join(f"{values[name]:>21.6e}" for name in block))
+        listing.append("")
+    (folder / "capacitors.txt").write_text("\n".join(listing) + "\n")
+
+
 def test_testmode_of_matched_units(tmp_path):
     schedule = stimulus.testmode_schedule()
     write(tmp_path, "testmode.txt", schedule)
-    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
-    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    write_units(tmp_path)
     result = figures(post.testmode, tmp_path)
     # sixteen cycles from all-off leave 0.5^16 of a unit on the first element
     assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
@@ -121,8 +145,7 @@ def test_testmode_of_matched_units(tmp_path):
 @pytest.mark.parametrize("ripple", [2e-3, -2e-3])
 def test_testmode_reads_the_chopper_ripple_and_ignores_it_in_the_element_errors(tmp_path, ripple):
     write(tmp_path, "testmode.txt", stimulus.testmode_schedule(), ripple=ripple)
-    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
-    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    write_units(tmp_path)
     result = figures(post.testmode, tmp_path)
     assert result["ripple_uv"] == pytest.approx(2000.0, rel=0.01)
     assert result["element_error_pct"] == pytest.approx(0.0, abs=3e-3)
@@ -130,16 +153,15 @@ def test_testmode_reads_the_chopper_ripple_and_ignores_it_in_the_element_errors(
 
 def test_testmode_of_a_core_without_ripple_reads_none(tmp_path):
     write(tmp_path, "testmode.txt", stimulus.testmode_schedule())
-    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
-    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    write_units(tmp_path)
     assert figures(post.testmode, tmp_path)["ripple_uv"] < 20.0
 
 
 def test_testmode_sees_a_unit_the_core_does_not_show(tmp_path):
     write(tmp_path, "testmode.txt", stimulus.testmode_schedule())
-    units = ["element positive negative"] + [f"{element} 4.0e-13 4.0e-13" for element in range(15)]
-    units[4] = "3 4.004e-13 4.0e-13"
-    (tmp_path / "units.txt").write_text("\n".join(units) + "\n")
+    positive = [4.0e-13] * 15
+    positive[3] = 4.004e-13
+    write_units(tmp_path, positive=positive)
     result = figures(post.testmode, tmp_path)
     assert result["element_error_pct"] == pytest.approx(0.05, rel=0.1)
 
