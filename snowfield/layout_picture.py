@@ -10,8 +10,9 @@ import klayout.lay as lay
 LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # Show the layers that tell the array's story: devices, the bottom-plate
-# channels (met2), plates (met3, capm) and top-plate strips (met5)
-SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (72, 20), (64, 20)}
+# channels (met2), plates (met3, capm), the channel sheets and buses (met4)
+# and the top-plate strips (met5)
+SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20), (72, 20)}
 
 
 def draw(gds, png, width, height):
@@ -35,7 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=1200)
     parser.add_argument("--height", type=int, default=1000)
     args = parser.parse_args()
     if not args.gds.is_file():

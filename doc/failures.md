@@ -10,6 +10,14 @@ Each entry is a failure met while the circuit was built or reworked, with its ca
 
 **Output switch in low-threshold devices only.** Reaching 2 kohm over 0.5 to 1.3 V at slow_cold with nfet_01v8_lvt and pfet_01v8_lvt took 6 to 8 um and 10 um of width, about 32 fF of gate a switch on P2D and P2DB. The native NMOS with a 4 um low-threshold PMOS gives 1.6 kohm at about 14 fF.
 
+## Array layout
+
+Figures in this section come from the drawn array, extracted by signoff (capacitance only) and simulated in the array bench at tt.
+
+**Bottom-plate contact of the generated MIM.** Magic's MIM generator draws a via3 and a met4 strip on the right edge of every bottom plate, whatever its bconnect setting says. Every met5 top-plate strip crossed that met4, so each unit's bottom plate coupled to all four top-plate nets. The units are now painted as rectangles (met3 plate, capm, its contact and met4), and only the dummies get a met4 bridge, which ties their two plates together.
+
+**Channel coupling as element error.** The first extracted array gave 0.042% of a unit in the array bench (limit 0.05%), with the errors growing with each unit's distance from the switch column. Each bottom-plate track runs along its channel beside the plates and the lowest top-plate strip of its row, so its coupling to the top-plate nets grew with its length and with its track's height: BPk to TP ranged from 17.28 to 17.64 fF. A met4 sheet on VSS now covers the channel of every inner row, tied to the VSS spine, and the array bench reads 0.010%.
+
 ## Clock generator
 
 **Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
