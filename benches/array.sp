@@ -3,6 +3,10 @@
 .param vdd=1.8
 .include $ROOT/build/stimulus/array.sp
 
+* the op-amp and its bias as the array's load, from their schematics
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/opamp.spice
+
 * supply, bias current and references through their source impedance
 Vdd vdd 0 {vdd}
 Vbench vdd_bench 0 {vdd}

@@ -11,7 +11,10 @@ Vbench vdd_bench 0 PWL(0 0 {ramp_end} {vdd})
 
 .control
 set num_threads=1
-option klu
+* Integrate with Gear, because trapezoidal steps at trtol 7 and 14 left
+* isolated 3.5 mV dips in the output common mode at fast_hot with the
+* extracted array, which the slow CMFB took several cycles to undo.
+option klu method=gear chgtol=3e-13
 
 save v(outp) v(outn) v(refp) v(refn) v(vcm) v(xcore.vip) v(xcore.vin) v(xcore.vicm)
 
