@@ -18,6 +18,10 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **Channel coupling as element error.** The first extracted array gave 0.042% of a unit in the array bench (limit 0.05%), with the errors growing with each unit's distance from the switch column. Each bottom-plate track runs along its channel beside the plates and the lowest top-plate strip of its row, so its coupling to the top-plate nets grew with its length and with its track's height: BPk to TP ranged from 17.28 to 17.64 fF. A met4 sheet on VSS now covers the channel of every inner row, tied to the VSS spine, and the array bench reads 0.010%.
 
+**Common-mode dips in the startup bench.** The first whole run on the extracted array missed the startup row at fast_hot (20.4 us against at most 20). The output common mode sits 8.1 to 8.4 mV below VCM at fast_hot, and isolated dips of 3.5 to 4.6 mV, each undone by the CMFB over about five cycles, took it past the row's 10 mV window late in the record. The dips fell on other cycles when the trapezoidal tolerance was changed from 14 to 7, and a run at the same corner integrated with Gear (0.3 pC charge floor, as the other transient benches) shows none, with the common mode steady at 8.2 mV below VCM and start-up at 4.42 us. The startup bench now integrates with Gear. The 8 mV offset itself was there before the layout (0.8917 V in the CI run of the schematic) and leaves the row's common-mode window 1.8 mV of margin at fast_hot.
+
+**Settling margin at fast_hot.** On the extracted array the settle bench reads 0.062% of the step at fast_hot, against 0.002% on the schematic, with the row's limit at 0.1%. The transfer overshoots by 49 mV and still rings by about 1 mV at the end of the phase, where tt overshoots by 22 mV. The largest change that the extraction brings to the loop is the coupling between the two summing-node groups (VIP and TP against VIN and TN), about 0.77 pF, because the top-plate strips run over units of the other three top-plate nets. Whether that coupling alone causes the ringing was not isolated. The row is met, but the margin is not restored.
+
 ## Clock generator
 
 **Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
