@@ -16,78 +16,113 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from simulation of the schematic (transistors with junction areas and estimated wire loads, no layout yet), run by `signoff run signoff/snowfield_dac.toml` in the CI run of commit d76c1fc on a clean clone. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the real array held in each phase's static state, in both chopper states, and judge the worse state.
+Every figure below comes from the CI run of commit eb05aad on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). Every row of the table holds the extracted array, which the last column marks. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| codes_linearity (LSB) | at most 0.1 | 0.0035 | 0.0035 | 0.0035 | codes |
-| codes_gain_error (%) | at most 1 | 0.0060 | 0.0053 | 0.011 | codes |
-| stream_tracking (LSB) | at most 0.25 | 0.0002 | | | stream |
-| stream_selection (cycles) | 0 | 0 | | | stream |
-| settling (% of step) | at most 0.1 | 0.0050 | 0.0005 | 0.0021 | settle |
-| opamp_gain (dB) | at least 66 | 85.8 | 86.2 | 79.9 | opamp |
-| opamp_phase_margin_charge (deg) | at least 55 | 83.7 | 90.1 | 76.5 | opamp |
-| opamp_phase_margin_transfer (deg) | at least 55 | 78.9 | 85.6 | 71.6 | opamp |
-| cmfb_phase_margin (deg) | at least 45 | 79.2 | 83.1 | 74.5 | opamp |
-| startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup |
-| supply_current (uA) | at most 500 | 305 | | | power |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0036 to 0.0125 (5 samples) | | | testmode |
-| reset_output_differential (mV), the project's own | -10 to 10 | -0.0001 | -0.052 | 0.0000 | startup |
-| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.6 | 8.2 | -0.45 | startup |
-| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 2.68 | 2.45 | 3.15 | noise |
-| sndr, mismatch_shaping, model_agreement | | not built | | | model benches |
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Array |
+|---|---|---|---|---|---|---|
+| codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | extracted |
+| codes_gain_error (%) | at most 1 | 0.0052 | 0.0058 | 0.013 | codes | extracted |
+| stream_tracking (LSB) | at most 0.25 | 0.0007 | | | stream | extracted |
+| stream_selection (cycles) | 0 | 0 | | | stream | extracted |
+| settling (% of step) | at most 0.1 | 0.0011 | 0.0005 | 0.062 | settle | extracted |
+| opamp_gain (dB) | at least 66 | 85.6 | 86.0 | 79.5 | opamp | extracted |
+| opamp_phase_margin_charge (deg) | at least 55 | 81.3 | 87.3 | 74.7 | opamp | extracted |
+| opamp_phase_margin_transfer (deg) | at least 55 | 74.0 | 80.1 | 67.8 | opamp | extracted |
+| cmfb_phase_margin (deg) | at least 45 | 78.5 | 82.5 | 73.7 | opamp | extracted |
+| startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | extracted |
+| supply_current (uA) | at most 500 | 306 | | | power | extracted |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0092 to 0.0204 (5 samples) | | | testmode | extracted |
+| array_element_error (% of a unit) | at most 0.05 | 0.0102 | 0.0091 | 0.0114 | array | extracted, alone |
+| reset_output_differential (mV), the project's own | -10 to 10 | 0.0024 | -0.039 | -0.0004 | startup | extracted |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.57 | 8.20 | -0.45 | startup | extracted |
+| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 3.07 | 2.78 | 3.71 | noise | extracted |
+| sndr, mismatch_shaping, model_agreement | | not built | | | model benches | |
 
 The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
 
 ### Op-amp
 
-The opamp bench also prints the gain curve that the distortion budget needs (schematic, the same CI run). At tt the gain is 86.2 dB at mid-scale and 86.0 dB at +/-0.57 V differential, at slow_cold 87.2 and 86.9 dB, and at fast_hot 80.3 and 80.1 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 0.8 dB over +/-0.8 V at every corner. The loop crosses unity at 17.3, 17.9 and 16.0 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 66, 63 and 56 mV at tt, slow_cold and fast_hot.
+The opamp bench also prints the gain curve that the distortion budget needs (the same CI run, extracted array). At tt the gain is 86.0 dB at mid-scale and 85.8 dB at +/-0.57 V differential, at slow_cold 87.0 and 86.7 dB, and at fast_hot 79.9 and 79.7 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 1 dB over +/-0.8 V at every corner. The loop crosses unity at 14.2, 14.6 and 13.1 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 64, 62 and 53 mV at tt, slow_cold and fast_hot. On the schematic, before the layout, the crossover was 17.3, 17.9 and 16.0 MHz and the transfer-phase margin 78.9, 85.6 and 71.6 degrees.
 
-The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). The figures below are from the same CI run (schematic, .noise).
+The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). The figures below are from the same CI run (.noise, extracted array).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| in-band output noise, chopped estimate (uV rms) | 2.68 | 2.45 | 3.15 |
-| in-band output noise, static state (uV rms) | 11.96 | 11.74 | 12.20 |
-| input-referred density at 1 kHz, static (nV/rtHz) | 141.9 | 139.6 | 144.1 |
-| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.4 | 19.9 |
-| largest static contribution, a CMFB load half (uV rms) | 5.85 | 5.66 | 6.03 |
-| flicker noise of the devices outside the chopper (uV rms) | 0.53 | 0.42 | 1.01 |
+| in-band output noise, chopped estimate (uV rms) | 3.07 | 2.78 | 3.71 |
+| in-band output noise, static state (uV rms) | 13.69 | 13.28 | 14.33 |
+| input-referred density at 1 kHz, static (nV/rtHz) | 142.2 | 140.1 | 145.7 |
+| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.4 | 20.0 |
+| largest static contribution, a CMFB load half (uV rms) | 6.72 | 6.42 | 7.10 |
+| flicker noise of the devices outside the chopper (uV rms) | 0.62 | 0.50 | 1.21 |
 
-The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic).
+On the schematic, before the layout, the chopped estimate was 2.68, 2.45 and 3.15 uV. The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic, drawn before the layout).
 
 ![Op-amp noise at tt](doc/noise.png)
 
-The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 4 to 1340 uV differential (0.013 LSB at most), far outside the band.
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 228 to 1958 uV differential (0.018 LSB at most), far outside the band.
 
 ### Stream
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0002 LSB (schematic, the stream bench of the CI run, which also made the plot below).
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0007 LSB (extracted array, the stream bench of the CI run, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit d76c1fc on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times. The first-cut column is the CPU time of the first cut's run on the same host with its old settings (doc/failures.md, Bench run time).
+Time of one run of each bench in the CI run of commit eb05aad on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
 
-| Bench | Runs | Time each | First cut | Ratio |
-|---|---|---|---|---|
-| codes | tt, slow_cold, fast_hot | 171, 155, 176 s | 598, 635, 653 s | 3.5, 4.1, 3.7 |
-| stream | tt | 294 s | 1209 s | 4.1 |
-| settle | tt, slow_cold, fast_hot | 75, 83, 80 s | 320, 300, 327 s | 4.3, 3.6, 4.1 |
-| startup | tt, slow_cold, fast_hot | 78, 84, 89 s | 391, 336, 352 s | 5.0, 4.0, 4.0 |
-| testmode | 5 samples at tt | 88 to 134 s | 396 s a sample | 2.96 to 4.5 |
-| power | tt | 31 s | 131 s | 4.2 |
-| opamp | 3 corners, and the planted fault at 3 corners | 15 to 20 s | | |
-| noise | 3 corners | 1 to 3 s | | |
+| Bench | Runs | Time each |
+|---|---|---|
+| codes | tt, slow_cold, fast_hot | 275, 260, 287 s |
+| stream | tt | 434 s |
+| settle | tt, slow_cold, fast_hot | 139, 139, 154 s |
+| startup | tt, slow_cold, fast_hot | 135, 102, 116 s |
+| testmode | 5 samples at tt | 135 to 175 s |
+| power | tt | 49 s |
+| opamp | 3 corners, and the planted fault at 3 corners | 22 to 30 s |
+| noise | 3 corners | 2 to 5 s |
+| array (signoff/cap_array.toml) | 3 corners | 21 to 25 s |
 
-Note that one test-mode sample took 134 s in this run, just short of a third of the first cut's 396 s, while the five averaged 111 s. The test-mode settings also resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
+These runs are slower than the same benches in the CI run of commit d76c1fc (codes 155 to 176 s, stream 294 s), but the extracted array is not the reason. On this host the codes deck at tt took 206 s alone with the schematic array and 206 s alone with the extracted one, where the earlier host took about 105 s, so the host of this run is about twice as slow. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
-The whole CI run, with its installs, build and tests, took 337 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower running eight at once.
+The whole CI run, with its installs, build and tests, took 515 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once.
+
+## Array layout
+
+The array (cap_array) is the drawn core. layout/cap_array.tcl, a Magic script that `make layout` runs, draws it with the kit's devices and writes build/gds/cap_array.gds, which is never committed. `make layout-plot` redraws the picture below with KLayout.
+
+![Drawn array](doc/cap_array.png)
+
+The 60 units of 0.4 pF sit in a 9 x 7 grid inside a ring of dummy units, at a site pitch of 17 by 23 um. The centre column holds four feedback units and three dummies. In the table below, CPk and CNk are element k's P and N units (top plates TP and TN), FP and FN the feedback units (VIP and VIN), and D a dummy. The top row of the grid is listed first.
+
+| | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| 7 | FN | CP0 | FN | CP1 | D | CN1 | FP | CN0 | FP |
+| 6 | CP2 | FN | CP3 | FN | FN | FP | CN3 | FP | CN2 |
+| 5 | FN | CN5 | FP | CP4 | FP | CN4 | FN | CP5 | FP |
+| 4 | FP | CP6 | CN8 | CP7 | D | CN7 | CP8 | CN6 | FN |
+| 3 | FN | CN10 | FP | CN9 | FP | CP9 | FN | CP10 | FP |
+| 2 | CN12 | FP | CP11 | FP | FN | FN | CN11 | FN | CP12 |
+| 1 | FP | CN14 | FP | CN13 | D | CP13 | FN | CP14 | FN |
+
+Each of the four groups (P units, N units, P feedback units, N feedback units) has its centroid at the centre of the grid, so a linear gradient cancels in p = CF/(CF + CS) and between the sides. Element k's P and N units are mirror images about the centre column in one row, so a gradient along the rows also cancels within each element, and both switch groups of an element sit in that row of the switch column.
+
+Each unit's bottom plate drops to its own met2 track in a channel below its row, and the tracks run left to the switch column, where each unit has its own group of reference and output switches. A met4 sheet on VSS covers every inner channel. The top plates rise to four met5 strips over each row (TP, TN, VIP, VIN), which run right to four met4 buses beside the top-plate and reset switches. No bottom-plate wire crosses a top-plate net. The units are painted rather than generated, because Magic's MIM generator adds a met4 contact to every bottom plate, which the strips would cross. Dummy units have both plates on VSS.
+
+| Figure | Value | Source |
+|---|---|---|
+| area | 50,996 um2 (238.1 x 214.2 um) | signoff, cap_array.area_um2 |
+| extracted wiring capacitance | 4,483 fF, all nets | signoff's extraction (capacitance only), cap_array.wiring_fF |
+| summing-node coupling, VIP and TP against VIN and TN | about 0.77 pF | the same extraction |
+| feedback-unit coupling, VIP to VOP and VIN to VON | 0.26 pF a side, in parallel with CF | the same extraction |
+
+The top-plate strips run over the units of the other three top-plate nets, which is where the summing-node coupling comes from. The array bench of signoff/cap_array.toml drives the extracted array alone, through its own switches from bench phases with 1 ns edges, into the op-amp (schematic) and 5 pF loads, enables each element in turn as the test mode does, and prints each element's step against the mean. Every unit is drawn equal, so any error there is the layout's. In the CI run the largest element error is 0.0102, 0.0091 and 0.0114% of a unit at tt, slow_cold and fast_hot (limit 0.05%), for a step of 106.6 mV a unit. Before the channels were shielded it was 0.042% at tt (doc/failures.md, Array layout).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints. This tree ends SIGNOFF OPEN: the model, its rows, the encoder's own bench and flow, and the layout are not built yet.
+The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints.
+
+There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. This tree ends SIGNOFF PASS for cap_array and SIGNOFF OPEN for snowfield_dac, whose model, model rows, encoder bench and encoder flow are not built yet.
 
 ## Getting started
 
@@ -106,6 +141,15 @@ The whole sign-off, as CI runs it:
 The op-amp's noise at typical against the first cut's spectrum (doc/noise.png):
 
     make noise-plot
+
+The drawn array (build/gds/cap_array.gds, Magic) and its picture (doc/cap_array.png, KLayout through the Python in $PYTHON_EXE):
+
+    make layout
+    make layout-plot
+
+Its checks and the array bench alone:
+
+    signoff run signoff/cap_array.toml
 
 Before the corners are closed, the short benches (opamp, noise, clocks, switches, startup and settle) must run once at the crossings of the specification's ranges, where process, supply, temperature and passives do not move together. They run outside CI from crossings/snowfield_dac.toml, two simulations at once unless you set CROSSING_JOBS, and the target writes doc/crossings.md with every figure, the commit that it ran on and every row that was missed:
 
@@ -134,7 +178,7 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 |---|---|---|
 | opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM (56 uA, gm/Id 13.6), telescopic first stage chopped at fs/2 at its inputs and at the pair's and the loads' drains, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load, and in reset the second-stage gates held at a 60 uA replica of their working level |
 | bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
-| cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches with two output ties a side |
+| cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches with two output ties a side, drawn by layout/cap_array.tcl |
 | drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
 | clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements, and the op-amp's chopper clock from a master-slave toggle flip-flop with reset and a cross-coupled non-overlap stage |
 | dwa_encoder | rtl/dwa_encoder.sv | pointer modulo 15 whose wrap is the carry of the 5-bit sum, XOR and XNOR of the decoded pointers, test_hold and test_one |
@@ -177,7 +221,11 @@ In the clocks bench at every corner the lines hold the straight state through re
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the drawn and extracted array, the datasheet, and three of the four planted faults. The op-amp's gain (80 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the datasheet, and two of the four planted faults. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+
+The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
+
+On the extracted array two rows keep less margin at fast_hot than on the schematic. Settling reads 0.062% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer (doc/failures.md, Array layout). The output common mode sits 8.2 mV below VCM there, inside the startup row's 10 mV window by 1.8 mV, as it did on the schematic.
 
 The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
 
