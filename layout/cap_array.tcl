@@ -47,9 +47,12 @@ set array_tab_x0 8.0
 set array_tab_x1 9.0
 set array_tab_top 7.9
 
-# Met5 strips over each row, lower edge above the site's bottom edge
-set array_strip_y {TP 8.6 TN 12.2 VIP 15.8 VIN 19.4}
-set array_strip_width 2.0
+# Met5 strips over each row, lower edge above the site's bottom edge. The
+# P-side strips lie below and the N-side strips above, with the widest gap
+# between the two pairs, because side coupling along the rows joined the
+# two summing nodes by 0.36 pF with the strips interleaved (0.10 pF now).
+set array_strip_y {TP 8.2 VIP 11.4 VIN 17.0 TN 20.2}
+set array_strip_width 1.6
 set array_strip_x0 1.0
 
 # Vertical met4 top-plate buses, left edges
@@ -190,14 +193,24 @@ proc track_y {j t} {
     return [expr {$j * $pitch_y + 0.8 + $track_pitch * $t}]
 }
 
-# Draw one MIM unit centred at (cx, cy): capm 14 x 14 on its met3 plate,
-# covered by the top-plate contact and met4. It is painted rather than
-# generated because the generator adds a met4 contact to the bottom plate,
-# which the top-plate strips would cross. A dummy gets that contact as a
-# met4 bridge, which ties its two plates together.
-proc array_mim {cx cy dummy} {
+# Draw one MIM unit centred at (cx, cy): capm 14 x 14 on its met3 plate. It
+# is painted rather than generated because the generator adds a met4 contact
+# to the bottom plate, which the top-plate strips would cross.
+#
+# A unit's top-plate contact and met4 cover only a band under its own strip
+# (at contact_y), so the strips of the other nets pass over capm rather than
+# over met4. Fully covered plates coupled the two summing nodes by 0.77 pF.
+# A dummy is covered fully and gets a met4 bridge to its bottom plate, which
+# ties its two plates together.
+proc array_mim {cx cy dummy {contact_y ""}} {
     array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + ($dummy ? 8.2 : 7.2)}] [expr {$cy + 7.2}]
-    foreach {layer size} {mimcap 14.0 mimcc 13.6 metal4 13.61} { centred $layer $cx $cy $size $size }
+    centred mimcap $cx $cy 14.0 14.0
+    if {$contact_y eq ""} {
+        foreach {layer size} {mimcc 13.6 metal4 13.61} { centred $layer $cx $cy $size $size }
+    } else {
+        centred mimcc $cx $contact_y 13.6 1.6
+        centred metal4 $cx $contact_y 13.61 1.61
+    }
     if {$dummy} {
         array_rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
         centred via3 [expr {$cx + 7.7}] $cy 0.32 13.0
@@ -235,7 +248,12 @@ proc array_units {} {
             set unit [site_name $i $j]
             set x [expr {$i * $pitch_x}]
             set y [expr {$j * $pitch_y}]
-            array_mim [expr {$x + $array_unit_dx}] [expr {$y + $array_unit_dy}] [expr {$unit eq "D"}]
+            if {$unit eq "D"} {
+                array_mim [expr {$x + $array_unit_dx}] [expr {$y + $array_unit_dy}] 1
+            } else {
+                array_mim [expr {$x + $array_unit_dx}] [expr {$y + $array_unit_dy}] 0 \
+                    [expr {$y + [dict get $array_strip_y [array_top_net $unit]] + $array_strip_width / 2.0}]
+            }
 
             # Run the tab down to its track; every CS tab reaches track 3
             set t [array_track_of $unit $j]
