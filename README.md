@@ -107,7 +107,7 @@ The 60 units of 0.4 pF sit in a 9 x 7 grid inside a ring of dummy units, at a si
 
 Each of the four groups (P units, N units, P feedback units, N feedback units) has its centroid at the centre of the grid, so a linear gradient cancels in p = CF/(CF + CS) and between the sides. Element k's P and N units are mirror images about the centre column in one row, so a gradient along the rows also cancels within each element, and both switch groups of an element sit in that row of the switch column.
 
-Each unit's bottom plate drops to its own met2 track in a channel below its row, and the tracks run left to the switch column, where each unit has its own group of reference and output switches. A met4 sheet on VSS covers every inner channel. The top plates rise to four met5 strips over each row (TP, TN, VIP, VIN), which run right to four met4 buses beside the top-plate and reset switches. No bottom-plate wire crosses a top-plate net. The units are painted rather than generated, because Magic's MIM generator adds a met4 contact to every bottom plate, which the strips would cross. Dummy units have both plates on VSS.
+Each unit's bottom plate drops to its own met2 track in a channel below its row, and the tracks run left to the switch column, where each unit has its own group of reference and output switches. A met4 sheet on VSS covers every inner channel. The top plates rise to four met5 strips over each row, the P side's (TP, VIP) below and the N side's (VIN, TN) above, which run right to four met4 buses beside the top-plate and reset switches. No bottom-plate wire crosses a top-plate net. The units are painted rather than generated, because Magic's MIM generator adds a met4 contact to every bottom plate, which the strips would cross. A unit's top-plate contact and met4 cover only a band under its own strip, so the strips of the other nets pass over capm rather than met4. Dummy units have both plates on VSS.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -116,7 +116,7 @@ Each unit's bottom plate drops to its own met2 track in a channel below its row,
 | summing-node coupling, VIP and TP against VIN and TN | about 0.77 pF | the same extraction |
 | feedback-unit coupling, VIP to VOP and VIN to VON | 0.26 pF a side, in parallel with CF | the same extraction |
 
-The top-plate strips run over the units of the other three top-plate nets, which is where the summing-node coupling comes from. The array bench of signoff/cap_array.toml drives the extracted array alone, through its own switches from bench phases with 1 ns edges, into the op-amp (schematic) and 5 pF loads, enables each element in turn as the test mode does, and prints each element's step against the mean. Every unit is drawn equal, so any error there is the layout's. In the CI run the largest element error is 0.0102, 0.0091 and 0.0114% of a unit at tt, slow_cold and fast_hot (limit 0.05%), for a step of 106.6 mV a unit. Before the channels were shielded it was 0.042% at tt (doc/failures.md, Array layout).
+The summing-node coupling comes from the strips, which run beside each other and over the units of the other nets. It was 0.77 pF with fully covered plates and interleaved strips, and cost settling margin at fast_hot (doc/failures.md, Array layout). The array bench of signoff/cap_array.toml drives the extracted array alone, through its own switches from bench phases with 1 ns edges, into the op-amp (schematic) and 5 pF loads, enables each element in turn as the test mode does, and prints each element's step against the mean. Every unit is drawn equal, so any error there is the layout's. In the CI run the largest element error is 0.0102, 0.0091 and 0.0114% of a unit at tt, slow_cold and fast_hot (limit 0.05%), for a step of 106.6 mV a unit. Before the channels were shielded it was 0.042% at tt (doc/failures.md, Array layout).
 
 ## Sign-off
 

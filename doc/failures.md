@@ -20,7 +20,7 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **Common-mode dips in the startup bench.** The first whole run on the extracted array missed the startup row at fast_hot (20.4 us against at most 20). The output common mode sits 8.1 to 8.4 mV below VCM at fast_hot, and isolated dips of 3.5 to 4.6 mV, each undone by the CMFB over about five cycles, took it past the row's 10 mV window late in the record. The dips fell on other cycles when the trapezoidal tolerance was changed from 14 to 7, and a run at the same corner integrated with Gear (0.3 pC charge floor, as the other transient benches) shows none, with the common mode steady at 8.2 mV below VCM and start-up at 4.42 us. The startup bench now integrates with Gear. The 8 mV offset itself was there before the layout (0.8917 V in the CI run of the schematic) and leaves the row's common-mode window 1.8 mV of margin at fast_hot.
 
-**Settling margin at fast_hot.** On the extracted array the settle bench reads 0.062% of the step at fast_hot, against 0.002% on the schematic, with the row's limit at 0.1%. The transfer overshoots by 49 mV and still rings by about 1 mV at the end of the phase, where tt overshoots by 22 mV. The largest change that the extraction brings to the loop is the coupling between the two summing-node groups (VIP and TP against VIN and TN), about 0.77 pF, because the top-plate strips run over units of the other three top-plate nets. Whether that coupling alone causes the ringing was not isolated. The row is met, but the margin is not restored.
+**Summing nodes coupled by the top-plate strips.** With the channels shielded, the settle bench read 0.062% of the step at fast_hot on the extracted array, against 0.002% on the schematic and a limit of 0.1%. The transfer overshot by 49 mV and still rang by about 1 mV at the end of the phase. The extraction coupled the two summing-node groups (VIP and TP against VIN and TN) by 0.77 pF, because every met5 strip ran over the met4 of the units of the other three top-plate nets, and the strips were interleaved (TP, TN, VIP, VIN). The same run with those four coupling capacitors taken out of the extracted netlist read 0.021%. Each unit's top-plate contact and met4 now cover only a band under its own strip, which left 0.36 pF, and the strips are grouped by side (TP, VIP, then VIN, TN) with the widest gap between the groups, which leaves 0.10 pF. The settle bench then read 0.033% at fast_hot, and the array bench 0.008% at tt.
 
 ## Clock generator
 
