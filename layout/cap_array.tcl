@@ -4,8 +4,8 @@
 # (P and N units, feedback units of each side) has its centroid at the grid
 # centre, so a linear gradient cancels in p = CF/(CF + CS) and between the
 # sides. Element k's P and N units are mirror images about the centre column,
-# in one row, so a gradient across the rows also cancels in each element and
-# both switch groups of an element share one row of the switch column. The
+# in one row, so a gradient along the rows also cancels within each element,
+# and both switch groups of an element share one row of the switch column. The
 # centre column holds four feedback units and three dummies.
 #
 # Bottom plates leave each row on met2, below the row, towards the switch
@@ -297,7 +297,7 @@ proc array_tracks {} {
 
     # Shield the channels of rows 1 to 7 with a met4 sheet on VSS, because
     # a track's coupling to the strips and plates above it grows with its
-    # length and becomes an element error (0.05% of a unit unshielded)
+    # length and becomes an element error (0.042% of a unit unshielded)
     for {set j 1} {$j <= 7} {incr j} {
         set y0 [expr {[track_y $j 0] - 0.5}]
         set y1 [expr {[track_y $j 8] + 0.5}]

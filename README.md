@@ -16,76 +16,76 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from the CI run of commit eb05aad on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). Every row of the table holds the extracted array, which the last column marks. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+Every figure below comes from the CI run of commit 37ea348 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). Every row of the table holds the extracted array, which the last column marks. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Array |
 |---|---|---|---|---|---|---|
 | codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | extracted |
-| codes_gain_error (%) | at most 1 | 0.0052 | 0.0058 | 0.013 | codes | extracted |
-| stream_tracking (LSB) | at most 0.25 | 0.0007 | | | stream | extracted |
+| codes_gain_error (%) | at most 1 | 0.0066 | 0.0063 | 0.013 | codes | extracted |
+| stream_tracking (LSB) | at most 0.25 | 0.0010 | | | stream | extracted |
 | stream_selection (cycles) | 0 | 0 | | | stream | extracted |
-| settling (% of step) | at most 0.1 | 0.0011 | 0.0005 | 0.062 | settle | extracted |
+| settling (% of step) | at most 0.1 | 0.0045 | 0.0040 | 0.033 | settle | extracted |
 | opamp_gain (dB) | at least 66 | 85.6 | 86.0 | 79.5 | opamp | extracted |
-| opamp_phase_margin_charge (deg) | at least 55 | 81.3 | 87.3 | 74.7 | opamp | extracted |
-| opamp_phase_margin_transfer (deg) | at least 55 | 74.0 | 80.1 | 67.8 | opamp | extracted |
+| opamp_phase_margin_charge (deg) | at least 55 | 81.6 | 87.8 | 74.8 | opamp | extracted |
+| opamp_phase_margin_transfer (deg) | at least 55 | 75.1 | 81.6 | 68.4 | opamp | extracted |
 | cmfb_phase_margin (deg) | at least 45 | 78.5 | 82.5 | 73.7 | opamp | extracted |
 | startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | extracted |
 | supply_current (uA) | at most 500 | 306 | | | power | extracted |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0092 to 0.0204 (5 samples) | | | testmode | extracted |
-| array_element_error (% of a unit) | at most 0.05 | 0.0102 | 0.0091 | 0.0114 | array | extracted, alone |
-| reset_output_differential (mV), the project's own | -10 to 10 | 0.0024 | -0.039 | -0.0004 | startup | extracted |
-| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.57 | 8.20 | -0.45 | startup | extracted |
-| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 3.07 | 2.78 | 3.71 | noise | extracted |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0108 to 0.0217 (5 samples) | | | testmode | extracted |
+| array_element_error (% of a unit) | at most 0.05 | 0.0081 | 0.0076 | 0.0088 | array | extracted, alone |
+| reset_output_differential (mV), the project's own | -10 to 10 | 0.0016 | -0.039 | -0.0005 | startup | extracted |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.58 | 8.20 | -0.44 | startup | extracted |
+| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 2.82 | 2.58 | 3.38 | noise | extracted |
 | sndr, mismatch_shaping, model_agreement | | not built | | | model benches | |
 
 The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
 
 ### Op-amp
 
-The opamp bench also prints the gain curve that the distortion budget needs (the same CI run, extracted array). At tt the gain is 86.0 dB at mid-scale and 85.8 dB at +/-0.57 V differential, at slow_cold 87.0 and 86.7 dB, and at fast_hot 79.9 and 79.7 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 1 dB over +/-0.8 V at every corner. The loop crosses unity at 14.2, 14.6 and 13.1 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 64, 62 and 53 mV at tt, slow_cold and fast_hot. On the schematic, before the layout, the crossover was 17.3, 17.9 and 16.0 MHz and the transfer-phase margin 78.9, 85.6 and 71.6 degrees.
+The opamp bench also prints the gain curve that the distortion budget needs (the same CI run, extracted array). At tt the gain is 86.0 dB at mid-scale and 85.8 dB at +/-0.57 V differential, at slow_cold 87.0 and 86.7 dB, and at fast_hot 79.9 and 79.7 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 1 dB over +/-0.8 V at every corner. The loop crosses unity at 15.8, 16.3 and 14.5 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 64, 62 and 53 mV at tt, slow_cold and fast_hot. On the schematic, before the layout, the crossover was 17.3, 17.9 and 16.0 MHz and the transfer-phase margin 78.9, 85.6 and 71.6 degrees.
 
 The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). The figures below are from the same CI run (.noise, extracted array).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| in-band output noise, chopped estimate (uV rms) | 3.07 | 2.78 | 3.71 |
-| in-band output noise, static state (uV rms) | 13.69 | 13.28 | 14.33 |
-| input-referred density at 1 kHz, static (nV/rtHz) | 142.2 | 140.1 | 145.7 |
-| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.4 | 20.0 |
-| largest static contribution, a CMFB load half (uV rms) | 6.72 | 6.42 | 7.10 |
-| flicker noise of the devices outside the chopper (uV rms) | 0.62 | 0.50 | 1.21 |
+| in-band output noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
+| in-band output noise, static state (uV rms) | 12.57 | 12.28 | 13.03 |
+| input-referred density at 1 kHz, static (nV/rtHz) | 142.7 | 140.4 | 146.4 |
+| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.5 | 20.1 |
+| largest static contribution, a CMFB load half (uV rms) | 6.19 | 5.96 | 6.48 |
+| flicker noise of the devices outside the chopper (uV rms) | 0.60 | 0.49 | 1.12 |
 
 On the schematic, before the layout, the chopped estimate was 2.68, 2.45 and 3.15 uV. The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic, drawn before the layout).
 
 ![Op-amp noise at tt](doc/noise.png)
 
-The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 228 to 1958 uV differential (0.018 LSB at most), far outside the band.
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 212 to 1818 uV differential (0.017 LSB at most), far outside the band.
 
 ### Stream
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0007 LSB (extracted array, the stream bench of the CI run, which also made the plot below).
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0010 LSB (extracted array, the stream bench of the CI run, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit eb05aad on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
+Time of one run of each bench in the CI run of commit 37ea348 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | tt, slow_cold, fast_hot | 275, 260, 287 s |
-| stream | tt | 434 s |
-| settle | tt, slow_cold, fast_hot | 139, 139, 154 s |
-| startup | tt, slow_cold, fast_hot | 135, 102, 116 s |
-| testmode | 5 samples at tt | 135 to 175 s |
-| power | tt | 49 s |
-| opamp | 3 corners, and the planted fault at 3 corners | 22 to 30 s |
-| noise | 3 corners | 2 to 5 s |
-| array (signoff/cap_array.toml) | 3 corners | 21 to 25 s |
+| codes | tt, slow_cold, fast_hot | 265, 243, 267 s |
+| stream | tt | 390 s |
+| settle | tt, slow_cold, fast_hot | 122, 116, 100 s |
+| startup | tt, slow_cold, fast_hot | 115, 122, 130 s |
+| testmode | 5 samples at tt | 150 to 168 s |
+| power | tt | 44 s |
+| opamp | 3 corners, and the planted fault at 3 corners | 20 to 27 s |
+| noise | 3 corners | 2 to 4 s |
+| array (signoff/cap_array.toml) | 3 corners | 24 to 32 s |
 
-These runs are slower than the same benches in the CI run of commit d76c1fc (codes 155 to 176 s, stream 294 s), but the extracted array is not the reason. On this host the codes deck at tt took 206 s alone with the schematic array and 206 s alone with the extracted one, where the earlier host took about 105 s, so the host of this run is about twice as slow. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
+These runs are slower than the same benches in the CI run of commit d76c1fc (codes 155 to 176 s, stream 294 s), but the extracted array is not the reason. On this host the codes deck at tt took 206 s alone with the schematic array and 206 s alone with the first extracted array, where the earlier host took about 105 s, so the host of this run is about twice as slow. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
-The whole CI run, with its installs, build and tests, took 515 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once.
+The whole CI run, with its installs, build and tests, took 490 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once.
 
 ## Array layout
 
@@ -112,11 +112,11 @@ Each unit's bottom plate drops to its own met2 track in a channel below its row,
 | Figure | Value | Source |
 |---|---|---|
 | area | 50,996 um2 (238.1 x 214.2 um) | signoff, cap_array.area_um2 |
-| extracted wiring capacitance | 4,483 fF, all nets | signoff's extraction (capacitance only), cap_array.wiring_fF |
-| summing-node coupling, VIP and TP against VIN and TN | about 0.77 pF | the same extraction |
-| feedback-unit coupling, VIP to VOP and VIN to VON | 0.26 pF a side, in parallel with CF | the same extraction |
+| extracted wiring capacitance | 3,136 fF, all nets | signoff's extraction (capacitance only), cap_array.wiring_fF |
+| summing-node coupling, VIP and TP against VIN and TN | 0.10 pF | the same extraction |
+| feedback-unit coupling, VIP to VOP and VIN to VON | 68 fF a side, in parallel with CF | the same extraction |
 
-The summing-node coupling comes from the strips, which run beside each other and over the units of the other nets. It was 0.77 pF with fully covered plates and interleaved strips, and cost settling margin at fast_hot (doc/failures.md, Array layout). The array bench of signoff/cap_array.toml drives the extracted array alone, through its own switches from bench phases with 1 ns edges, into the op-amp (schematic) and 5 pF loads, enables each element in turn as the test mode does, and prints each element's step against the mean. Every unit is drawn equal, so any error there is the layout's. In the CI run the largest element error is 0.0102, 0.0091 and 0.0114% of a unit at tt, slow_cold and fast_hot (limit 0.05%), for a step of 106.6 mV a unit. Before the channels were shielded it was 0.042% at tt (doc/failures.md, Array layout).
+The summing-node coupling comes from the strips, which run beside each other and over the units of the other nets. It was 0.77 pF with fully covered plates and interleaved strips, and cost settling margin at fast_hot (doc/failures.md, Array layout). The array bench of signoff/cap_array.toml drives the extracted array alone, through its own switches from bench phases with 1 ns edges, into the op-amp (schematic) and 5 pF loads, enables each element in turn as the test mode does, and prints each element's step against the mean. Every unit is drawn equal, so any error there is the layout's. In the CI run the largest element error is 0.0081, 0.0076 and 0.0088% of a unit at tt, slow_cold and fast_hot (limit 0.05%), for a step of 106.6 mV a unit. Before the channels were shielded it was 0.042% at tt (doc/failures.md, Array layout).
 
 ## Sign-off
 
@@ -225,7 +225,7 @@ signoff/pending lists what is not met or not built: the real-number model with i
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
-On the extracted array two rows keep less margin at fast_hot than on the schematic. Settling reads 0.062% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer (doc/failures.md, Array layout). The output common mode sits 8.2 mV below VCM there, inside the startup row's 10 mV window by 1.8 mV, as it did on the schematic.
+On the extracted array two rows keep less margin at fast_hot than on the schematic. Settling reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode sits 8.2 mV below VCM there, inside the startup row's 10 mV window by 1.8 mV, as it did on the schematic.
 
 The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
 
