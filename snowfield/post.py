@@ -112,18 +112,24 @@ def settle(folder):
     yield "error_pct", measure.worst(errors)
 
 
+def element_levels(table, schedule):
+    """Held output with every element off, and with each element on alone, element 0 to 14."""
+    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
+    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
+    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
+    return level_off[0], levels
+
+
 def testmode(folder):
     table = measure.read_table(folder / "testmode.txt", WAVES)
     positive, negative = measure.unit_capacitances(folder / "cells.spice", folder / "capacitors.txt", "xcore.xarray")
     schedule = stimulus.testmode_schedule()
-    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
-    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
-    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
-    measured = measure.element_errors(levels - level_off[0])
+    level_off, levels = element_levels(table, schedule)
+    measured = measure.element_errors(levels - level_off)
     expected = measure.capacitor_errors(positive, negative)
     yield "largest_element_error_pct", 100 * float(np.max(np.abs(measured)))
     yield "largest_capacitor_error_pct", 100 * float(np.max(np.abs(expected)))
-    yield "element_error_pct", measure.testmode_error_pct(level_off[0], levels, positive, negative)
+    yield "element_error_pct", measure.testmode_error_pct(level_off, levels, positive, negative)
 
     # the chopper's residual offset alternates the held output at fs/2
     ripple, _ = outputs(table, [schedule.held_after(cycle) for cycle in stimulus.testmode_ripple_cycles(schedule)])
@@ -137,11 +143,8 @@ def array(folder):
     wiring and from nothing in the schematic.
     """
     table = measure.read_table(folder / "array.txt", WAVES)
-    schedule = stimulus.array_schedule()
-    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
-    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
-    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
-    steps = levels - level_off[0]
+    level_off, levels = element_levels(table, stimulus.array_schedule())
+    steps = levels - level_off
     errors = measure.element_errors(steps)
     for element, error in enumerate(errors):
         yield f"element{element}_pct", 100 * float(error)
