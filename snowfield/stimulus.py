@@ -113,6 +113,11 @@ class Schedule:
             pins[f"test_sel{bit}"] = lambda state, bit=bit: (state["test_sel"] >> bit) & 1
         return pins
 
+    def reset_source(self):
+        """RST_N as a PWL source, low until its release."""
+        release = self.reset_release()
+        return f"Vreset rst_n 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})"
+
     def header(self):
         """First lines of a stimulus file: its title and the run length."""
         return [
@@ -128,8 +133,7 @@ class Schedule:
         for name, value in self.marks.items():
             lines += [f".param {name} = {value:.6e}", f".csparam {name} = {value:.6e}"]
         lines.append(f"Vclk clk_source 0 PWL({pwl(self.clock_points())})")
-        release = self.reset_release()
-        lines.append(f"Vreset rst_n 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})")
+        lines.append(self.reset_source())
         for pin, value_of in self.pins().items():
             lines.append(f"V{pin} {pin} 0 PWL({pwl(self.pin_points(value_of))})")
         return "\n".join(lines) + "\n"
@@ -286,9 +290,10 @@ class ArraySchedule(Schedule):
         """End of the charge phase after the transfer that converts cycle's selection."""
         return self.rise(cycle + 1) - GRID
 
-    def phase_points(self, phase, delayed=False):
+    def phase_points(self, phase, delayed=False, cycles=None):
+        """A phase's pulses in the given cycles (all by default), P1 in the first half of each."""
         points = [(0.0, 0)]
-        for cycle in range(len(self.states)):
+        for cycle in range(len(self.states)) if cycles is None else cycles:
             start = self.start[cycle] if phase == 1 else self.rise(cycle)
             end = self.rise(cycle) if phase == 1 else self.end(cycle)
             fall = end - PHASE_GAP + (LATE_FALL if delayed else 0.0)
@@ -297,14 +302,8 @@ class ArraySchedule(Schedule):
 
     def element_points(self, element, selected):
         """P1D gated by whether the element is selected (EP lines) or not (EN lines)."""
-        points = [(0.0, 0)]
-        for cycle, state in enumerate(self.states):
-            if (state["test_sel"] == element) != selected:
-                continue
-            rise = self.start[cycle] + PHASE_GAP
-            fall = self.rise(cycle) - PHASE_GAP + LATE_FALL
-            points += [(rise, 0), (rise + EDGE, 1), (fall, 1), (fall + EDGE, 0)]
-        return points
+        cycles = [cycle for cycle, state in enumerate(self.states) if (state["test_sel"] == element) == selected]
+        return self.phase_points(1, delayed=True, cycles=cycles)
 
     def deck(self):
         """SPICE lines: the array's phases, RST_N and element lines as PWL sources, and the run length."""
@@ -322,8 +321,7 @@ class ArraySchedule(Schedule):
                 lines_of[f"{name}b{element}"] = inverted(points)
         for name, points in lines_of.items():
             lines.append(f"V{name} {name}_source 0 PWL({pwl(points)})")
-        release = self.reset_release()
-        lines.append(f"Vreset rst_n 0 PWL(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})")
+        lines.append(self.reset_source())
         return "\n".join(lines) + "\n"
 
 
