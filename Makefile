@@ -3,6 +3,8 @@
 PYTHON ?= python3
 BUILD := build
 RTL := rtl/dwa_encoder.sv rtl/dwa_encoder_cosim.sv
+MODEL := $(BUILD)/model/snowfield_model
+MODEL_SOURCES := model/snowfield_model.sv rtl/dwa_encoder.sv
 STIMULI := $(addprefix $(BUILD)/stimulus/,codes.sp stream.sp settle.sp power.sp startup.sp testmode.sp array.sp)
 STREAM := tests/cases/stream_1khz_m3dbfs.txt
 PACKAGES := $(BUILD)/python-packages.stamp
@@ -22,9 +24,9 @@ CROSSING_JOBS ?= 2
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cosim stimuli layout layout-plot stream stream-plot plot-stream noise-plot test signoff crossings clean
+.PHONY: all cosim stimuli layout model model-lint layout-plot stream stream-plot plot-stream noise-plot test signoff crossings clean
 
-all: cosim stimuli layout
+all: cosim stimuli layout model
 
 # install what the Python steps import, the bench scripts that signoff runs among them
 $(PACKAGES): requirements.txt
@@ -42,6 +44,19 @@ $(BUILD)/cosim/dwa_encoder.so: $(RTL)
 		|| { tail -20 vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 	@echo "cosim: built $@"
+
+# build the real-number model, after a clean -Wall lint of it and the encoder
+model: $(MODEL)
+
+model-lint:
+	verilator --lint-only -Wall --timing --top-module snowfield_model $(MODEL_SOURCES)
+
+$(MODEL): $(MODEL_SOURCES)
+	$(MAKE) --no-print-directory model-lint
+	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
+	verilator --binary -j 2 --top-module snowfield_model --Mdir $(BUILD)/model/obj -o $(abspath $@) \
+		$(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
+	@echo "model: built $@"
 
 # draw the array; Magic writes the GDS, never committed
 layout: $(BUILD)/gds/cap_array.gds
