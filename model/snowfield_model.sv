@@ -15,7 +15,7 @@ module snowfield_model;
     localparam real PI            = 3.14159265358979323846;
     localparam real TWO_POWER_53  = 9007199254740992.0;
 
-    // Encoder, with the real RTL
+    // Encoder
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic [14:0] therm = '0;
@@ -61,12 +61,12 @@ module snowfield_model;
     real transfer_sigma [2];
     real opamp_sigma;
 
-    // State at the end of the last transfer
+    // State after the last transfer, island = x - y across CF
     real island [2];
     real output_side [2];
     logic [63:0] random_state;
 
-    // Fields of a line, split at blanks
+    // Split a line at blanks
     function automatic int split(input string line, output string fields [MAX_FIELDS]);
         int   count = 0;
         int   start = -1;
@@ -100,7 +100,7 @@ module snowfield_model;
         return 1'b1;
     endfunction
 
-    // Decimal number with optional sign, fraction and exponent, nothing else
+    // Accept a decimal number and nothing after it
     function automatic bit is_number(input string text);
         int i = 0;
         int digits = 0;
@@ -142,7 +142,7 @@ module snowfield_model;
         return name == "units_p" || name == "units_n" || name == "gain_levels_v" || name == "gain_db";
     endfunction
 
-    // Store one parameter, or stop on a name or index the model does not know
+    // Store one parameter
     task automatic store(input string where, input string name, input int index, input real value);
         string key;
         key = is_array(name) ? $sformatf("%s %0d", name, index) : name;
@@ -184,7 +184,7 @@ module snowfield_model;
             $fatal(1, "snowfield_model: %s: no '%s'", parameter_path, key);
     endtask
 
-    // Read the parameter file, 'name value' or 'name index value' a line
+    // Read the parameter file
     task automatic read_parameters();
         int    file;
         int    line_number = 0;
@@ -217,7 +217,7 @@ module snowfield_model;
         end
         $fclose(file);
 
-        // every name and index present
+        // Require every name and index
         for (int k = 0; k < ELEMENTS; k++) begin
             require($sformatf("units_p %0d", k));
             require($sformatf("units_n %0d", k));
@@ -238,7 +238,7 @@ module snowfield_model;
         end
     endtask
 
-    // Stop on values the equations cannot take
+    // Check the parameter ranges
     task automatic check_parameters();
         for (int side = 0; side < 2; side++) begin
             for (int k = 0; k < ELEMENTS; k++)
@@ -265,7 +265,7 @@ module snowfield_model;
         end
     endtask
 
-    // Read the codes, one 0 to 15 a line
+    // Read the codes
     task automatic read_codes();
         int    file;
         int    line_number = 0;
@@ -290,7 +290,7 @@ module snowfield_model;
             $fatal(1, "snowfield_model: %s holds no codes", code_path);
     endtask
 
-    // Read a 0 or 1 plusarg, or take its default
+    // Read a 0 or 1 plusarg
     function automatic bit switch_plusarg(input string name, input bit default_value);
         string text;
         if (!$value$plusargs({name, "=%s"}, text))
@@ -345,7 +345,7 @@ module snowfield_model;
         return (real'(product >> 11) + 0.5) / TWO_POWER_53;
     endfunction
 
-    // Box-Muller, cosine branch only
+    // Draw a Gaussian sample by Box-Muller
     function automatic real gaussian(input real sigma);
         real radius;
         real angle;
@@ -354,7 +354,7 @@ module snowfield_model;
         return sigma * radius * $cos(angle);
     endfunction
 
-    // Op-amp DC gain at a differential output level, linear in dB, flat past the table
+    // Interpolate the op-amp gain in dB, flat past the table
     function automatic real gain(input real level);
         real db;
         int  upper;
@@ -372,7 +372,7 @@ module snowfield_model;
         return 10.0 ** (db / 20.0);
     endfunction
 
-    // Noise levels of both phases and the op-amp
+    // Set the noise levels
     task automatic derive_constants();
         real kt;
         kt = BOLTZMANN * (temperature_c + ZERO_CELSIUS);
@@ -386,7 +386,7 @@ module snowfield_model;
         opamp_sigma = opamp_noise_v * $sqrt((CLOCK_HZ / 2.0) / (BAND_HIGH_HZ - BAND_LOW_HZ));
     endtask
 
-    // One transfer, from the registered selection to the differential output
+    // Convert one selection
     function automatic real transfer(input logic [14:0] selected, input real chop);
         real charge_noise;
         real charge;
@@ -399,7 +399,7 @@ module snowfield_model;
         real trapped;
         real sign;
 
-        // charge the units and share them with CF
+        // Charge the units and share with CF
         for (int side = 0; side < 2; side++) begin
             sign = (side == 0) ? 1.0 : -1.0;
             charge_noise = thermal ? gaussian(charge_sigma[side]) : 0.0;
@@ -411,7 +411,7 @@ module snowfield_model;
             island[side] = (feedback[side] * island[side] - charge) / (sampling[side] + feedback[side]);
         end
 
-        // close the loop, x_d = -y_d / A(y_d) + chop offset
+        // Close the loop through gain and offset
         island_difference = island[0] - island[1];
         output_difference = -island_difference;
         input_difference = 0.0;
@@ -420,7 +420,7 @@ module snowfield_model;
             output_difference = input_difference - island_difference;
         end
 
-        // settle each side and trap the transfer's kT/C on CF
+        // Settle and trap the transfer kT/C on CF
         for (int side = 0; side < 2; side++) begin
             summing = (side == 0) ? input_difference / 2.0 : -input_difference / 2.0;
             settled = summing - island[side];
@@ -455,7 +455,7 @@ module snowfield_model;
         if (file == 0)
             $fatal(1, "snowfield_model: cannot write the output file '%s'", output_path);
 
-        // hold the encoder in reset, and release it while the clock is low
+        // Reset the encoder, releasing while the clock is low
         repeat (RESET_CYCLES) begin
             #1 clk = 1'b1;
             #1 clk = 1'b0;

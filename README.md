@@ -38,7 +38,7 @@ Every figure below comes from the CI run of commit 37ea348 on a clean clone, whi
 | opamp_noise (uV rms), the project's own, an estimate | at most 5 | 2.82 | 2.58 | 3.38 | noise | extracted |
 | sndr, mismatch_shaping, model_agreement | | not built | | | model benches | |
 
-The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model, which is not built yet.
+The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model's benches, which are not built yet.
 
 ### Op-amp
 
@@ -130,7 +130,11 @@ The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on t
 
     make stream-plot
 
-The tests of the measurement code, the modulator and the bench schedules:
+The real-number model (build/model/snowfield_model, Verilator):
+
+    make model
+
+The tests of the measurement code, the model, the modulator and the bench schedules:
 
     make test
 
@@ -219,9 +223,44 @@ The state changes once a period, shortly after CLK rises, and every line must be
 
 In the clocks bench at every corner the lines hold the straight state through reset, and each line toggles once in each of the six counted periods. The same bench at slow_cold with `--at vdd=1.98` and at fast_hot with `--at vdd=1.62` also meets every window, with gaps of 1.19 and 0.95 ns and margins to P2 of 6.81 and 4.49 ns. At tt the chopper adds 4.0 uA to the clock generator's 25.8 uA, most of it the charge of the line loads. The 25.8 uA comes from the same deck run at tt on the clock generator without the chopper.
 
+## Real-number model
+
+model/snowfield_model.sv converts a code stream cycle by cycle in real numbers. It instantiates the encoder of rtl/dwa_encoder.sv unchanged, holds it in reset for four cycles and then feeds it one thermometer code a cycle, so that output line n is the transfer of code n. The P and N sides are modelled separately, each with its own units and CF. With u the unit's reference deviation (+reference_v/2 on the P side for a selected element and -reference_v/2 for the others, the N side opposite), y the output and x the summing node, each transfer conserves the charge of the summing-node island:
+
+    (CS + CF) (x[n] - y[n]) = CF (x[n-1] - y[n-1]) - sum over k of Ck (uk[n] + vcharge[n])
+
+The op-amp closes the loop with x_d = -y_d / A(y_d) + chop[n] offset_v, where A is interpolated in dB along the gain table and held flat past its ends, and chop is +1 on line 0 and alternates every line. Incomplete settling leaves settle_residue of the step from the last output. Thermal noise comes from the model's own seeded generator (xorshift64* with Box-Muller), so that every simulator gives the same stream. The charge phase adds vcharge with variance kT/CS, the transfer phase leaves kT CS/(CF (CS + CF)) on CF, and the op-amp adds a white sample to the written output only, scaled so that its 20 Hz to 20 kHz power is opamp_noise_v squared.
+
+`make model` lints the model and the encoder with `verilator --lint-only -Wall` and builds build/model/snowfield_model with `verilator --binary`. The binary takes these plusargs:
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +parameters=FILE | | parameter file |
+| +codes=FILE | | one code 0 to 15 a line, lines that begin with # are skipped |
+| +output=FILE | | one differential output (V) a line, %.12e |
+| +fixed_order=0 or 1 | 0 | 1 asserts test_hold, so code k selects elements 0 to k-1 |
+| +thermal=0 or 1 | 1 | 0 turns off every noise source, the op-amp's included |
+| +seed=N | 1 | seed of the noise generator |
+
+The parameter file holds one `name value` a line, or `name index value` for the lists, in SI units. Blank lines and lines that begin with # are skipped. A missing file, an unknown, repeated or missing name or index, a field that is not a number and a code outside 0 to 15 stop the model with a message and a non-zero exit.
+
+| Name | Form | Meaning |
+|---|---|---|
+| units_p, units_n | index 0 to 14 | element k's P and N units (F) |
+| feedback_p, feedback_n | scalar | CF of each side (F) |
+| reference_v | scalar | REFP - REFN (V) |
+| gain_levels_v | index 0 up | ascending differential output levels of the gain table (V) |
+| gain_db | index 0 up | op-amp DC gain at those levels (dB) |
+| offset_v | scalar | chopped input offset, with the sign of line 0 (V) |
+| settle_residue | scalar | fraction of a step left at the end of the transfer, 0 to below 1 |
+| opamp_noise_v | scalar | in-band op-amp output noise, differential (V rms) |
+| temperature_c | scalar | temperature of the kT/C noise (C) |
+
+snowfield/rnm.py runs the model from Python. `rnm.run(parameters, codes, folder, fixed_order=False, thermal=True, seed=1)` writes the parameter and code files into the folder from a dictionary with the names above (lists for the indexed ones), runs the binary and returns the outputs as a numpy array. It raises `rnm.ModelError` when the binary is missing, fails or writes a line too many or too few. `rnm.ktc_band_power` gives the in-band kT/C power that the model draws, kT (1/CF + 2/CS) a side times the band's share of fs/2, which is 67 pV^2 for CS = CF = 6 pF at 70 C in the 20 kHz band. The tests in tests/test_rnm.py check the model against known answers.
+
 ## Open items
 
-signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the datasheet, and two of the four planted faults. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+signoff/pending lists what is not met or not built: the benches of the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the datasheet, and two of the four planted faults. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
