@@ -343,3 +343,12 @@ def figure_line(name, value):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return f"{name} = {value:.6g}"
+
+
+def agreement_pct(measured, modelled, full_scale):
+    """Largest difference of two sets of code levels, in % of the full scale."""
+    measured = finite_array(measured, "measured levels")
+    modelled = finite_array(modelled, "model levels", measured.size)
+    if not full_scale > 0:
+        raise MeasurementError(f"full scale {full_scale:g} V is not positive")
+    return float(100.0 * np.max(np.abs(measured - modelled)) / full_scale)

@@ -41,12 +41,18 @@ WAVES = ["time", "v(outp)", "v(outn)", "v(refp)", "v(refn)"]
 PLATES = [f"v(xcore.xarray.bp{element})" for element in range(dwa.ELEMENTS)]
 
 
-def codes(folder):
-    table = measure.read_table(folder / "codes.txt", WAVES)
+def code_levels(path):
+    """Held differential output at the end of each code's hold, code 0 to 15, and the mean references."""
+    table = measure.read_table(path, WAVES)
     schedule = stimulus.codes_schedule()
     instants = [schedule.held_after(cycle) for cycle in stimulus.code_level_cycles(schedule)]
     levels, _ = outputs(table, instants)
     refp, refn = references(table, instants)
+    return levels, refp, refn
+
+
+def codes(folder):
+    levels, refp, refn = code_levels(folder / "codes.txt")
     inl, lsb, offset = measure.least_squares_inl(levels)
     gain = measure.gain_error_pct(levels[0], levels[15], refp, refn)
     for code, level in enumerate(levels):

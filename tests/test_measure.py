@@ -353,3 +353,25 @@ def test_unit_capacitances_take_names_cut_to_the_listing_width(tmp_path):
     positive, negative = measure.unit_capacitances(netlist, listing, "xcore.xarray")
     assert positive == pytest.approx([4e-13 + k * 1e-16 for k in range(15)], rel=1e-6)
     assert negative == pytest.approx([4e-13 - k * 1e-16 for k in range(15)], rel=1e-6)
+
+
+# model against transistors
+def test_agreement_is_the_largest_difference_in_percent_of_full_scale():
+    measured = ideal_levels()
+    modelled = measured.copy()
+    modelled[3] += 0.0016
+    modelled[12] -= 0.0032
+    assert measure.agreement_pct(measured, modelled, 1.6) == pytest.approx(0.2)
+    assert measure.agreement_pct(modelled, measured, 1.6) == pytest.approx(0.2)
+    assert measure.agreement_pct(measured, measured, 1.6) == 0.0
+
+
+def test_agreement_refuses_unequal_or_broken_levels():
+    with pytest.raises(MeasurementError):
+        measure.agreement_pct(ideal_levels(), ideal_levels()[:15], 1.6)
+    broken = ideal_levels()
+    broken[4] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.agreement_pct(ideal_levels(), broken, 1.6)
+    with pytest.raises(MeasurementError):
+        measure.agreement_pct(ideal_levels(), ideal_levels(), 0.0)
