@@ -63,9 +63,9 @@ stimuli: $(STIMULI)
 $(STIMULI) &: snowfield/stimulus.py snowfield/modulator.py $(STREAM) $(PACKAGES)
 	$(PYTHON) -m snowfield.stimulus $(BUILD)/stimulus
 
-# regenerate the committed modulator record
+# regenerate the committed modulator records
 stream: $(PACKAGES)
-	$(PYTHON) -m snowfield.stream $(STREAM)
+	$(PYTHON) -m snowfield.stream tests/cases
 
 # convert the modulator record at typical and plot it against the ideal response
 stream-plot: all
