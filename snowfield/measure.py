@@ -295,10 +295,9 @@ def capacitor_errors(positive_units, negative_units):
     return weight / weight.mean() - 1.0
 
 
-def testmode_error_pct(level_off, element_levels, positive_units, negative_units):
+def testmode_error_pct(measured_errors, positive_units, negative_units):
     """Largest difference of measured and capacitor-derived element errors, in % of a unit."""
-    levels = finite_array(element_levels, "element levels", ELEMENTS)
-    measured = element_errors(levels - float(level_off))
+    measured = finite_array(measured_errors, "measured element errors", ELEMENTS)
     expected = capacitor_errors(positive_units, negative_units)
     return float(100.0 * np.max(np.abs(measured - expected)))
 

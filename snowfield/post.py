@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from snowfield import dwa, measure, noise as opamp_noise, stimulus
+from snowfield import dwa, measure, noise as opamp_noise, procedure, stimulus
 
 POLE = 0.5
 VCM = 0.9
@@ -125,11 +125,11 @@ def testmode(folder):
     positive, negative = measure.unit_capacitances(folder / "cells.spice", folder / "capacitors.txt", "xcore.xarray")
     schedule = stimulus.testmode_schedule()
     level_off, levels = element_levels(table, schedule)
-    measured = measure.element_errors(levels - level_off)
+    _, measured = procedure.element_errors([level_off, *levels])
     expected = measure.capacitor_errors(positive, negative)
     yield "largest_element_error_pct", 100 * float(np.max(np.abs(measured)))
     yield "largest_capacitor_error_pct", 100 * float(np.max(np.abs(expected)))
-    yield "element_error_pct", measure.testmode_error_pct(level_off, levels, positive, negative)
+    yield "element_error_pct", measure.testmode_error_pct(measured, positive, negative)
 
     # the chopper's residual offset alternates the held output at fs/2
     ripple, _ = outputs(table, [schedule.held_after(cycle) for cycle in stimulus.testmode_ripple_cycles(schedule)])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from snowfield import dwa, measure
+from snowfield import dwa, measure, procedure
 from snowfield.measure import MeasurementError
 
 REFP, REFN = 1.3, 0.5
@@ -203,16 +203,18 @@ def test_testmode_error_of_a_matched_measurement_is_zero():
     positive = 400e-15 * (1 + 0.001 * np.sin(np.arange(15)))
     negative = 400e-15 * (1 + 0.001 * np.cos(np.arange(15)))
     weight = positive / positive.sum() + negative / negative.sum()
-    levels = -0.8 + REFERENCE * weight
-    assert measure.testmode_error_pct(-0.8, levels, positive, negative) == pytest.approx(0.0, abs=1e-9)
+    levels = np.concatenate([[-0.8], -0.8 + REFERENCE * weight])
+    _, measured = procedure.element_errors(levels)
+    assert measure.testmode_error_pct(measured, positive, negative) == pytest.approx(0.0, abs=1e-9)
     # an error of 0.05 % of a unit on one element shows as about that much
-    levels[6] += 0.0005 * REFERENCE * weight.mean()
-    assert measure.testmode_error_pct(-0.8, levels, positive, negative) == pytest.approx(0.05 * 14 / 15, rel=0.02)
+    levels[7] += 0.0005 * REFERENCE * weight.mean()
+    _, measured = procedure.element_errors(levels)
+    assert measure.testmode_error_pct(measured, positive, negative) == pytest.approx(0.05 * 14 / 15, rel=0.02)
 
 
 def test_testmode_refuses_a_missing_element():
     with pytest.raises(MeasurementError):
-        measure.testmode_error_pct(-0.8, np.zeros(14), np.ones(15), np.ones(15))
+        measure.testmode_error_pct(np.zeros(14), np.ones(15), np.ones(15))
 
 
 # start-up
