@@ -175,14 +175,8 @@ def farthest_from_zero(values):
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
-def array_units(netlist, cell="cap_array"):
-    """Instance names of each element's P and N sampling units in a netlist of the array.
-
-    The schematic names its units XCPk and XCNk; an extracted netlist numbers
-    them anew, so the units are found by their plates: element k's P unit has
-    its top plate on TP and its bottom plate on BPk, its N unit TN and BNk.
-    Returns two lists of lower-case instance names, element 0 to 14.
-    """
+def capacitor_plates(netlist, cell="cap_array"):
+    """Instance names of the MIM capacitors of a cell in a netlist, by their plates (top, bottom)."""
     try:
         text = pathlib.Path(netlist).read_text()
     except OSError as error:
@@ -210,6 +204,18 @@ def array_units(netlist, cell="cap_array"):
             plates.setdefault((fields[1], fields[2]), []).append(fields[0])
     if not inside:
         raise MeasurementError(f"{netlist}: no subcircuit {cell}")
+    return plates
+
+
+def array_units(netlist, cell="cap_array"):
+    """Instance names of each element's P and N sampling units in a netlist of the array.
+
+    The schematic names its units XCPk and XCNk; an extracted netlist numbers
+    them anew, so the units are found by their plates: element k's P unit has
+    its top plate on TP and its bottom plate on BPk, its N unit TN and BNk.
+    Returns two lists of lower-case instance names, element 0 to 14.
+    """
+    plates = capacitor_plates(netlist, cell)
     units = {"positive": [], "negative": []}
     for side, top in (("positive", "tp"), ("negative", "tn")):
         for element in range(ELEMENTS):
@@ -219,6 +225,22 @@ def array_units(netlist, cell="cap_array"):
                 raise MeasurementError(f"{netlist}: {len(found)} units between {top} and {bottom}, expected one")
             units[side].append(found[0])
     return units["positive"], units["negative"]
+
+
+FEEDBACK_UNITS = 15
+
+
+def feedback_units(netlist, cell="cap_array"):
+    """Instance names of the P and N feedback units, found by their plates (VIP to VOP, VIN to VON)."""
+    plates = capacitor_plates(netlist, cell)
+    sides = []
+    for top, bottom in (("vip", "vop"), ("vin", "von")):
+        found = plates.get((top, bottom), [])
+        if len(found) != FEEDBACK_UNITS:
+            raise MeasurementError(
+                f"{netlist}: {len(found)} feedback units between {top} and {bottom}, expected {FEEDBACK_UNITS}")
+        sides.append(found)
+    return sides[0], sides[1]
 
 
 def shown_capacitances(path):
@@ -248,17 +270,23 @@ def shown_capacitances(path):
     return values
 
 
+def listed_values(names, values, listing, prefix):
+    """Listed capacitance of each MIM instance of the array instance `prefix`."""
+    return np.array([values[listed_name(f"c.{prefix}.{name}.c1", values, listing)] for name in names])
+
+
 def unit_capacitances(netlist, listing, prefix):
     """Sampled capacitance of each element's P and N units, from the netlist and the listing."""
     positive, negative = array_units(netlist)
     values = shown_capacitances(listing)
-    result = []
-    for names in (positive, negative):
-        side = []
-        for name in names:
-            side.append(values[listed_name(f"c.{prefix}.{name}.c1", values, listing)])
-        result.append(np.array(side))
-    return result
+    return [listed_values(names, values, listing, prefix) for names in (positive, negative)]
+
+
+def feedback_capacitances(netlist, listing, prefix):
+    """CF of the P and N side, each the sum of its feedback units, from the netlist and the listing."""
+    positive, negative = feedback_units(netlist)
+    values = shown_capacitances(listing)
+    return [float(listed_values(names, values, listing, prefix).sum()) for names in (positive, negative)]
 
 
 def listed_name(device, values, listing):

@@ -71,8 +71,12 @@ def band_rms(frequency, density, band=BAND, points=400):
     """RMS over the band of a density given at the frequencies, on a log grid."""
     low, high = band
     grid = np.geomspace(low, high, points)
-    values = density_at(frequency, density, grid)
-    return float(math.sqrt(np.trapezoid(values ** 2, grid)))
+    return grid_rms(grid, density_at(frequency, density, grid))
+
+
+def grid_rms(grid, density):
+    """RMS of a density over its frequency grid, by the trapezoidal rule on the power density."""
+    return float(math.sqrt(np.trapezoid(density ** 2, grid)))
 
 
 MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
@@ -156,5 +160,5 @@ def chopped_band_noise(frequency, input_density, output_density, devices, chop_h
     grid = np.geomspace(band[0], band[1], 400)
     gain = density_at(frequency, output_density, grid) / density_at(frequency, input_density, grid)
     chopped = chopped_density(frequency, input_density, chop_hz, grid) * gain
-    moved = float(math.sqrt(np.trapezoid(chopped ** 2, grid)))
+    moved = grid_rms(grid, chopped)
     return math.hypot(moved, unchopped_flicker(devices))
