@@ -237,7 +237,7 @@ def settle(table_path, schedule):
                     schedule.stretched_end(cycle) - stimulus.PERIOD, schedule.stretched_end(cycle)]
         start, end, late, final = readout.sample(table["time"], differential, instants)
         residues[name] = settle_residue(start, end, final)
-        tails[name] = abs(final - late) / abs(final - start)
+        tails[name] = float(abs(final - late) / abs(final - start))
 
         # The stretch must hold the final value: its last period may move the
         # output by a tenth of the residue at most, or 1 ppm, which numerical
@@ -326,6 +326,7 @@ def summary(parameters, details):
         ("settle_residue_up_ppm", 1e6 * details["residues"]["up"]),
         ("settle_residue_down_ppm", 1e6 * details["residues"]["down"]),
         ("settle_residue_ppm", 1e6 * parameters["settle_residue"]),
+        ("settle_tail_ppm", 1e6 * readout.worst(list(details["tails"].values()))),
         ("opamp_noise_estimate_uv", 1e6 * parameters["opamp_noise_v"]),
         ("opamp_noise_static_uv", 1e6 * details["static_noise_v"]),
         ("offset_uv", 1e6 * parameters["offset_v"]),

@@ -319,3 +319,20 @@ def test_rc_noise_integrates_to_kt_over_c(tmp_path):
     expected = math.sqrt(BOLTZMANN * 300.0 / 1e-12)
     print(f"rc noise: {1e6 * rms:.3f} uV rms against kT/C {1e6 * expected:.3f} uV")
     assert rms == pytest.approx(expected, rel=0.02)
+
+
+def test_printed_figures_name_the_noise_an_estimate():
+    parameters = dict(units_p=[4.0e-13] * 15, units_n=[4.02e-13] * 15, feedback_p=6.0e-12, feedback_n=6.1e-12,
+                      reference_v=0.8, gain_levels_v=[float(level) for level in blocks.GAIN_LEVELS],
+                      gain_db=[86.0] * 9 + [86.5] + [85.0] * 9, offset_v=-2e-3, settle_residue=3.6e-5,
+                      opamp_noise_v=2.8e-6, temperature_c=27.0)
+    details = dict(residues=dict(up=3.6e-5, down=3.5e-5), tails=dict(up=1e-8, down=4e-7), static_noise_v=1.26e-5)
+    figures = dict(line.split(" = ") for line in blocks.summary(parameters, details))
+    assert float(figures["units_mean_ff"]) == pytest.approx(401.0)
+    assert float(figures["units_spread_pct"]) == pytest.approx(100 * 2e-15 / 401e-15, rel=1e-4)
+    assert float(figures["gain_0_db"]) == 86.5 and float(figures["gain_min_db"]) == 85.0
+    assert float(figures["settle_residue_ppm"]) == pytest.approx(36.0)
+    assert float(figures["opamp_noise_estimate_uv"]) == pytest.approx(2.8)
+    assert float(figures["offset_uv"]) == pytest.approx(-2000.0)
+    assert all("estimate" in name for name in figures if "noise" in name and "static" not in name)
+    assert "opamp_noise_v" not in figures
