@@ -219,6 +219,42 @@ The state changes once a period, shortly after CLK rises, and every line must be
 
 In the clocks bench at every corner the lines hold the straight state through reset, and each line toggles once in each of the six counted periods. The same bench at slow_cold with `--at vdd=1.98` and at fast_hot with `--at vdd=1.62` also meets every window, with gaps of 1.19 and 0.95 ns and margins to P2 of 6.81 and 4.49 ns. At tt the chopper adds 4.0 uA to the clock generator's 25.8 uA, most of it the charge of the line loads. The 25.8 uA comes from the same deck run at tt on the clock generator without the chopper.
 
+## Block parameters
+
+The real-number model of the DAC takes its parameters from block simulations at the corner it models. `measure(header, netlist, folder)` in snowfield/blocks.py fills the decks of benches/blocks/ with the corner's SPICE header and cell netlist, as signoff hands them to a command bench, runs ngspice on them in the folder (two runs at a time unless you pass `jobs`) and returns the dictionary below in SI units. A run that exits non-zero, prints an error, falls back to a transient operating point or leaves a reading unprinted raises MeasurementError.
+
+| Key | Contents | Deck |
+|---|---|---|
+| units_p, units_n | element k's P and N sampling units, k = 0 to 14 (F) | capacitors.sp |
+| feedback_p, feedback_n | CF of each side, the sum of its 15 feedback units (F) | capacitors.sp |
+| reference_v | REFP - REFN of the decks, 0.8 V | |
+| gain_levels_v, gain_db | op-amp DC gain at 19 differential output levels from -0.8 to 0.8 V, the lower chopper state at each | opamp.sp |
+| offset_v | chopped input offset (V) | opamp.sp |
+| settle_residue | fraction of a full-scale step left at the end of the transfer phase, the worse of the up and down steps | settle.sp |
+| opamp_noise_v | estimate of the op-amp's in-band output noise, 20 Hz to 20 kHz, differential, worse chopper state (V rms) | noise.sp |
+| temperature_c | temperature of the header's .temp | |
+
+The capacitances are listed with `show c : capacitance` after an operating point of the array alone. An extracted array numbers its devices anew, so each unit is found by its plates in the netlist (TP and BPk for element k's P unit, VIP and VOP for a P feedback unit). The wiring that the extraction places in parallel with CF (68 fF a side) is not part of feedback_p and feedback_n.
+
+The gain and offset runs use the fixture of the opamp bench (benches/opamp_loop.sp) in the charge phase, and the gain is taken as that bench takes it. The offset is half the difference between the static input errors v(gp) - v(gn) of the straight and the crossed chopper state, read after one correction of the closing loops has brought the differential output within 10 uV of zero. Its operating points run at reltol 1e-6 and vntol 1 nV, which resolve the input error to 0.01 uV. Without mismatch the offset is below a nanovolt. Two mismatch samples at tt (the command of the table below, run with `--samples 2`) gave offsets of -0.80 and -1.31 mV, and their 30 units spread over 0.11 and 0.16% of their mean.
+
+The settling run holds the array, the op-amp and its bias with 5 pF loads, and drives the phases and element lines as the array bench does (PWL sources with 1 ns edges through 100 and 300 ohm), with the chopper held straight. After reset, code 0 is held for 8 cycles, code 15 for 8 and code 0 again, and the transfer phase of each step is stretched by four clock periods. The residue is the distance between the output where P2 would fall in a normal cycle and where it falls in the stretched one, over the step. The run fails when the last period of a stretched transfer still moves the output by more than a tenth of the residue (or 1 ppm of the step).
+
+The noise run is the noise bench's .noise analysis of the transfer-phase configuration. ngspice has no periodic noise analysis, so opamp_noise_v is the estimate of snowfield/noise.py from the static spectra of both chopper states.
+
+`python3 -m snowfield.blocks` runs measure() as a signoff command bench, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and prints every scalar as a figure (opamp_noise_v as opamp_noise_estimate_v) with a few summary figures. The table gives them from that command run as a bench of signoff/snowfield_dac.toml with the cells opamp, bias, cap_array, drivers and clkgen, by `signoff sim` at each corner on commit 240f147 (extracted array, the other blocks as schematics, no mismatch).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| unit capacitance, mean (fF) | 400.4 | 452.5 | 351.6 |
+| CF of each side (fF) | 6006.7 | 6787.7 | 5274.4 |
+| gain at zero output (dB) | 86.0 | 87.0 | 79.9 |
+| least gain over +/-0.8 V (dB) | 85.6 | 86.0 | 79.5 |
+| settling residue, up and down step (ppm) | 35.8, 35.3 | 41.9, 39.3 | 141.8, 130.8 |
+| last-period move of the stretched transfer (ppm) | 0.41 | 0.36 | 0.43 |
+| op-amp noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
+| ngspice CPU time of measure() (s) | 28.6 | 32.0 | 26.2 |
+
 ## Open items
 
 signoff/pending lists what is not met or not built: the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the datasheet, and two of the four planted faults. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
