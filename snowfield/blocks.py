@@ -98,7 +98,29 @@ def fill(template, header, netlist):
     left = re.findall(r"@[A-Z]+@", text)
     if left:
         raise readout.MeasurementError(f"{template}: unfilled markers {', '.join(sorted(set(left)))}")
-    return text
+    return inline(text)
+
+
+def inline(text, depth=0):
+    """A deck with the project's own includes copied in and $ROOT written out.
+
+    ngspice expands $ROOT in an include line but not in the d_cosim model's
+    path, so the fixture's files are copied in with the root written out.
+    """
+    if depth > 8:
+        raise readout.MeasurementError("includes nest deeper than 8 files")
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(ROOT)):
+            try:
+                included = pathlib.Path(fields[1]).read_text()
+            except OSError as error:
+                raise readout.MeasurementError(f"cannot read {fields[1]}: {error}") from None
+            lines.append(inline(included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def log_failures(text):
@@ -184,6 +206,15 @@ def capacitances(netlist, folder):
     feedback_p, feedback_n = readout.feedback_capacitances(netlist, listing, ARRAY)
     return dict(units_p=[float(value) for value in positive], units_n=[float(value) for value in negative],
                 feedback_p=feedback_p, feedback_n=feedback_n)
+
+
+def array_capacitances(header, netlist, folder):
+    """Units and CF of the array alone, from its own operating point."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "capacitors.sp").write_text(fill(DECKS / "capacitors.sp", header, netlist))
+    run("capacitors.sp", folder)
+    return capacitances(pathlib.Path(netlist).resolve(), folder)
 
 
 def gain_names():
