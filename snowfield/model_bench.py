@@ -133,6 +133,20 @@ def run_sweep(header, netlist, folder):
     return post.code_levels(folder / "codes.txt")
 
 
+def sweep_levels(parameters, folder):
+    """Model levels of the code sweep, code 0 to 15, read in the cycles that the codes bench reads.
+
+    The model starts where reset leaves the core, at zero output with the
+    pointer at element 0, and its line n is the transfer of the n-th code
+    after reset.
+    """
+    schedule = stimulus.codes_schedule()
+    codes = [state["code"] for state in schedule.states][stimulus.RESET_CYCLES:]
+    output = rnm.run(parameters, codes, folder, thermal=False)
+    cycles = stimulus.code_level_cycles(schedule)
+    return output[[cycle - stimulus.RESET_CYCLES for cycle in cycles]]
+
+
 def agreement(header, netlist, folder):
     parameters = blocks.measure(header, netlist, folder, jobs=1)
     yield from parameter_figures(parameters)
@@ -141,13 +155,8 @@ def agreement(header, netlist, folder):
     print("agreement: whole-core code sweep on transistors", flush=True)
     measured, _, _ = run_sweep(header, netlist, folder)
 
-    # Convert the same codes from reset in the model
     print("agreement: the same codes in the model, thermal noise off", flush=True)
-    schedule = stimulus.codes_schedule()
-    codes = [state["code"] for state in schedule.states][stimulus.RESET_CYCLES:]
-    output = rnm.run(parameters, codes, folder / "sweep", thermal=False)
-    cycles = stimulus.code_level_cycles(schedule)
-    modelled = output[[cycle - stimulus.RESET_CYCLES for cycle in cycles]]
+    modelled = sweep_levels(parameters, folder / "sweep")
     for code, (level, estimate) in enumerate(zip(measured, modelled)):
         yield f"difference{code}_mv", 1e3 * (estimate - level)
     yield "max_error_pct", measure.agreement_pct(measured, modelled, FULL_SCALE)

@@ -223,76 +223,25 @@ The state changes once a period, shortly after CLK rises, and every line must be
 
 In the clocks bench at every corner the lines hold the straight state through reset, and each line toggles once in each of the six counted periods. The same bench at slow_cold with `--at vdd=1.98` and at fast_hot with `--at vdd=1.62` also meets every window, with gaps of 1.19 and 0.95 ns and margins to P2 of 6.81 and 4.49 ns. At tt the chopper adds 4.0 uA to the clock generator's 25.8 uA, most of it the charge of the line loads. The 25.8 uA comes from the same deck run at tt on the clock generator without the chopper.
 
-## Real-number model
+## Model
 
-model/snowfield_model.sv converts a code stream cycle by cycle in real numbers. It instantiates the encoder of rtl/dwa_encoder.sv unchanged, holds it in reset for four cycles and then feeds it one thermometer code a cycle, so that output line n is the transfer of code n. The P and N sides are modelled separately, each with its own units and CF. With u the unit's reference deviation (+reference_v/2 on the P side for a selected element and -reference_v/2 for the others, the N side opposite), y the output and x the summing node, each transfer conserves the charge of the summing-node island:
+The rows that need records far too long for the transistors are judged on a real-number model of the core (model/snowfield_model.sv, `make model`), which the real DWA encoder drives. Each model bench first runs its own block simulations at its corner, with the extracted array and the other blocks as schematics: the array's units and CF from the netlist, the op-amp's DC gain curve and chopped offset, the residue of a full-scale transfer, and the .noise estimate of the op-amp's in-band noise. The model then takes kT/C noise of both phases from the units and the temperature. doc/model.md gives its equations, its parameters and how you run it alone.
 
-    (CS + CF) (x[n] - y[n]) = CF (x[n-1] - y[n-1]) - sum over k of Ck (uk[n] + vcharge[n])
+| Bench | What it converts |
+|---|---|
+| model | a 1 kHz tone at -3 dBFS, 70,560 judged cycles on an FFT bin, with thermal noise estimated from .noise; the same tone at -60 dBFS for the dynamic range; the -3 dBFS tone with the units drawn at 0.21% sigma and thermal noise off |
+| model_mismatch | the -3 dBFS tone with the units of each mismatch sample, an ideal op-amp and thermal noise off, in fixed element order and with DWA |
+| agreement | the sixteen codes of the codes bench, on transistors in a run of its own and in the model |
 
-The op-amp closes the loop with x_d = -y_d / A(y_d) + chop[n] offset_v, where A is interpolated in dB along the gain table and held flat past its ends, and chop is +1 on line 0 and alternates every line. Incomplete settling leaves settle_residue of the step from the last output. Thermal noise comes from the model's own seeded generator (xorshift64* with Box-Muller), so that every simulator gives the same stream. The charge phase adds vcharge with variance kT/CS, the transfer phase leaves kT CS/(CF (CS + CF)) on CF, and the op-amp adds a white sample to the written output only, scaled so that its 20 Hz to 20 kHz power is opamp_noise_v squared.
+The records come from the project's Python modulator (snowfield/modulator.py), which is stable for a peak input of at most 0.95 of full scale, DC or a tone anywhere in the band.
 
-`make model` lints the model and the encoder with `verilator --lint-only -Wall` and builds build/model/snowfield_model with `verilator --binary`. The binary takes these plusargs:
+## Test procedure
 
-| Plusarg | Default | Meaning |
-|---|---|---|
-| +parameters=FILE | | parameter file |
-| +codes=FILE | | one code 0 to 15 a line, lines that begin with # are skipped |
-| +output=FILE | | one differential output (V) a line, %.12e |
-| +fixed_order=0 or 1 | 0 | 1 asserts test_hold, so code k selects elements 0 to k-1 |
-| +thermal=0 or 1 | 1 | 0 turns off every noise source, the op-amp's included |
-| +seed=N | 1 | seed of the noise generator |
+The test mode measures each element against the mean of all fifteen. Assert test_one, set test_sel to 15 (all elements off) and then to 0 to 14 in turn, and read the differential output's DC level in each state, as doc/test_procedure.md describes. Write the sixteen levels in volts into a file, one a line in that order, and run
 
-The parameter file holds one `name value` a line, or `name index value` for the lists, in SI units. Blank lines and lines that begin with # are skipped. A missing file, an unknown, repeated or missing name or index, a field that is not a number and a code outside 0 to 15 stop the model with a message and a non-zero exit.
+    python3 -m snowfield.procedure levels.txt
 
-| Name | Form | Meaning |
-|---|---|---|
-| units_p, units_n | index 0 to 14 | element k's P and N units (F) |
-| feedback_p, feedback_n | scalar | CF of each side (F) |
-| reference_v | scalar | REFP - REFN (V) |
-| gain_levels_v | index 0 up | ascending differential output levels of the gain table (V) |
-| gain_db | index 0 up | op-amp DC gain at those levels (dB) |
-| offset_v | scalar | chopped input offset, with the sign of line 0 (V) |
-| settle_residue | scalar | fraction of a step left at the end of the transfer, 0 to below 1 |
-| opamp_noise_v | scalar | in-band op-amp output noise, differential (V rms) |
-| temperature_c | scalar | temperature of the kT/C noise (C) |
-
-snowfield/rnm.py runs the model from Python. `rnm.run(parameters, codes, folder, fixed_order=False, thermal=True, seed=1)` writes the parameter and code files into the folder from a dictionary with the names above (lists for the indexed ones), runs the binary and returns the outputs as a numpy array. It raises `rnm.ModelError` when the binary is missing, fails or writes a line too many or too few. `rnm.ktc_band_power` gives the in-band kT/C power that the model draws, kT (1/CF + 2/CS) a side times the band's share of fs/2, which is 67 pV^2 for CS = CF = 6 pF at 70 C in the 20 kHz band. The tests in tests/test_rnm.py check the model against known answers.
-
-## Block parameters
-
-The real-number model of the DAC takes its parameters from block simulations at the corner it models. `measure(header, netlist, folder)` in snowfield/blocks.py fills the decks of benches/blocks/ with the corner's SPICE header and cell netlist, as signoff hands them to a command bench, runs ngspice on them in the folder (two runs at a time unless you pass `jobs`) and returns the dictionary below in SI units. A run that exits non-zero, prints an error, falls back to a transient operating point or leaves a reading unprinted raises MeasurementError.
-
-| Key | Contents | Deck |
-|---|---|---|
-| units_p, units_n | element k's P and N sampling units, k = 0 to 14 (F) | capacitors.sp |
-| feedback_p, feedback_n | CF of each side, the sum of its 15 feedback units (F) | capacitors.sp |
-| reference_v | REFP - REFN of the decks, 0.8 V | |
-| gain_levels_v, gain_db | op-amp DC gain at 19 differential output levels from -0.8 to 0.8 V, the lower chopper state at each | opamp.sp |
-| offset_v | chopped input offset (V) | opamp.sp |
-| settle_residue | fraction of a full-scale step left at the end of the transfer phase, the worse of the up and down steps | settle.sp |
-| opamp_noise_v | estimate of the op-amp's in-band output noise, 20 Hz to 20 kHz, differential, worse chopper state (V rms) | noise.sp |
-| temperature_c | temperature of the header's .temp | |
-
-The capacitances are listed with `show c : capacitance` after an operating point of the array alone. An extracted array numbers its devices anew, so each unit is found by its plates in the netlist (TP and BPk for element k's P unit, VIP and VOP for a P feedback unit). The wiring that the extraction places in parallel with CF (68 fF a side) is not part of feedback_p and feedback_n.
-
-The gain and offset runs use the fixture of the opamp bench (benches/opamp_loop.sp) in the charge phase, and the gain is taken as that bench takes it. The offset is half the difference between the static input errors v(gp) - v(gn) of the straight and the crossed chopper state, read after one correction of the closing loops has brought the differential output within 10 uV of zero. Its operating points run at reltol 1e-6 and vntol 1 nV, which resolve the input error to 0.01 uV. Without mismatch the offset is below a nanovolt. Two mismatch samples at tt (the command of the table below, run with `--samples 2`) gave offsets of -0.80 and -1.31 mV, and their 30 units spread over 0.11 and 0.16% of their mean.
-
-The settling run holds the array, the op-amp and its bias with 5 pF loads, and drives the phases and element lines as the array bench does (PWL sources with 1 ns edges through 100 and 300 ohm), with the chopper held straight. After reset, code 0 is held for 8 cycles, code 15 for 8 and code 0 again, and the transfer phase of each step is stretched by four clock periods. The residue is the distance between the output where P2 would fall in a normal cycle and where it falls in the stretched one, over the step. The run fails when the last period of a stretched transfer still moves the output by more than a tenth of the residue (or 1 ppm of the step).
-
-The noise run is the noise bench's .noise analysis of the transfer-phase configuration. ngspice has no periodic noise analysis, so opamp_noise_v is the estimate of snowfield/noise.py from the static spectra of both chopper states.
-
-`python3 -m snowfield.blocks` runs measure() as a signoff command bench, in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and prints every scalar as a figure (opamp_noise_v as opamp_noise_estimate_v) with a few summary figures. The table gives them from that command run as a bench of signoff/snowfield_dac.toml with the cells opamp, bias, cap_array, drivers and clkgen, by `signoff sim` at each corner on commit 240f147 (extracted array, the other blocks as schematics, no mismatch).
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| unit capacitance, mean (fF) | 400.4 | 452.5 | 351.6 |
-| CF of each side (fF) | 6006.7 | 6787.7 | 5274.4 |
-| gain at zero output (dB) | 86.0 | 87.0 | 79.9 |
-| least gain over +/-0.8 V (dB) | 85.6 | 86.0 | 79.5 |
-| settling residue, up and down step (ppm) | 35.8, 35.3 | 41.9, 39.3 | 141.8, 130.8 |
-| last-period move of the stretched transfer (ppm) | 0.41 | 0.36 | 0.43 |
-| op-amp noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
-| ngspice CPU time of measure() (s) | 28.6 | 32.0 | 26.2 |
+It prints each element's step and its error in % of a unit, and the largest. A missing, short, long or garbled file gives a message and exit status 1. The testmode bench's figure comes from the same code, applied to the levels of each simulated mismatch sample.
 
 ## Open items
 
