@@ -51,12 +51,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The kT/C line counted the transfer phase at half its weight, so the in-band total is 67 pV2 at 70 C, not 45.
      - serious
      - The noise budget and the model use the full transfer-phase term.
-     - The model bench with its known-answer test of the noise estimate, and the ``sndr`` row at fast_hot. Not built yet (listed in signoff/pending).
+     - The ``sndr`` row of the model bench at every corner, fast_hot among them, with kT/C of both phases drawn from the extracted units. Known-answer tests: a .noise run of an ideal RC switch network integrates to kT/C through the noise code (tests/test_blocks.py), and the model's noise has the variance and in-band power of the two kT/C terms (tests/test_rnm.py).
    * - R9
      - Distortion was budgeted at typical only. 80 dB of gain at mid-scale with 66 dB at the ends gives an SNDR of 85 dB while ``opamp_gain`` still passes.
      - serious
      - Gain target of 90 dB at mid-scale and 85 dB at +/-0.57 V at every corner, and the model takes the gain curve per corner.
-     - opamp bench prints the gain at 0, +/-0.57 and +/-0.8 V (``opamp.gain_*_db``). The ``sndr`` row at every corner is not built yet.
+     - opamp bench prints the gain at 0, +/-0.57 and +/-0.8 V (``opamp.gain_*_db``), and the ``sndr`` row at every corner takes each corner's own gain curve from the model bench's block runs.
    * - R10
      - About 7 cycles a test-mode state leave 0.78% of a unit of the step from all-off to the first element.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - The CI estimate left out the fault reruns and fixed costs.
      - minor
      - The whole-core code sweep for the agreement row moves to its own bench.
-     - CI wall time printed by .ci/run and recorded in the README.
+     - The ``agreement`` bench runs the code sweep on its own, and the model bench runs only block simulations and the model. CI wall time printed by .ci/run and recorded in the README.
 
 Second review
 -------------
@@ -106,7 +106,7 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
      - The op-amp's in-band output noise in the transfer-phase configuration is 25 uV rms at tt and 27 uV at fast_hot, mostly flicker noise of the four NMOS load halves, which caps the SNR near 84 dB against the 90 dB of the ``sndr`` row.
      - serious
      - The first stage is chopped at fs/2 (1.4112 MHz), with the chopper clock divided from CLK in the clock generator, and the pair now runs at twice the current and a higher gm/Id than the lengthened loads. The estimate from the static spectrum is 2.68 uV at tt, 2.45 uV at slow_cold and 3.15 uV at fast_hot (CI run, schematic).
-     - noise bench at every corner, the project's row ``opamp_noise`` (at most 5 uV). The ``sndr`` row of the model is not built yet (listed in signoff/pending).
+     - noise bench at every corner, the project's row ``opamp_noise`` (at most 5 uV), and the ``sndr`` row of the model bench, which takes the same estimate from its own .noise run.
    * - F2
      - A whole CI run timed out on a slower host of the same kind: the transient benches took up to five times longer than recorded, and the XSPICE encoder lowered trtol to 1 for the whole circuit.
      - serious
@@ -121,7 +121,7 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
      - At the crossing ff, 1.62 V, 70 C the op-amp's gain is 72.2 dB at mid-scale, the thinnest margin seen and 18 dB short of the distortion aim.
      - minor
      - The crossings are a make target with a recorded page, and the noise bench runs there too. With the chopped op-amp the gain at that crossing is 71.8 dB at mid-scale and 70.5 dB at +/-0.8 V, every row is met at the four crossings, and at ff, 1.98 V, 70 C with high passives the NMOS cascodes sit up to 10 mV below Vdsat, which is listed in signoff/pending.
-     - ``make crossings`` and doc/crossings.md. The model that weighs the gain curve is not built yet.
+     - ``make crossings`` and doc/crossings.md. The model bench run once at that crossing (``signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply``, extracted array) weighs its gain curve (70.0 dB least): ``sndr`` 92.4 dB, against 90.
    * - F5
      - A wrap tested as a sum above 15, instead of 15 or more, changes no output, because pointer 15 acts as pointer 0.
      - minor
