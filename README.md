@@ -16,29 +16,48 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from the CI run of commit 37ea348 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). Every row of the table holds the extracted array, which the last column marks. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+Every figure below comes from the CI run of commit 28afa27 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench | Array |
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | extracted |
-| codes_gain_error (%) | at most 1 | 0.0066 | 0.0063 | 0.013 | codes | extracted |
-| stream_tracking (LSB) | at most 0.25 | 0.0010 | | | stream | extracted |
-| stream_selection (cycles) | 0 | 0 | | | stream | extracted |
-| settling (% of step) | at most 0.1 | 0.0045 | 0.0040 | 0.033 | settle | extracted |
-| opamp_gain (dB) | at least 66 | 85.6 | 86.0 | 79.5 | opamp | extracted |
-| opamp_phase_margin_charge (deg) | at least 55 | 81.6 | 87.8 | 74.8 | opamp | extracted |
-| opamp_phase_margin_transfer (deg) | at least 55 | 75.1 | 81.6 | 68.4 | opamp | extracted |
-| cmfb_phase_margin (deg) | at least 45 | 78.5 | 82.5 | 73.7 | opamp | extracted |
-| startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | extracted |
-| supply_current (uA) | at most 500 | 306 | | | power | extracted |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0108 to 0.0217 (5 samples) | | | testmode | extracted |
-| array_element_error (% of a unit) | at most 0.05 | 0.0081 | 0.0076 | 0.0088 | array | extracted, alone |
-| reset_output_differential (mV), the project's own | -10 to 10 | 0.0016 | -0.039 | -0.0005 | startup | extracted |
-| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.58 | 8.20 | -0.44 | startup | extracted |
-| opamp_noise (uV rms), the project's own, an estimate | at most 5 | 2.82 | 2.58 | 3.38 | noise | extracted |
-| sndr, mismatch_shaping, model_agreement | | not built | | | model benches | |
+| codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | transistors, extracted array |
+| codes_gain_error (%) | at most 1 | 0.0066 | 0.0063 | 0.013 | codes | transistors, extracted array |
+| stream_tracking (LSB) | at most 0.25 | 0.0010 | | | stream | transistors, extracted array |
+| stream_selection (cycles) | 0 | 0 | | | stream | transistors, extracted array |
+| settling (% of step) | at most 0.1 | 0.0045 | 0.0040 | 0.033 | settle | transistors, extracted array |
+| opamp_gain (dB) | at least 66 | 85.6 | 86.0 | 79.5 | opamp | transistors, extracted array |
+| opamp_phase_margin_charge (deg) | at least 55 | 81.6 | 87.8 | 74.8 | opamp | transistors, extracted array |
+| opamp_phase_margin_transfer (deg) | at least 55 | 75.1 | 81.6 | 68.4 | opamp | transistors, extracted array |
+| cmfb_phase_margin (deg) | at least 45 | 78.5 | 82.5 | 73.7 | opamp | transistors, extracted array |
+| startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | transistors, extracted array |
+| supply_current (uA) | at most 500 | 306 | | | power | transistors, extracted array |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0108 to 0.0217 (5 samples) | | | testmode | transistors, extracted array |
+| sndr (dB) | at least 90 | 93.8 | 94.7 | 92.6 | model | model, noise estimated from .noise |
+| mismatch_shaping (dB) | at least 20 | 44.9 to 55.8 (5 samples) | | | model_mismatch | model, units of the extracted array in each sample |
+| model_agreement (% of full scale) | at most 0.2 | 0.0049 | 0.0054 | 0.0042 | agreement | model against transistors, extracted array |
+| dynamic_range (dB), stretch | at least 96 | 96.9 | 97.8 | 95.7, missed | model | model, noise estimated from .noise |
+| sndr_wide_mismatch (dB), stretch | at least 102 | 109.6 | 109.6 | 109.6 | model | model, units drawn at 0.21% sigma, thermal noise off |
+| array_element_error (% of a unit) | at most 0.05 | 0.0081 | 0.0076 | 0.0088 | array | transistors, extracted array alone |
+| reset_output_differential (mV), the project's own | -10 to 10 | 0.0016 | -0.039 | -0.0005 | startup | transistors, extracted array |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.58 | 8.20 | -0.44 | startup | transistors, extracted array |
+| opamp_noise (uV rms), the project's own | at most 5 | 2.82 | 2.58 | 3.38 | noise | transistors, extracted array, an estimate from .noise |
 
-The stream row runs at tt only, and the test-mode row over five fixed-seed mismatch samples at tt, as the locked limits say. The stretch rows (dynamic range, SNDR at 0.21% unit sigma) need the model's benches, which are not built yet.
+The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.3 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (3.4 uV) add up to 9.4 uV. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+
+### Model
+
+The model bench prints the block figures that it converts with (same CI run, extracted array).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| mean unit (fF) | 400.4 | 452.5 | 351.6 |
+| least op-amp gain over +/-0.8 V (dB) | 85.6 | 86.0 | 79.5 |
+| settling residue of a full-scale transfer, block run (ppm) | 36 | 42 | 142 |
+| op-amp in-band noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
+| kT/C in band, both phases and sides (uV rms) | 7.66 | 6.87 | 8.74 |
+| SNDR (dB) | 93.8 | 94.7 | 92.6 |
+
+The SNDR sits within 0.1 dB of the signal (0.40 V rms) against the root sum of the two noise figures, so the distortion of the gain curve and the quantization noise are far below the thermal floor. With fixed element order the mismatch error of the five samples lies at -94 to -86 dBFS in band, and DWA takes it to -144 to -136 dBFS. In the agreement bench every code's held level lies within 0.09 mV of the model's at every corner. The planted unit-size fault (one P unit drawn at a tenth of its area) takes the SNDR to 83.6 to 83.8 dB, and signoff catches it at every corner.
 
 ### Op-amp
 
@@ -69,23 +88,24 @@ The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles 
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit 37ea348 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
+Time of one run of each bench in the CI run of commit 28afa27 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | tt, slow_cold, fast_hot | 265, 243, 267 s |
-| stream | tt | 390 s |
-| settle | tt, slow_cold, fast_hot | 122, 116, 100 s |
-| startup | tt, slow_cold, fast_hot | 115, 122, 130 s |
-| testmode | 5 samples at tt | 150 to 168 s |
-| power | tt | 44 s |
-| opamp | 3 corners, and the planted fault at 3 corners | 20 to 27 s |
-| noise | 3 corners | 2 to 4 s |
-| array (signoff/cap_array.toml) | 3 corners | 24 to 32 s |
+| codes | tt, slow_cold, fast_hot | 283, 280, 311 s |
+| agreement | tt, slow_cold, fast_hot | 303, 272, 282 s |
+| stream | tt | 504 s |
+| settle | tt, slow_cold, fast_hot | 115, 132, 166 s |
+| startup | tt, slow_cold, fast_hot | 110, 150, 137 s |
+| testmode | 5 samples at tt | 190 to 225 s |
+| power | tt | 64 s |
+| model | tt, slow_cold, fast_hot | 29, 37, 29 s |
+| model_mismatch | 5 samples at tt | 1 to 3 s |
+| opamp | 3 corners | 22 to 28 s |
+| noise | 3 corners | 2 to 5 s |
+| array (signoff/cap_array.toml) | 3 corners | 23 to 26 s |
 
-These runs are slower than the same benches in the CI run of commit d76c1fc (codes 155 to 176 s, stream 294 s), but the extracted array is not the reason. On this host the codes deck at tt took 206 s alone with the schematic array and 206 s alone with the first extracted array, where the earlier host took about 105 s, so the host of this run is about twice as slow. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
-
-The whole CI run, with its installs, build and tests, took 490 s of wall time (aim: 30 minutes). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once.
+The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 787 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
 ## Array layout
 
@@ -122,7 +142,7 @@ The summing-node coupling comes from the strips, which run beside each other and
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints.
 
-There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. This tree ends SIGNOFF PASS for cap_array and SIGNOFF OPEN for snowfield_dac, whose model, model rows, encoder bench and encoder flow are not built yet.
+There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. This tree ends SIGNOFF PASS for cap_array and SIGNOFF OPEN for snowfield_dac, whose encoder bench, reset test and flow are not built yet.
 
 ## Getting started
 
@@ -245,12 +265,14 @@ It prints each element's step and its error in % of a unit, and the largest. A m
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the benches of the real-number model with its SNDR, mismatch-shaping and agreement rows, the encoder's self-checking bench, reset test and flow, the datasheet, and two of the four planted faults. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget, which the model will weigh.
+signoff/pending lists what is not met or not built: the encoder's self-checking bench, reset test and flow, the datasheet, the encoder's planted fault, the crossings and the dynamic range at fast_hot. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
+
+The model's settling residue comes from a block run of the array and the op-amp alone (142 ppm at fast_hot), and the whole-core settle bench reads 330 ppm at the same corner. Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
 On the extracted array two rows keep less margin at fast_hot than on the schematic. Settling reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode sits 8.2 mV below VCM there, inside the startup row's 10 mV window by 1.8 mV, as it did on the schematic.
 
-The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
+The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. The model bench run once at that crossing, with the circuits, model and bench code of commit 28afa27 (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.4 dB with the gain curve's least 70.0 dB, and a dynamic range of 95.6 dB, which misses the stretch row as fast_hot does. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
 
 The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

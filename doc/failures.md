@@ -159,3 +159,7 @@ The settings were chosen on the first cut and checked again on the chopped core,
 | testmode.element_error_pct, five samples | 0.0035, 0.0057, 0.0043, 0.0039, 0.0024% | 0.0036, 0.0057, 0.0055, 0.0125, 0.0042% (CI run of d76c1fc) | 17% (sample 4) |
 
 **Test-mode errors moved by the integration settings.** At the 0.3 pC floor of the other benches, sample 2 of the chopped core's testmode bench read 0.0135% of a unit against 0.0057% at the first cut's tolerances, a change of 16% of the limit. A 0.1 pC floor at trtol 14 read 0.0075%, but cost up to 144 s a sample in a CI run against 396 s for the first cut. The testmode bench now runs at trtol 20 with the 0.1 pC floor, which read samples 1 and 2 within 0.0001% of the first cut's tolerances. All five samples at the first cut's tolerances on the final tree (commit d76c1fc, run outside CI) show that sample 4 still moves, from 0.0039% to 0.0125% of a unit, which is 17% of the limit, while the other four move by at most 0.0019%. The row's figure is therefore resolved to about 0.01% of a unit at these settings. The samples' fs/2 ripple agrees within about 1 uV between the two runs. This is not mended: the bench would need about twice its present CPU time for a finer floor, and it would then miss the aim of a third of the first cut's time.
+
+## Model benches
+
+**The encoder did not load in the agreement bench's own deck.** The first code sweep of the agreement bench included the whole-core fixture through $ROOT, as the signoff decks write it. ngspice expands an environment variable in an include line but not in the path of the d_cosim model, so the encoder failed to load ("Cannot open shared library $ROOT/build/cosim/dwa_encoder.so") and the run went on without it. snowfield/blocks.py now copies the project's own includes into every block deck with the root written out, and a run whose log holds an error line fails.
