@@ -42,6 +42,8 @@ FAILURES = (
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"aborted", re.IGNORECASE),
     re.compile(r"failed!"),
+    re.compile(r"cannot open shared library", re.IGNORECASE),
+    re.compile(r"failed to load", re.IGNORECASE),
 )
 
 

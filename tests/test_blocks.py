@@ -300,6 +300,17 @@ def test_a_run_whose_operating_point_fails_raises(tmp_path):
         blocks.run("latch.sp", tmp_path)
 
 
+def test_a_run_whose_encoder_does_not_load_raises(tmp_path):
+    (tmp_path / "cosim.sp").write_text(
+        "* Encoder library missing\n"
+        ".model encoder d_cosim simulation=\"$ROOT/absent.so\"\n"
+        "Ain [a] [d_a] to_logic\n.model to_logic adc_bridge in_low=0.5 in_high=0.5\n"
+        "Aencoder [d_a] [d_b] encoder\nVa a 0 1\n"
+        ".control\nset num_threads=1\ntran 1n 10n\n.endc\n.end\n")
+    with pytest.raises(MeasurementError, match="shared library|failed to load"):
+        blocks.run("cosim.sp", tmp_path)
+
+
 def test_a_missing_deck_raises(tmp_path):
     with pytest.raises(MeasurementError):
         blocks.run("absent.sp", tmp_path)
