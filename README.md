@@ -146,13 +146,19 @@ There are two configurations. signoff/snowfield_dac.toml holds every row of the 
 
 ## Getting started
 
-The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. Every make target that runs Python first installs the packages of requirements.txt with pip. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
+The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. Every make target that runs Python first installs the packages of requirements.txt with pip, and the `python3 -m snowfield...` commands of this page need them too, so run one such target (for example `make stream`) first on a fresh machine. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
 
     make stream-plot
 
-The real-number model (build/model/snowfield_model, Verilator):
+The real-number model (build/model/snowfield_model, Verilator), and its SNDR at typical from its own block runs:
 
     make model
+    signoff sim signoff/snowfield_dac.toml model --corner tt
+
+The modulator's records for the benches and the model (tests/cases), and its stability sweep:
+
+    make stream
+    python3 -m snowfield.modulator
 
 The tests of the measurement code, the model, the modulator and the bench schedules:
 
