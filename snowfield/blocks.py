@@ -6,8 +6,6 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
-import time
 
 import numpy as np
 
@@ -339,17 +337,10 @@ def measure(header, netlist, folder, jobs=JOBS):
 
 
 def summary(parameters, details):
-    """Printed figures: each scalar parameter, and a few summary figures in engineering units."""
+    """Figures of the block runs as (name, value), in engineering units."""
     units = np.concatenate([parameters["units_p"], parameters["units_n"]])
     gains = parameters["gain_db"]
-    figures = [
-        ("feedback_p", parameters["feedback_p"]),
-        ("feedback_n", parameters["feedback_n"]),
-        ("reference_v", parameters["reference_v"]),
-        ("offset_v", parameters["offset_v"]),
-        ("settle_residue", parameters["settle_residue"]),
-        ("opamp_noise_estimate_v", parameters["opamp_noise_v"]),
-        ("temperature_c", parameters["temperature_c"]),
+    return [
         ("units_mean_ff", 1e15 * float(units.mean())),
         ("units_spread_pct", 100 * float((units.max() - units.min()) / units.mean())),
         ("feedback_p_ff", 1e15 * parameters["feedback_p"]),
@@ -364,28 +355,3 @@ def summary(parameters, details):
         ("opamp_noise_static_uv", 1e6 * details["static_noise_v"]),
         ("offset_uv", 1e6 * parameters["offset_v"]),
     ]
-    return [readout.figure_line(name, value) for name, value in figures]
-
-
-def main():
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        print(f"blocks: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    started = time.time()
-    try:
-        parameters, details = measure_blocks(header, netlist, folder)
-        lines = summary(parameters, details)
-    except readout.MeasurementError as error:
-        print(f"blocks: measurement failed: {error}", file=sys.stderr)
-        return 1
-    print("blocks: opamp_noise is an estimate from the static .noise spectra, "
-          "because ngspice has no periodic noise analysis")
-    print(f"blocks: {sum(details['cpu_s'].values()):.1f} s of ngspice CPU, {time.time() - started:.1f} s of wall time")
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -44,17 +44,9 @@ def convert(parameters, codes, folder, **settings):
     return output[stream.MODEL_WARM_UP:]
 
 
-def parameter_figures(parameters):
-    """Summary of the block simulations that the model takes its parameters from."""
-    units = np.concatenate([parameters["units_p"], parameters["units_n"]])
-    yield "units_mean_ff", 1e15 * float(units.mean())
-    yield "units_spread_pct", 100 * float((units.max() - units.min()) / units.mean())
-    yield "feedback_p_pf", 1e12 * parameters["feedback_p"]
-    yield "feedback_n_pf", 1e12 * parameters["feedback_n"]
-    yield "gain_min_db", float(min(parameters["gain_db"]))
-    yield "settle_residue_ppm", 1e6 * parameters["settle_residue"]
-    yield "offset_uv", 1e6 * parameters["offset_v"]
-    yield "opamp_noise_estimate_uv", 1e6 * parameters["opamp_noise_v"]
+def block_figures(parameters, details):
+    """Figures of the block runs, and the in-band kT/C that the model draws from them."""
+    yield from blocks.summary(parameters, details)
     fraction = (modulator.BAND_HZ[1] - modulator.BAND_HZ[0]) / (modulator.CLOCK_HZ / 2)
     ktc = rnm.ktc_band_power(parameters["units_p"], parameters["units_n"], parameters["feedback_p"],
                              parameters["feedback_n"], parameters["temperature_c"], fraction)
@@ -84,8 +76,8 @@ def equalised(parameters):
 
 
 def model(header, netlist, folder):
-    parameters = blocks.measure(header, netlist, folder, jobs=1)
-    yield from parameter_figures(parameters)
+    parameters, details = blocks.measure_blocks(header, netlist, folder, jobs=1)
+    yield from block_figures(parameters, details)
     tone = stream.MODEL_TONE_HZ
 
     # Convert the -3 dBFS tone with the thermal noise of the block runs
@@ -148,8 +140,8 @@ def sweep_levels(parameters, folder):
 
 
 def agreement(header, netlist, folder):
-    parameters = blocks.measure(header, netlist, folder, jobs=1)
-    yield from parameter_figures(parameters)
+    parameters, details = blocks.measure_blocks(header, netlist, folder, jobs=1)
+    yield from block_figures(parameters, details)
 
     # Run the transistors through the sixteen codes
     print("agreement: whole-core code sweep on transistors", flush=True)

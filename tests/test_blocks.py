@@ -338,7 +338,7 @@ def test_printed_figures_name_the_noise_an_estimate():
                       gain_db=[86.0] * 9 + [86.5] + [85.0] * 9, offset_v=-2e-3, settle_residue=3.6e-5,
                       opamp_noise_v=2.8e-6, temperature_c=27.0)
     details = dict(residues=dict(up=3.6e-5, down=3.5e-5), tails=dict(up=1e-8, down=4e-7), static_noise_v=1.26e-5)
-    figures = dict(line.split(" = ") for line in blocks.summary(parameters, details))
+    figures = dict(blocks.summary(parameters, details))
     assert float(figures["units_mean_ff"]) == pytest.approx(401.0)
     assert float(figures["units_spread_pct"]) == pytest.approx(100 * 2e-15 / 401e-15, rel=1e-4)
     assert float(figures["gain_0_db"]) == 86.5 and float(figures["gain_min_db"]) == 85.0

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from snowfield import measure, model_bench, rnm, stimulus, stream
+from snowfield import blocks, measure, model_bench, rnm, stimulus, stream
 
 UNIT = 0.4e-12
 
@@ -60,12 +60,14 @@ def test_equalised_units_take_each_side_mean():
     assert equal["feedback_p"] == parameters["feedback_p"]
 
 
-def test_parameter_figures_of_known_parameters():
-    parameters = ideal(units_p=[UNIT] * 14 + [1.01 * UNIT], gain_db=[70.0, 80.0], settle_residue=3e-5,
-                       opamp_noise_v=2e-6, temperature_c=70.0)
-    figures = dict(model_bench.parameter_figures(parameters))
+def test_block_figures_add_the_ktc_estimate():
+    levels = [float(level) for level in blocks.GAIN_LEVELS]
+    parameters = ideal(units_p=[UNIT] * 14 + [1.01 * UNIT], gain_levels_v=levels, gain_db=[70.0] + [80.0] * 18,
+                       settle_residue=3e-5, opamp_noise_v=2e-6, temperature_c=70.0)
+    details = dict(residues=dict(up=3e-5, down=2e-5), tails=dict(up=1e-8, down=2e-8), static_noise_v=1.2e-5)
+    figures = dict(model_bench.block_figures(parameters, details))
     assert figures["units_spread_pct"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["gain_min_db"] == 70.0
+    assert figures["gain_min_db"] == 70.0 and figures["gain_0_db"] == 80.0
     assert figures["settle_residue_ppm"] == pytest.approx(30.0)
     assert figures["opamp_noise_estimate_uv"] == pytest.approx(2.0)
 

@@ -162,4 +162,4 @@ The settings were chosen on the first cut and checked again on the chopped core,
 
 ## Model benches
 
-**The encoder did not load in the agreement bench's own deck.** The first code sweep of the agreement bench included the whole-core fixture through $ROOT, as the signoff decks write it. ngspice expands an environment variable in an include line but not in the path of the d_cosim model, so the encoder failed to load ("Cannot open shared library $ROOT/build/cosim/dwa_encoder.so") and the run went on without it. snowfield/blocks.py now copies the project's own includes into every block deck with the root written out, and a run whose log holds an error line fails.
+**The encoder did not load in the agreement bench's own deck.** The first code sweep of the agreement bench included the whole-core fixture through $ROOT, as the signoff decks write it. ngspice expands an environment variable in an include line but not in the path of the d_cosim model, so the encoder failed to load ("Cannot open shared library $ROOT/build/cosim/dwa_encoder.so") and the run went on without it. snowfield/blocks.py now copies the project's own includes into every block deck with the root written out, and a run whose log says that a library failed to load now fails.
