@@ -79,10 +79,11 @@ def model(header, netlist, folder):
     parameters, details = blocks.measure_blocks(header, netlist, folder, jobs=1)
     yield from block_figures(parameters, details)
     tone = stream.MODEL_TONE_HZ
+    record = model_record(-3.0)
 
     # Convert the -3 dBFS tone with the thermal noise of the block runs
     print("model: -3 dBFS tone, DWA, thermal noise estimated from .noise", flush=True)
-    output = convert(parameters, model_record(-3.0), folder / "tone_m3dbfs", seed=MODEL_SEED)
+    output = convert(parameters, record, folder / "tone_m3dbfs", seed=MODEL_SEED)
     yield "sndr_db", spectrum.sndr_db(output, tone)
 
     # Convert the -60 dBFS tone for the dynamic range
@@ -92,7 +93,7 @@ def model(header, netlist, folder):
 
     # Draw the units at 0.21 % and convert without thermal noise
     print(f"model: units drawn at {100 * WIDE_SIGMA:g} % sigma, thermal noise off", flush=True)
-    output = convert(widened(parameters, WIDE_SIGMA, WIDE_SEED), model_record(-3.0),
+    output = convert(widened(parameters, WIDE_SIGMA, WIDE_SEED), record,
                      folder / "tone_sigma021", thermal=False)
     yield "sndr_sigma021_db", spectrum.sndr_db(output, tone)
 
@@ -106,12 +107,12 @@ def mismatch(header, netlist, folder):
     sampled = np.concatenate([units["units_p"], units["units_n"]])
     yield "unit_sigma_pct", 100 * float(np.std(sampled) / np.mean(sampled))
 
-    # Take the mismatch error in each order against equal units
+    # Take the mismatch error in each order against equal units, which give one output in any order
+    matched = convert(ideal, codes, folder / "equal", thermal=False)
     errors = {}
     for name, fixed in (("fixed", True), ("dwa", False)):
         print(f"model_mismatch: {name} element order, thermal noise off", flush=True)
         mismatched = convert(parameters, codes, folder / name, fixed_order=fixed, thermal=False)
-        matched = convert(ideal, codes, folder / f"{name}_equal", fixed_order=fixed, thermal=False)
         errors[name] = mismatched - matched
         power = spectrum.band_power(errors[name], tone_hz=tone)
         yield f"{name}_error_dbfs", 10 * np.log10(power / (FULL_SCALE / 2) ** 2 * 2)

@@ -150,8 +150,7 @@ def array(folder):
     """
     table = measure.read_table(folder / "array.txt", WAVES)
     level_off, levels = element_levels(table, stimulus.array_schedule())
-    steps = levels - level_off
-    errors = measure.element_errors(steps)
+    steps, errors = procedure.element_errors([level_off, *levels])
     for element, error in enumerate(errors):
         yield f"element{element}_pct", 100 * float(error)
     yield "step_mv", 1e3 * float(np.mean(steps))
