@@ -14,6 +14,10 @@ SIM := $(BUILD)/signoff/snowfield_dac.sim
 STREAM_RUN ?= $(SIM).stream/spec/stream/tt
 STREAM_PNG ?= doc/stream_tt.png
 
+# a whole sign-off run and where the datasheet's curves go, for datasheet-plots
+DATASHEET_RUN ?= $(BUILD)/signoff/snowfield_dac
+DATASHEET_PLOTS ?= doc
+
 # crossing runs, outside CI
 CROSSING_CONFIG := crossings/snowfield_dac.toml
 CROSSINGS := fast_low_supply slow_high_supply slow_low_passives fast_high_passives
@@ -24,7 +28,7 @@ CROSSING_JOBS ?= 2
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cosim stimuli layout model model-lint layout-plot stream stream-plot plot-stream noise-plot test signoff crossings clean
+.PHONY: all cosim stimuli layout model model-lint layout-plot stream stream-plot plot-stream noise-plot datasheet-plots test signoff crossings clean
 
 all: cosim stimuli layout model
 
@@ -94,6 +98,11 @@ plot-stream: $(PACKAGES)
 noise-plot: $(PACKAGES)
 	signoff sim signoff/snowfield_dac.toml noise --corner tt
 	$(PYTHON) -m snowfield.plot noise $(SIM).noise/spec/noise/tt doc/noise.png --before doc/noise_first_cut_tt.txt
+
+# the datasheet's curves at typical from the folders of a whole sign-off run
+datasheet-plots: $(PACKAGES)
+	mkdir -p $(DATASHEET_PLOTS)
+	$(PYTHON) -m snowfield.plot datasheet $(DATASHEET_RUN) $(DATASHEET_PLOTS)
 
 test: all
 	$(PYTHON) -m pytest -v tests

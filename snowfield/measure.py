@@ -71,11 +71,11 @@ def sample(times, values, at):
     return np.interp(at, times, values)
 
 
-def least_squares_inl(levels):
-    """Largest distance of the sixteen code levels from their least-squares line, in LSB.
+def inl_per_code(levels):
+    """Distance of each of the sixteen code levels from their least-squares line, in LSB, with its sign.
 
     The LSB is the fitted line's step, so a gain error does not count.
-    Returns (inl_lsb, lsb_volts, offset_volts).
+    Returns (inl_lsb_array, lsb_volts, offset_volts).
     """
     levels = finite_array(levels, "code levels", CODES)
     codes = np.arange(CODES, dtype=float)
@@ -83,7 +83,16 @@ def least_squares_inl(levels):
     if slope <= 0:
         raise MeasurementError(f"code levels do not rise with the code (step {slope:g} V)")
     residual = levels - (slope * codes + offset)
-    return float(np.max(np.abs(residual)) / slope), float(slope), float(offset)
+    return residual / slope, float(slope), float(offset)
+
+
+def least_squares_inl(levels):
+    """Largest distance of the sixteen code levels from their least-squares line, in LSB.
+
+    Returns (inl_lsb, lsb_volts, offset_volts).
+    """
+    inl, slope, offset = inl_per_code(levels)
+    return float(np.max(np.abs(inl))), slope, offset
 
 
 def gain_error_pct(level_zero, level_full, refp, refn):

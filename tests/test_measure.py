@@ -35,6 +35,19 @@ def test_inl_of_one_bent_code():
     assert 0.15 < inl < 0.2
 
 
+def test_inl_per_code_keeps_the_sign_and_place_of_a_bend():
+    levels = ideal_levels()
+    levels[4] += 0.2 * LSB
+    levels[11] -= 0.1 * LSB
+    inl, lsb, _ = measure.inl_per_code(levels)
+    assert inl.shape == (16,)
+    assert inl[4] > 0.15 and inl[11] < -0.05
+    assert np.argmax(inl) == 4 and np.argmin(inl) == 11
+    # the fit leaves the residuals summing to zero, as a least-squares line does
+    assert inl.sum() == pytest.approx(0.0, abs=1e-9)
+    assert measure.least_squares_inl(levels)[0] == pytest.approx(np.max(np.abs(inl)))
+
+
 def test_inl_scales_with_the_error():
     levels = ideal_levels()
     levels[3] += 0.1 * LSB
