@@ -95,6 +95,15 @@ noise-plot: $(PACKAGES)
 	signoff sim signoff/snowfield_dac.toml noise --corner tt
 	$(PYTHON) -m snowfield.plot noise $(SIM).noise/spec/noise/tt doc/noise.png --before doc/noise_first_cut_tt.txt
 
+# the encoder's self-checking bench and reset test on the RTL, each in its own run folder
+.PHONY: encoder-bench encoder-reset
+
+encoder-bench: $(PACKAGES)
+	$(PYTHON) -m snowfield.encoder bench --out $(BUILD)/encoder/bench
+
+encoder-reset: $(PACKAGES)
+	$(PYTHON) -m snowfield.encoder reset --out $(BUILD)/encoder/reset
+
 test: all
 	$(PYTHON) -m pytest -v tests
 
