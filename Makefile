@@ -104,6 +104,15 @@ datasheet-plots: $(PACKAGES)
 	mkdir -p $(DATASHEET_PLOTS)
 	$(PYTHON) -m snowfield.plot datasheet $(DATASHEET_RUN) $(DATASHEET_PLOTS)
 
+# the encoder's self-checking bench and reset test on the RTL, each in its own run folder
+.PHONY: encoder-bench encoder-reset
+
+encoder-bench: $(PACKAGES)
+	$(PYTHON) -m snowfield.encoder bench --out $(BUILD)/encoder/bench
+
+encoder-reset: $(PACKAGES)
+	$(PYTHON) -m snowfield.encoder reset --out $(BUILD)/encoder/reset
+
 test: all
 	$(PYTHON) -m pytest -v tests
 
