@@ -123,5 +123,10 @@ crossings: all
 		--jobs $(CROSSING_JOBS) --wall-seconds $$elapsed || exit 1; \
 	exit $$status
 
+# run the encoder through the kit's stock OpenROAD flow, outside CI
+.PHONY: encoder-flow
+encoder-flow: $(PACKAGES)
+	$(PYTHON) -m snowfield.flow --out $(BUILD)/flow
+
 clean:
 	rm -rf $(BUILD)
