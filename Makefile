@@ -28,7 +28,7 @@ CROSSING_JOBS ?= 2
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all cosim stimuli layout model model-lint layout-plot stream stream-plot plot-stream noise-plot datasheet-plots test signoff crossings clean
+.PHONY: all cosim stimuli layout model model-lint layout-plot stream stream-plot plot-stream noise-plot datasheet-plots encoder-bench encoder-reset encoder-flow test signoff crossings clean
 
 all: cosim stimuli layout model
 
@@ -105,8 +105,6 @@ datasheet-plots: $(PACKAGES)
 	$(PYTHON) -m snowfield.plot datasheet $(DATASHEET_RUN) $(DATASHEET_PLOTS)
 
 # the encoder's self-checking bench and reset test on the RTL, each in its own run folder
-.PHONY: encoder-bench encoder-reset
-
 encoder-bench: $(PACKAGES)
 	$(PYTHON) -m snowfield.encoder bench --out $(BUILD)/encoder/bench
 
@@ -140,6 +138,10 @@ crossings: all
 		--config $(CROSSING_CONFIG) --limits signoff/snowfield_dac.limits.toml \
 		--jobs $(CROSSING_JOBS) --wall-seconds $$elapsed || exit 1; \
 	exit $$status
+
+# the encoder through the kit's stock OpenROAD flow in its own run folder; signoff runs the same script as encoder_flow
+encoder-flow: $(PACKAGES)
+	$(PYTHON) -m snowfield.flow --out $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)
