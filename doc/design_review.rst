@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Wrap defined as "new pointer below old" makes code 15 select nothing (pointer 4, 4 + 15 mod 15 = 4, and the XOR of equal vectors is zero).
      - serious
      - Wrap is the carry of the 5-bit sum of pointer and code (15 or more).
-     - The stream bench's ``stream_selection`` row and the codes bench (code 15 at a rotated pointer). The encoder's own bench with code 15 and code 0 at every pointer, and the planted wrap fault, are not built yet (listed in signoff/pending).
+     - The encoder bench (``encoder_bench`` row), which runs codes 0 and 15 and every other code at every pointer against a reference model, and its planted wrap fault (tests/faults/encoder_wrap.patch), which it must catch. Also the stream bench's ``stream_selection`` row and the codes bench (code 15 at a rotated pointer).
    * - R4
      - ngspice linearises .ac and .noise about a fresh DC point. With the CMFB node pinned only through 1 Tohm the common-mode loop is open at DC and the gain and margins are measured on a saturated amplifier.
      - serious
@@ -126,4 +126,4 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
      - A wrap tested as a sum above 15, instead of 15 or more, changes no output, because pointer 15 acts as pointer 0.
      - minor
      - The encoder's planted fault is the "new pointer below old" slip, which makes code 15 select nothing.
-     - the encoder's own bench and its fault, not built yet (listed in signoff/pending).
+     - the ``encoder_bench`` row and the planted wrap fault, which the bench catches with code 15 at every pointer. The equivalent slip is not planted.

@@ -37,12 +37,17 @@ Every figure below comes from the CI run of commit 28afa27 on a clean clone, whi
 | model_agreement (% of full scale) | at most 0.2 | 0.0049 | 0.0054 | 0.0042 | agreement | model against transistors, extracted array |
 | dynamic_range (dB), stretch | at least 96 | 96.9 | 97.8 | 95.7, missed | model | model, noise estimated from .noise |
 | sndr_wide_mismatch (dB), stretch | at least 102 | 109.6 | 109.6 | 109.6 | model | model, units drawn at 0.21% sigma, thermal noise off |
+| encoder_bench (mismatches) | 0 | 0 | | | encoder_bench | RTL in Verilator, CI run of 10e2edd |
+| encoder_reset (unknown bits) | 0 | 0 | | | encoder_reset | RTL in Icarus, CI run of 10e2edd |
+| encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95 (ns) | at least 0 | 162.70 and 173.53 | | | encoder_flow | routed encoder, stock OpenROAD flow, CI run of 10e2edd |
+| encoder hold slack, ss_n40C_1v60 and ff_n40C_1v95 (ns) | at least 0 | 1.312 and 0.397 | | | encoder_flow | the same run |
+| encoder_route (violations) | 0 | 0 | | | encoder_flow | the same run |
 | array_element_error (% of a unit) | at most 0.05 | 0.0081 | 0.0076 | 0.0088 | array | transistors, extracted array alone |
 | reset_output_differential (mV), the project's own | -10 to 10 | 0.0016 | -0.039 | -0.0005 | startup | transistors, extracted array |
 | reset_cf_precharge (mV), the project's own | -20 to 20 | 2.58 | 8.20 | -0.44 | startup | transistors, extracted array |
 | opamp_noise (uV rms), the project's own | at most 5 | 2.82 | 2.58 | 3.38 | noise | transistors, extracted array, an estimate from .noise |
 
-The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.3 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (3.4 uV) add up to 9.4 uV. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+The encoder rows have no process corner, and come from the CI run of commit 10e2edd; `signoff run --release` of that commit gave the same figures for every row of the table. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.3 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (3.4 uV) add up to 9.4 uV. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
 
 ### Model
 
@@ -104,6 +109,7 @@ Time of one run of each bench in the CI run of commit 28afa27 on 8 cores, eight 
 | opamp | 3 corners | 22 to 28 s |
 | noise | 3 corners | 2 to 5 s |
 | array (signoff/cap_array.toml) | 3 corners | 23 to 26 s |
+| encoder_bench, encoder_reset, encoder_flow | no corner | 22 s, 1 s, 163 s (signoff sim at tt on one core, outside CI) |
 
 The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 787 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
@@ -142,11 +148,11 @@ The summing-node coupling comes from the strips, which run beside each other and
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints.
 
-There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. This tree ends SIGNOFF PASS for cap_array and SIGNOFF OPEN for snowfield_dac, whose encoder bench, reset test and flow are not built yet.
+There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. In the CI run of commit 10e2edd both configurations end SIGNOFF PASS: every one of snowfield_dac's 25 rows is met and its three planted faults are caught (the op-amp compensation fault, the unit-size fault and the encoder's wrap fault). signoff/pending still holds the crossings, which are not closed, and the dynamic range's stretch row. `signoff run --release`, tried on the same commit, also ended SIGNOFF PASS. The crossings stay open all the same: the release bars do not judge them, and no release is cut while they stand in signoff/pending.
 
 ## Getting started
 
-The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator and `signoff` on the path. Every make target that runs Python first installs the packages of requirements.txt with pip, and the `python3 -m snowfield...` commands of this page need them too, so run one such target (for example `make stream`) first on a fresh machine. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
+The PDK must be at $PDK_ROOT/sky130A, with ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout and `signoff` on the path, and $FLOW_HOME must hold the kit's stock OpenROAD flow. Every make target that runs Python first installs the packages of requirements.txt with pip, and the `python3 -m snowfield...` commands of this page need them too, so run one such target (for example `make stream`) first on a fresh machine. The main job converts the modulator record at typical and plots the output against the ideal response (doc/stream_tt.png):
 
     make stream-plot
 
@@ -167,6 +173,16 @@ The tests of the measurement code, the model, the modulator and the bench schedu
 The whole sign-off, as CI runs it:
 
     make signoff
+
+The encoder's self-checking bench (Verilator), its reset test (Icarus) and its run through the stock OpenROAD flow for sky130hd, each in its own folder under build/:
+
+    make encoder-bench
+    make encoder-reset
+    make encoder-flow
+
+The datasheet's curves (doc/datasheet_*.png) from the folders of a whole sign-off run in build/signoff/snowfield_dac:
+
+    make datasheet-plots
 
 The op-amp's noise at typical against the first cut's spectrum (doc/noise.png):
 
@@ -271,7 +287,7 @@ It prints each element's step and its error in % of a unit, and the largest. A m
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the encoder's self-checking bench, reset test and flow, the datasheet, the encoder's planted fault, the crossings and the dynamic range at fast_hot. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
+signoff/pending lists what is not met or not built: the crossings, which are not closed, and the dynamic range's stretch row at fast_hot. Every part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
 
 The model's settling residue comes from a block run of the array and the op-amp alone (142 ppm at fast_hot), and the whole-core settle bench reads 330 ppm at the same corner. Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
 
@@ -281,4 +297,4 @@ On the extracted array two rows keep less margin at fast_hot than on the schemat
 
 The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. The model bench run once at that crossing, with the circuits, model and bench code of commit 28afa27 (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.4 dB with the gain curve's least 70.0 dB, and a dynamic range of 95.6 dB, which misses the stretch row as fast_hot does. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
 
-The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.
+The datasheet is doc/datasheet.md. The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

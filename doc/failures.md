@@ -163,3 +163,7 @@ The settings were chosen on the first cut and checked again on the chopped core,
 ## Model benches
 
 **The encoder did not load in the agreement bench's own deck.** The first code sweep of the agreement bench included the whole-core fixture through $ROOT, as the signoff decks write it. ngspice expands an environment variable in an include line but not in the path of the d_cosim model, so the encoder failed to load ("Cannot open shared library $ROOT/build/cosim/dwa_encoder.so") and the run went on without it. snowfield/blocks.py now copies the project's own includes into every block deck with the root written out, and a run whose log says that a library failed to load now fails.
+
+## Encoder flow
+
+**Spacing violations at the core's edge.** The first run of the encoder through the stock flow used the platform's default margin of 1 um between the die and the core. Detailed routing ended with 9 spacing violations that it did not clear: a met4 strap's via stack at the core's right edge sat beside the met3 pins of the die's edge. The die is now 80 x 80 um with the core 5 um inside it (flow/config.mk), and the route ends with no violation.
