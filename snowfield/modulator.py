@@ -21,8 +21,9 @@ import argparse
 
 import numpy as np
 
-CLOCK_HZ = 2.8224e6
-BAND_HZ = (20.0, 20e3)
+from snowfield import spectrum
+from snowfield.clock import BAND_HZ, CLOCK_HZ
+
 LEVELS = 16
 FULL_SCALE_CODE = LEVELS - 1
 STEP = 2.0 / FULL_SCALE_CODE
@@ -190,9 +191,6 @@ def stability(signal, warm_up=SWEEP_WARM_UP, tone_hz=None):
     tone's bins left out where one is named. A loop that runs away gives
     infinite figures.
     """
-    # spectrum takes the clock and band from this module, so it is imported here
-    from snowfield import spectrum
-
     signal = np.asarray(signal, dtype=float)
     try:
         codes, peak = run(signal)

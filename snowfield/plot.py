@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from snowfield import blocks, measure, noise, post, spectrum, stimulus, stream  # noqa: E402
+from snowfield import blocks, measure, noise, post, spectrum, stimulus, stream, waves  # noqa: E402
 
 FULL_SCALE = 0.8
 
@@ -106,14 +106,14 @@ def inl_plot(folder, output):
 def step_plot(folder, output):
     """Differential output over the full-scale step from code 0 to code 15, and its distance from the final value."""
     folder = pathlib.Path(folder)
-    table = measure.read_table(folder / "settle.txt", post.WAVES)
+    table = measure.read_table(folder / "settle.txt", waves.WAVES)
     schedule = stimulus.settle_schedule()
     cycle, stretched = schedule.steps[0]
     if stretched:
         raise measure.MeasurementError("the settle schedule does not start with a normal step")
     begin, end = schedule.start[cycle + 1], schedule.held_after(cycle)
-    final, _ = post.outputs(table, [schedule.transfer_end(schedule.steps[2][0])])
-    start, _ = post.outputs(table, [schedule.held_after(cycle - 1)])
+    final, _ = waves.outputs(table, [schedule.transfer_end(schedule.steps[2][0])])
+    start, _ = waves.outputs(table, [schedule.held_after(cycle - 1)])
     inside = (table["time"] >= begin) & (table["time"] <= end)
     time_ns = 1e9 * (table["time"][inside] - begin)
     differential = table["v(outp)"][inside] - table["v(outn)"][inside]

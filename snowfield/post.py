@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from snowfield import dwa, measure, noise as opamp_noise, procedure, stimulus
+from snowfield.waves import WAVES, element_levels, outputs
 
 POLE = 0.5
 VCM = 0.9
@@ -17,13 +18,6 @@ def run_folder():
     if not folder:
         raise measure.MeasurementError("SIGNOFF_DIR is not set")
     return pathlib.Path(folder)
-
-
-def outputs(table, instants):
-    """Differential and common-mode output at the given instants."""
-    positive = measure.sample(table["time"], table["v(outp)"], instants)
-    negative = measure.sample(table["time"], table["v(outn)"], instants)
-    return positive - negative, 0.5 * (positive + negative)
 
 
 def references(table, instants):
@@ -37,7 +31,6 @@ def references(table, instants):
     return float(np.mean(refp)), float(np.mean(refn))
 
 
-WAVES = ["time", "v(outp)", "v(outn)", "v(refp)", "v(refn)"]
 PLATES = [f"v(xcore.xarray.bp{element})" for element in range(dwa.ELEMENTS)]
 
 
@@ -116,14 +109,6 @@ def settle(folder):
         errors.append(error)
         yield f"error_{name}_pct", error
     yield "error_pct", measure.worst(errors)
-
-
-def element_levels(table, schedule):
-    """Held output with every element off, and with each element on alone, element 0 to 14."""
-    off_cycle, element_cycles = stimulus.testmode_cycles(schedule)
-    level_off, _ = outputs(table, [schedule.held_after(off_cycle)])
-    levels, _ = outputs(table, [schedule.held_after(cycle) for cycle in element_cycles])
-    return level_off[0], levels
 
 
 def testmode(folder):

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from snowfield import measure, stimulus
+from snowfield import measure, stimulus, waves
 
 LEVELS = measure.ELEMENTS + 1
 
@@ -77,11 +77,8 @@ def report(levels):
 
 def simulated_levels(folder):
     """The sixteen held levels of a testmode bench run, from its waveforms."""
-    # post imports this module, so it is imported here rather than at the top
-    from snowfield import post
-
-    table = measure.read_table(pathlib.Path(folder) / "testmode.txt", post.WAVES)
-    level_off, levels = post.element_levels(table, stimulus.testmode_schedule())
+    table = measure.read_table(pathlib.Path(folder) / "testmode.txt", waves.WAVES)
+    level_off, levels = waves.element_levels(table, stimulus.testmode_schedule())
     return np.concatenate([[level_off], levels])
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from snowfield import measure
-from snowfield.modulator import BAND_HZ, CLOCK_HZ
+from snowfield.clock import BAND_HZ, CLOCK_HZ
 
 DC_BINS = 2
 TONE_SIDE_BINS = 1

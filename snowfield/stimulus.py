@@ -3,9 +3,9 @@
 import argparse
 import pathlib
 
-from snowfield import modulator
+from snowfield import clock, modulator
 
-PERIOD = 1.0 / modulator.CLOCK_HZ
+PERIOD = 1.0 / clock.CLOCK_HZ
 EDGE = 1e-9
 GRID = PERIOD / 32
 RESET_CYCLES = 4

@@ -3,7 +3,7 @@
 import argparse
 import pathlib
 
-from snowfield import modulator
+from snowfield import clock, modulator
 
 WARM_UP = 16
 RECORD = 256
@@ -43,7 +43,7 @@ def model_text(dbfs):
     """A long record for the model, the tone on a bin of the judged cycles."""
     signal = modulator.tone(MODEL_WARM_UP + MODEL_RECORD, MODEL_TONE_HZ, dbfs, bin_of=MODEL_RECORD)
     codes = modulator.modulate(signal)
-    spacing = modulator.CLOCK_HZ / MODEL_RECORD
+    spacing = clock.CLOCK_HZ / MODEL_RECORD
     header = MODEL_HEADER.format(dbfs=dbfs, warm=MODEL_WARM_UP, record=MODEL_RECORD,
                                  bin=round(MODEL_TONE_HZ / spacing), spacing=spacing)
     return record_text(header, codes)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from snowfield import modulator, spectrum, stimulus, stream
+from snowfield import clock, modulator, spectrum, stimulus, stream
 from snowfield.modulator import RecordError
 
 CASES = stimulus.STREAM_FILE.parent
@@ -52,7 +52,7 @@ def test_zeros_are_the_roots_of_the_numerator():
     assert np.polyval(modulator.NTF_ZEROS_POLY, zeros) == pytest.approx(0.0, abs=1e-12)
 
     # the complex pair notches the band near 14.2 kHz
-    notch = np.angle(zeros[2]) / (2 * np.pi) * modulator.CLOCK_HZ
+    notch = np.angle(zeros[2]) / (2 * np.pi) * clock.CLOCK_HZ
     assert notch == pytest.approx(14.2e3, rel=0.01)
     assert abs(modulator.ntf_response(notch)) < 1e-3
     assert abs(modulator.ntf_response(0.0)) == pytest.approx(0.0, abs=1e-12)
@@ -69,13 +69,13 @@ def test_poles_are_the_roots_of_the_denominator_inside_the_unit_circle():
 
 def test_ntf_at_half_the_clock():
     nyquist = np.polyval(modulator.NTF_ZEROS_POLY, -1) / np.polyval(modulator.NTF_POLES_POLY, -1)
-    assert abs(modulator.ntf_response(modulator.CLOCK_HZ / 2)) == pytest.approx(abs(nyquist))
+    assert abs(modulator.ntf_response(clock.CLOCK_HZ / 2)) == pytest.approx(abs(nyquist))
     assert abs(nyquist) == pytest.approx(8.002 / (1.6692 * 3.1937), rel=1e-6)
 
 
 def test_noise_theory_over_the_whole_band_is_parseval():
     # over 0 to fs/2 the integral of |NTF|^2 is the energy of the impulse response
-    whole = modulator.in_band_noise(band=(0.0, modulator.CLOCK_HZ / 2), points=200001)
+    whole = modulator.in_band_noise(band=(0.0, clock.CLOCK_HZ / 2), points=200001)
     energy = np.sum(modulator.ntf_impulse(2000) ** 2)
     assert whole == pytest.approx(modulator.STEP ** 2 / 12 * energy, rel=1e-4)
     assert modulator.STEP == pytest.approx(2 / 15)
@@ -188,7 +188,7 @@ def test_committed_model_records_are_what_the_generator_writes(dbfs):
 
 
 def test_model_records_hold_their_tones_on_bin_25():
-    assert modulator.CLOCK_HZ / JUDGED == pytest.approx(40.0)
+    assert clock.CLOCK_HZ / JUDGED == pytest.approx(40.0)
     levels = {}
     for dbfs in stream.MODEL_LEVELS_DBFS:
         output = modulator.level(np.array(stimulus.read_stream(CASES / stream.model_name(dbfs))))[WARM_UP:]

@@ -6,9 +6,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from snowfield import dwa, modulator, rnm
+from snowfield import clock, dwa, rnm
 
-CLOCK_HZ = modulator.CLOCK_HZ
+CLOCK_HZ = clock.CLOCK_HZ
 UNIT = 0.4e-12
 REFERENCE = 0.8
 BOLTZMANN = 1.380649e-23
