@@ -14,15 +14,18 @@ XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against second-stage 
 
 * nmos cascode bias
 XMB4 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, half a unit
-XMB5 VCN VCN SCN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica at its current density
-XRCN SCN VSS VSS sky130_fd_pr__res_high_po_0p35 l=45 $ 45 kohm, 0.25 V across the loads, 50 mV margin at the low resistor corner
+XMB5 VCN VCN SCN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode replica at XM5's current density
+* A triode device under the replica sets the loads' drain voltage. It shares the
+* replica's gate, so SCN follows the nmos corner and not the resistor corner,
+* which left the cascodes below Vdsat at fast_hot with high passives.
+XMB6 SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.26 V across the loads, 60 to 120 mV over their Vdsat at every corner
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * A supply divider sets VICM and VCP. The ratio cancels the resistor corner,
 * and tracking VDD keeps the tail headroom at 1.62 V.
-XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=280 $ 5 uA through 360 kohm
-XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=20 $ VCP 100 mV below VICM at 1.8 V, the input pair's Vds
-XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=60 $ VICM at 0.222 of VDD
+XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=269 $ 5 uA through 360 kohm
+XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=27 $ VCP 135 mV below VICM at 1.8 V, the input pair's Vds
+XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=64 $ VICM at 0.253 of VDD, 60 mV over Vdsat for the pair and its cascode at ff 1.62 V 70 C
 XCI1 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, four make 7.3 pF for the top-plate charge
 XCI2 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1
 XCI3 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1

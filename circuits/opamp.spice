@@ -31,8 +31,8 @@ XM3 X1 VCP C1 C1 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 p
 XM4 X2 VCP C2 C2 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ as XM3
 
 * nmos cascodes
-XM5 X1 VCN S1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 28 uA at the VCN replica's current density
-XM6 X2 VCN S2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM5
+XM5 X1 VCN S1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ Vdsat 90 mV at fast_hot, so the loads' drain fits under X1 with 50 mV for each
+XM6 X2 VCN S2 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XM5
 
 * output chopper of the loads, into the nmos cascodes
 XCL1 L1 CH2B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 200 ohm at 0.27 V, small against the cascode's 2 kohm source
@@ -40,13 +40,14 @@ XCL2 L2 CH2B S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XCL3 L1 CH1B S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCL1
 XCL4 L2 CH1B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCL1
 
-* loads, a fixed half and a CMFB half
-XM7 L1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 13.4 uA from the 8/3 bias diode, gm/Id 11 keeps its noise near the pair's
-XM8 L2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ as XM7
-* The CMFB halves are drawn 1 um wider than the fixed ones, because the tail gives
-* 56 uA rather than six units' 60 uA and the CMFB half takes up the difference.
-XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14.6 uA from the 8/3 CMFB diode, with its gate near VBP
-XM10 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM9
+* loads, all four halves on the cmfb diode
+* Every load half takes its gate from the CMFB, so the CMFB sets the whole load
+* current and a current error moves the output common mode half as far as with
+* a fixed half beside it.
+XM7 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA, two halves give gm/Id 11 as before, for noise near the pair's
+XM8 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7
+XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7, four equal to XM16 for an exact ratio
+XM10 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7
 
 * second stage, X1 drives VON
 XM11 VON X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ 110 uA, gate near 0.5 V for the cascode window, L 1 for 3 dB more gain
@@ -60,9 +61,14 @@ XRZ2 X2 Z2 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ as XRZ1
 XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 17 MHz loop crossover at tt
 XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 
-* cmfb transconductor and diode
-XM15 VLG VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA with its gate at VBP
-XM16 VLG VLG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode for the 12/3 load halves
+* cmfb transconductor and its replica of the first stage
+* At VCMFB = VBP the replica carries a quarter of the tail current with the tail's
+* and the loads' drain voltages, so the loads take exactly the tail current at
+* every corner and the common-mode error is what mismatch leaves.
+XM15 TR VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ a quarter of XMT, 0.3 um short for the model's width term against 48 um
+XM17 VLG VCP TR TR sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ pair replica, twice XM1's density puts TR at TAIL with its gate at VCP
+XM18 VLG VCN LR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ XM5 at half width and half current, holds LR at the loads' drain voltage
+XM16 LR VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ load replica, one of the four halves
 * reset: the second-stage gates are held at a replica of their working level, so the
 * outputs stay near VCM against the array's ties and the op-amp is released balanced
 * The replica runs at 60 uA and the gate switches at 500 ohm, because the first
@@ -106,6 +112,16 @@ XS7N RAN P2 VON VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XS7P RAN P2B VON VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1P
 XS8N RBN P2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XS1N
 XS8P RBN P2B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1P
+
+* dummies on the cmfb node
+* Each cmfb-side switch has half-width dummies that take back its channel charge
+* when P2 opens. Without them that charge moved the output common mode by 2.5 mV
+* in the charge phase, up at tt and down at fast_hot, because VBP sits at 0.6 V
+* at tt and 0.9 V at fast_hot and so the nmos or the pmos half carries the more.
+XD6N VCMFB P2B VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half of XS6N
+XD6P VCMFB P2 VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XS6P
+XD8N VCMFB P2B VCMFB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ half of XS8N
+XD8P VCMFB P2 VCMFB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XS8P
 
 * hold the cmfb node at VBP in reset
 XMI1 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates

@@ -185,6 +185,7 @@ def startup(folder):
     differential, common_mode = outputs(table, instants)
     refp, refn = references(table, instants[-8:])
     lsb = 2 * (refp - refn) / dwa.ELEMENTS
+    yield "final_cm_mv", 1e3 * (common_mode[-1] - VCM)
     settled = measure.settle_time(instants, common_mode, differential, VCM, lsb, ramp_end)
     yield "settle_us", 1e6 * settled
     yield "final_mv", 1e3 * differential[-1]

@@ -255,3 +255,46 @@ def test_reset_refuses_a_record_without_the_summing_nodes(tmp_path):
     write(tmp_path, "startup.txt", stimulus.startup_schedule())
     with pytest.raises(measure.MeasurementError):
         reset_figures(tmp_path)
+
+
+def write_startup(folder, common_mode, after=None, columns=post.RESET_WAVES):
+    """A start-up record that reaches the given output common mode at the end of the ramp.
+
+    The differential output is held at 0.2 V throughout. When after is given, the
+    common mode moves to it just after the last judged instant.
+    """
+    schedule = stimulus.startup_schedule()
+    last = len(schedule.states) - stimulus.TRAILING_CYCLES - 1
+    judged = schedule.held_after(last)
+    ramp_end = schedule.start[stimulus.STARTUP_RAMP_CYCLES]
+    points = [(0.0, 0.3), (ramp_end, 0.9 + common_mode), (judged + 1e-9, 0.9 + common_mode)]
+    if after is not None:
+        points += [(judged + 2e-9, 0.9 + after)]
+    points += [(schedule.stop, points[-1][1])]
+    values = {"v(refp)": 1.3, "v(refn)": 0.5, "v(vcm)": 0.9, "v(xcore.vip)": 0.4, "v(xcore.vin)": 0.4,
+              "v(xcore.vicm)": 0.4}
+    rows = [" ".join(columns)]
+    for time, level in points:
+        values.update({"time": time, "v(outp)": level + 0.1, "v(outn)": level - 0.1})
+        rows.append(" ".join(f"{values[name]:.9e}" for name in columns))
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("common_mode", [0.004, -0.0065])
+def test_startup_reads_the_final_common_mode_with_sign(tmp_path, common_mode):
+    write_startup(tmp_path, common_mode)
+    result = figures(post.startup, tmp_path)
+    assert result["final_cm_mv"] == pytest.approx(1e3 * common_mode, abs=1e-3)
+    assert result["final_mv"] == pytest.approx(200.0, abs=1e-3)
+
+
+def test_startup_reads_the_common_mode_at_the_last_judged_instant(tmp_path):
+    # a 30 mV jump after the last judged instant is outside the record that is judged
+    write_startup(tmp_path, -0.002, after=0.028)
+    assert figures(post.startup, tmp_path)["final_cm_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_startup_refuses_a_record_without_the_outputs(tmp_path):
+    write_startup(tmp_path, 0.004, columns=[name for name in post.RESET_WAVES if name != "v(outn)"])
+    with pytest.raises(measure.MeasurementError):
+        figures(post.startup, tmp_path)
