@@ -10,9 +10,13 @@ XCI3 VIP CH2 G2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XCI4 VIN CH2 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XCI1
 
 * tail and input pair
+* Keep the pair small, because its gate capacitance on the summing node scales the
+* op-amp noise that P2 samples onto CF. A smaller pair raises the flicker noise at
+* the chopper frequency instead. L 0.9 leaves the pair 58 mV over Vdsat at fast_hot,
+* where L 0.75 left 41 mV at the same noise.
 XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units, for a pair gm well above the loads'
-XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id 13.6 at 28 uA for a low white floor
-XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as XM1
+XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ gm/Id 12.5 at 28 uA with 0.22 pF of gate on the summing node
+XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ as XM1
 
 * output chopper of the pair, into the pmos cascodes
 * The straight switches are off only while CH2 is high and the crossed ones only
