@@ -10,6 +10,9 @@ from snowfield import measure, modulator
 CHOP_HZ = modulator.CLOCK_HZ / 2
 BAND = (20.0, 20e3)
 
+# instances of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
+OPAMP_INSTANCES = ("xcore", "xcmfb")
+
 # devices between the input chopper and the output choppers; their flicker moves to the chopper's harmonics
 CHOPPED = ("xm1", "xm2", "xm7", "xm8", "xm9", "xm10")
 
@@ -162,3 +165,34 @@ def chopped_band_noise(frequency, input_density, output_density, devices, chop_h
     chopped = chopped_density(frequency, input_density, chop_hz, grid) * gain
     moved = grid_rms(grid, chopped)
     return math.hypot(moved, unchopped_flicker(devices))
+
+
+def opamp_devices(devices):
+    """The op-amp's own devices among the contributions, those of its core and its CMFB."""
+    chosen = {device: parts for device, parts in devices.items() if device.split(".")[0] in OPAMP_INSTANCES}
+    if not chosen:
+        raise measure.MeasurementError(f"no op-amp device ({', '.join(OPAMP_INSTANCES)}) among the contributions")
+    return chosen
+
+
+def sampled_rms(devices):
+    """RMS (V) of the op-amp's devices in the island voltage that P2 samples, one sample."""
+    power = sum(parts.get("", 0.0) ** 2 for parts in opamp_devices(devices).values())
+    if not power > 0:
+        raise measure.MeasurementError("the op-amp's devices give no sampled noise")
+    return math.sqrt(power)
+
+
+def sampled_band_rms(per_sample, pole, band=BAND, clock_hz=modulator.CLOCK_HZ):
+    """In-band rms (V) of a white noise of per_sample rms trapped on CF once a cycle.
+
+    The noise spreads evenly up to half the clock, and the recursion's DC gain
+    1 / (1 - pole), with pole = CF / (CF + CS), carries it to the output across the band.
+    """
+    per_sample = float(per_sample)
+    if not (math.isfinite(per_sample) and per_sample >= 0):
+        raise measure.MeasurementError(f"per-sample noise {per_sample!r} must be finite and not negative")
+    if not 0 <= pole < 1:
+        raise measure.MeasurementError(f"pole {pole!r} must lie in 0 to 1")
+    fraction = (band[1] - band[0]) / (clock_hz / 2)
+    return per_sample * math.sqrt(fraction) / (1 - pole)

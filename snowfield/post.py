@@ -1,5 +1,6 @@
 """Figures of the whole-core benches, from the waveforms each deck writes in its run folder."""
 
+import math
 import os
 import pathlib
 import sys
@@ -194,10 +195,10 @@ CHOPPER_STATES = (0, 1)
 
 
 def noise(folder):
-    """In-band op-amp noise of each static chopper state and the chopped estimate, worst state judged."""
-    print("noise: the chopped figure is an estimate from the static .noise spectrum, "
+    """In-band op-amp noise of each static chopper state, the chopped and sampled estimates, worst state judged."""
+    print("noise: the chopped and sampled figures are estimates from static .noise spectra, "
           "because ngspice has no periodic noise analysis")
-    chopped, static, low, chop, largest = [], [], [], [], []
+    chopped, sampled, static, low, chop, largest = [], [], [], [], [], []
     for state in CHOPPER_STATES:
         frequency, input_density, output_density = opamp_noise.read_spectrum(folder / f"spectrum{state}.txt")
         total, devices = opamp_noise.read_contributions(folder / f"contributions{state}.txt")
@@ -211,11 +212,22 @@ def noise(folder):
         print(f"noise: chopper state {state}, largest static contribution {1e6 * value:.3g} uV from {device}")
         yield f"chopped{state}_uv", 1e6 * chopped[-1]
         yield f"unchopped_flicker{state}_uv", 1e6 * opamp_noise.unchopped_flicker(devices)
+
+        # Take the op-amp's share of the island voltage, since the switches' share is the model's kT/C
+        _, devices = opamp_noise.read_contributions(folder / f"sampled{state}.txt")
+        sampled.append(opamp_noise.sampled_rms(devices))
+        print(f"noise: chopper state {state}, {1e6 * sampled[-1]:.3g} uV rms a sample on CF from the op-amp")
     yield "static_uv", 1e6 * measure.worst(static)
     yield "density_1k_nv", 1e9 * measure.worst(low)
     yield "density_chop_nv", 1e9 * measure.worst(chop)
     yield "largest_device_uv", 1e6 * measure.worst(largest)
-    yield "noise_uv", 1e6 * measure.worst(chopped)
+
+    # Add the sampled term to the chopped estimate as an independent noise
+    in_band = opamp_noise.sampled_band_rms(measure.worst(sampled), POLE)
+    yield "chopped_uv", 1e6 * measure.worst(chopped)
+    yield "sampled_per_sample_uv", 1e6 * measure.worst(sampled)
+    yield "sampled_uv", 1e6 * in_band
+    yield "noise_uv", 1e6 * math.hypot(measure.worst(chopped), in_band)
 
 
 BENCHES = {"codes": codes, "stream": stream, "settle": settle, "testmode": testmode, "startup": startup,

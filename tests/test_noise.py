@@ -9,6 +9,7 @@ from snowfield import measure, noise, post
 
 FREQUENCY = np.geomspace(10.0, 300e6, 300)
 WHITE = 20e-9
+BOLTZMANN = 1.380649e-23
 
 
 def test_chopper_runs_at_half_the_clock():
@@ -151,11 +152,100 @@ def test_chopped_estimate_of_a_white_op_amp_is_its_white_noise():
     assert estimate == pytest.approx(1.05 * WHITE * math.sqrt(20e3 - 20.0), rel=1e-3)
 
 
+def sampled_text(core=8e-6, cmfb=1e-6, array=15e-6, bias=0.8e-6, total=None):
+    whole = math.sqrt(core ** 2 + cmfb ** 2 + 2 * array ** 2 + bias ** 2)
+    lines = [
+        "inoise_total = 5.0e-04",
+        f"onoise_total = {whole if total is None else total:.9e}",
+        f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt = {core:.9e}",
+        f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt.id = {0.99 * core:.9e}",
+        f"onoise_total_r.xcmfb.xr1.x0.rbody = {cmfb:.9e}",
+        f"onoise_total_r.xcmfb.xr1.x0.rbody_thermal = {cmfb:.9e}",
+        f"onoise_total.m.xarray.x95.msky130_fd_pr__nfet_01v8 = {array:.9e}",
+        f"onoise_total.m.xarray.x183.msky130_fd_pr__nfet_01v8 = {array:.9e}",
+        f"onoise_total.m.xbias.xmb1.msky130_fd_pr__nfet_01v8 = {bias:.9e}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_bench_folder(folder, levels, sampled_levels):
+    for state, (level, sampled) in enumerate(zip(levels, sampled_levels)):
+        write_spectrum(folder / f"spectrum{state}.txt", FREQUENCY, np.full(FREQUENCY.size, level), gain=1.0)
+        (folder / f"contributions{state}.txt").write_text(contributions_text())
+        (folder / f"sampled{state}.txt").write_text(sampled_text(core=sampled, cmfb=0.0))
+
+
 @pytest.mark.parametrize("levels", [(20e-9, 30e-9), (30e-9, 20e-9)])
-def test_bench_judges_the_noisier_chopper_state(tmp_path, monkeypatch, levels):
-    for state, level in enumerate(levels):
-        write_spectrum(tmp_path / f"spectrum{state}.txt", FREQUENCY, np.full(FREQUENCY.size, level), gain=1.0)
-        (tmp_path / f"contributions{state}.txt").write_text(contributions_text())
+def test_bench_judges_the_noisier_chopper_state(tmp_path, levels):
+    write_bench_folder(tmp_path, levels, (8e-6, 8e-6))
     figures = dict(post.noise(tmp_path))
-    assert figures["noise_uv"] == pytest.approx(1e6 * 30e-9 * math.sqrt(20e3 - 20.0), rel=0.01)
+    chopped = 30e-9 * math.sqrt(20e3 - 20.0)
+    assert figures["chopped_uv"] == pytest.approx(1e6 * chopped, rel=0.01)
+    assert figures["noise_uv"] == pytest.approx(1e6 * math.hypot(chopped, noise.sampled_band_rms(8e-6, 0.5)),
+                                                rel=0.01)
     assert figures["density_1k_nv"] == pytest.approx(30.0, rel=1e-3)
+
+
+# noise sampled onto CF at the end of the transfer
+
+def rc_sample_rms(resistance, capacitance, kelvin):
+    """RMS of a resistor's white noise through an RC low-pass, integrated over the spectrum."""
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    frequency = np.geomspace(1.0, 1e6 * pole, 4000)
+    density = np.sqrt(4 * BOLTZMANN * kelvin * resistance / (1 + (frequency / pole) ** 2))
+    return noise.grid_rms(frequency, density)
+
+
+def test_rc_noise_a_sample_is_kt_over_c_and_refers_to_the_band():
+    # kT/C at 300 K and 1 pF is 4.142e-9 V2, 64.36 uV a sample. Spread to half the
+    # clock, the band holds 19 980 / 1 411 200 of it, a factor 0.1190 in rms, and
+    # the recursion's gain of 2 gives 64.36 x 0.1190 x 2 = 15.32 uV.
+    per_sample = rc_sample_rms(1e3, 1e-12, 300.0)
+    print(f"rc noise: {1e6 * per_sample:.3f} uV a sample")
+    assert per_sample == pytest.approx(64.36e-6, rel=1e-3)
+    assert noise.sampled_band_rms(per_sample, 0.5) == pytest.approx(15.32e-6, rel=1e-3)
+
+    # A pole of 0.25 gives a gain of 4/3, 10.21 uV
+    assert noise.sampled_band_rms(per_sample, 0.25) == pytest.approx(10.21e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("per_sample, pole", [(-1e-6, 0.5), (math.nan, 0.5), (1e-6, 1.0), (1e-6, -0.1)])
+def test_a_wrong_per_sample_noise_or_pole_fails(per_sample, pole):
+    with pytest.raises(measure.MeasurementError):
+        noise.sampled_band_rms(per_sample, pole)
+
+
+def test_sampled_noise_takes_the_op_amp_devices_only(tmp_path):
+    path = tmp_path / "sampled.txt"
+    path.write_text(sampled_text(core=8e-6, cmfb=1e-6))
+    _, devices = noise.read_contributions(path)
+    assert noise.sampled_rms(devices) == pytest.approx(math.hypot(8e-6, 1e-6), rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [("missing", "cannot read"), ("garbled", "unparsed line"),
+                                             ("no op-amp", "no op-amp device"), ("total", "add up to")])
+def test_missing_or_garbled_sampled_contributions_fail(tmp_path, damage, message):
+    write_bench_folder(tmp_path, (20e-9, 20e-9), (8e-6, 8e-6))
+    path = tmp_path / "sampled1.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(sampled_text().replace("xarray.x95.msky130_fd_pr__nfet_01v8 = ", "xarray.x95 : "))
+    elif damage == "no op-amp":
+        text = sampled_text(core=0.0, cmfb=0.0)
+        path.write_text("\n".join(line for line in text.splitlines() if "xcore" not in line and "xcmfb" not in line))
+    else:
+        path.write_text(sampled_text(total=40e-6))
+    with pytest.raises(measure.MeasurementError, match=message):
+        dict(post.noise(tmp_path))
+
+
+@pytest.mark.parametrize("sampled_levels", [(6e-6, 12e-6), (12e-6, 6e-6)])
+def test_bench_judges_the_larger_sampled_noise(tmp_path, sampled_levels):
+    write_bench_folder(tmp_path, (20e-9, 20e-9), sampled_levels)
+    figures = dict(post.noise(tmp_path))
+    assert figures["sampled_per_sample_uv"] == pytest.approx(12.0, rel=1e-6)
+
+    # 12 uV a sample is 12 x 0.1190 x 2 = 2.856 uV in band
+    assert figures["sampled_uv"] == pytest.approx(2.856, rel=1e-3)
+    assert figures["noise_uv"] == pytest.approx(math.hypot(figures["chopped_uv"], 2.856), rel=1e-3)
