@@ -41,6 +41,7 @@ module snowfield_model;
     real offset_v;
     real settle_residue;
     real opamp_noise_v;
+    real opamp_sampled_v;
     real temperature_c;
     int  level_points;
     int  gain_points;
@@ -59,6 +60,7 @@ module snowfield_model;
     real sampling [2];
     real charge_sigma [2];
     real transfer_sigma [2];
+    real trapped_sigma [2];
     real opamp_sigma;
 
     // State after the last transfer, island = x - y across CF
@@ -167,13 +169,14 @@ module snowfield_model;
                     level_points++;
                 end
             end
-            "feedback_p":     feedback[0] = value;
-            "feedback_n":     feedback[1] = value;
-            "reference_v":    reference_v = value;
-            "offset_v":       offset_v = value;
-            "settle_residue": settle_residue = value;
-            "opamp_noise_v":  opamp_noise_v = value;
-            "temperature_c":  temperature_c = value;
+            "feedback_p":      feedback[0] = value;
+            "feedback_n":      feedback[1] = value;
+            "reference_v":     reference_v = value;
+            "offset_v":        offset_v = value;
+            "settle_residue":  settle_residue = value;
+            "opamp_noise_v":   opamp_noise_v = value;
+            "opamp_sampled_v": opamp_sampled_v = value;
+            "temperature_c":   temperature_c = value;
             default:
                 $fatal(1, "snowfield_model: %s: unknown parameter '%s'", where, name);
         endcase
@@ -228,6 +231,7 @@ module snowfield_model;
         require("offset_v");
         require("settle_residue");
         require("opamp_noise_v");
+        require("opamp_sampled_v");
         require("temperature_c");
         if (gain_points == 0 || gain_points != level_points)
             $fatal(1, "snowfield_model: %s: %0d gain_db and %0d gain_levels_v points, expected an equal number above 0",
@@ -253,6 +257,8 @@ module snowfield_model;
             $fatal(1, "snowfield_model: settle_residue must lie in 0 to 1");
         if (!(opamp_noise_v >= 0.0) || !is_finite(opamp_noise_v))
             $fatal(1, "snowfield_model: opamp_noise_v must not be negative");
+        if (!(opamp_sampled_v >= 0.0) || !is_finite(opamp_sampled_v))
+            $fatal(1, "snowfield_model: opamp_sampled_v must not be negative");
         if (!(temperature_c > -ZERO_CELSIUS) || !is_finite(temperature_c))
             $fatal(1, "snowfield_model: temperature_c must lie above absolute zero");
         if (!is_finite(offset_v))
@@ -382,6 +388,9 @@ module snowfield_model;
                 sampling[side] += units[side][k];
             charge_sigma[side] = $sqrt(kt / sampling[side]);
             transfer_sigma[side] = $sqrt(kt * sampling[side] / (feedback[side] * (sampling[side] + feedback[side])));
+
+            // The op-amp's noise sampled with the island splits evenly between the sides
+            trapped_sigma[side] = $sqrt(transfer_sigma[side] ** 2 + opamp_sampled_v ** 2 / 2.0);
         end
         opamp_sigma = opamp_noise_v * $sqrt((CLOCK_HZ / 2.0) / (BAND_HIGH_HZ - BAND_LOW_HZ));
     endtask
@@ -420,12 +429,12 @@ module snowfield_model;
             output_difference = input_difference - island_difference;
         end
 
-        // Settle and trap the transfer kT/C on CF
+        // Settle and trap the transfer kT/C and the op-amp's sampled noise on CF
         for (int side = 0; side < 2; side++) begin
             summing = (side == 0) ? input_difference / 2.0 : -input_difference / 2.0;
             settled = summing - island[side];
             output_side[side] = settled + settle_residue * (output_side[side] - settled);
-            trapped = thermal ? gaussian(transfer_sigma[side]) : 0.0;
+            trapped = thermal ? gaussian(trapped_sigma[side]) : 0.0;
             output_side[side] += trapped;
             island[side] -= trapped;
         end

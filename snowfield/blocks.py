@@ -280,14 +280,26 @@ def settle(table_path, schedule):
 
 
 def noise_estimate(folder):
-    """Chopped in-band output noise of the worse chopper state (V rms), an estimate from .noise."""
-    estimates, static = [], []
+    """Chopped in-band output noise, static in-band noise and the op-amp's sampled noise a sample (V rms).
+
+    Each is the worse chopper state's, and each an estimate from .noise.
+    """
+    estimates, static, sampled = [], [], []
     for state in CHOPPER_STATES:
         frequency, input_density, output_density = opamp_noise.read_spectrum(folder / f"spectrum{state}.txt")
         total, devices = opamp_noise.read_contributions(folder / f"contributions{state}.txt")
         estimates.append(opamp_noise.chopped_band_noise(frequency, input_density, output_density, devices))
         static.append(total)
-    return readout.worst(estimates), readout.worst(static)
+        _, devices = opamp_noise.read_contributions(folder / f"sampled{state}.txt")
+        sampled.append(opamp_noise.sampled_rms(devices))
+    return readout.worst(estimates), readout.worst(static), readout.worst(sampled)
+
+
+def pole(parameters):
+    """The recursion's pole CF / (CF + CS), the mean of the two sides."""
+    poles = [feedback / (feedback + sum(units)) for units, feedback in
+             ((parameters["units_p"], parameters["feedback_p"]), (parameters["units_n"], parameters["feedback_n"]))]
+    return 0.5 * sum(poles)
 
 
 def write_decks(header, netlist, folder):
@@ -317,7 +329,7 @@ def measure_blocks(header, netlist, folder, jobs=JOBS):
     parameters.update(opamp(folder / "opamp.log"))
     residue, residues, tails = settle(folder / "settle.txt", schedule)
     parameters["settle_residue"] = residue
-    parameters["opamp_noise_v"], static_noise = noise_estimate(folder)
+    parameters["opamp_noise_v"], static_noise, parameters["opamp_sampled_v"] = noise_estimate(folder)
     parameters["temperature_c"] = read_temperature(header)
     details = dict(residues=residues, tails=tails, static_noise_v=static_noise, cpu_s=cpu)
     return parameters, details
@@ -328,9 +340,11 @@ def measure(header, netlist, folder, jobs=JOBS):
 
     Runs the decks of benches/blocks in folder with the corner's header and
     netlist, at most `jobs` at once, and raises MeasurementError when a run or
-    a reading fails. opamp_noise_v is an estimate: ngspice has no periodic
-    noise analysis, so the chopped op-amp's in-band noise is derived from its
-    static .noise spectra (snowfield.noise.chopped_band_noise).
+    a reading fails. opamp_noise_v and opamp_sampled_v are estimates: ngspice
+    has no periodic noise analysis, so the chopped op-amp's in-band noise is
+    derived from its static .noise spectra (snowfield.noise.chopped_band_noise),
+    and the noise that P2 samples onto CF from the static island voltage's
+    noise up to 1 GHz (snowfield.noise.sampled_rms), differential and per sample.
     """
     parameters, _ = measure_blocks(header, netlist, folder, jobs)
     return parameters
@@ -353,5 +367,7 @@ def summary(parameters, details):
         ("settle_tail_ppm", 1e6 * readout.worst(list(details["tails"].values()))),
         ("opamp_noise_estimate_uv", 1e6 * parameters["opamp_noise_v"]),
         ("opamp_noise_static_uv", 1e6 * details["static_noise_v"]),
+        ("opamp_sampled_uv", 1e6 * parameters["opamp_sampled_v"]),
+        ("opamp_sampled_band_uv", 1e6 * opamp_noise.sampled_band_rms(parameters["opamp_sampled_v"], pole(parameters))),
         ("offset_uv", 1e6 * parameters["offset_v"]),
     ]

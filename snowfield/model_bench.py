@@ -17,7 +17,7 @@ WIDE_SEED = 21
 
 # op-amp of the mismatch bench, which judges the array alone
 IDEAL_OPAMP = dict(gain_levels_v=[-0.8, 0.8], gain_db=[200.0, 200.0], offset_v=0.0,
-                   settle_residue=0.0, opamp_noise_v=0.0)
+                   settle_residue=0.0, opamp_noise_v=0.0, opamp_sampled_v=0.0)
 
 
 def environment():

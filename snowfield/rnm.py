@@ -14,7 +14,7 @@ ZERO_CELSIUS = 273.15
 
 ARRAYS = ("units_p", "units_n", "gain_levels_v", "gain_db")
 SCALARS = ("feedback_p", "feedback_n", "reference_v", "offset_v",
-           "settle_residue", "opamp_noise_v", "temperature_c")
+           "settle_residue", "opamp_noise_v", "opamp_sampled_v", "temperature_c")
 NAMES = ARRAYS + SCALARS
 
 

@@ -321,6 +321,37 @@ def test_a_missing_noise_spectrum_fails(tmp_path):
         blocks.noise_estimate(tmp_path)
 
 
+def write_noise_folder(folder, sampled_levels):
+    """Both chopper states' files, white at 20 nV/rtHz, with the op-amp's sampled noise of each state."""
+    frequency = np.geomspace(10.0, 300e6, 300)
+    for state, level in enumerate(sampled_levels):
+        rows = ["frequency inoise_spectrum onoise_spectrum"] + [f"{f:.9e} 2e-08 2e-08" for f in frequency]
+        (folder / f"spectrum{state}.txt").write_text("\n".join(rows) + "\n")
+        (folder / f"contributions{state}.txt").write_text(
+            "onoise_total = 2.8e-06\nonoise_total.m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt = 2.8e-06\n")
+        whole = math.hypot(level, 15e-6)
+        (folder / f"sampled{state}.txt").write_text(
+            f"onoise_total = {whole:.9e}\n"
+            f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt = {level:.9e}\n"
+            "onoise_total.m.xarray.x95.msky130_fd_pr__nfet_01v8 = 1.5e-05\n")
+
+
+@pytest.mark.parametrize("sampled_levels", [(6e-6, 12e-6), (12e-6, 6e-6)])
+def test_noise_estimate_takes_the_larger_sampled_noise_of_the_op_amp(tmp_path, sampled_levels):
+    write_noise_folder(tmp_path, sampled_levels)
+    chopped, static, sampled = blocks.noise_estimate(tmp_path)
+    assert sampled == pytest.approx(12e-6, rel=1e-6)
+    assert static == pytest.approx(2.8e-6)
+    assert chopped == pytest.approx(20e-9 * math.sqrt(20e3 - 20.0), rel=0.01)
+
+
+def test_a_missing_sampled_noise_file_fails(tmp_path):
+    write_noise_folder(tmp_path, (6e-6, 12e-6))
+    (tmp_path / "sampled1.txt").unlink()
+    with pytest.raises(MeasurementError, match="sampled1"):
+        blocks.noise_estimate(tmp_path)
+
+
 # noise integration, through the code of the block noise figure
 def test_rc_noise_integrates_to_kt_over_c(tmp_path):
     shutil.copy(CASES / "rc_noise.sp", tmp_path)
@@ -336,7 +367,7 @@ def test_printed_figures_name_the_noise_an_estimate():
     parameters = dict(units_p=[4.0e-13] * 15, units_n=[4.02e-13] * 15, feedback_p=6.0e-12, feedback_n=6.1e-12,
                       reference_v=0.8, gain_levels_v=[float(level) for level in blocks.GAIN_LEVELS],
                       gain_db=[86.0] * 9 + [86.5] + [85.0] * 9, offset_v=-2e-3, settle_residue=3.6e-5,
-                      opamp_noise_v=2.8e-6, temperature_c=27.0)
+                      opamp_noise_v=2.8e-6, opamp_sampled_v=9e-6, temperature_c=27.0)
     details = dict(residues=dict(up=3.6e-5, down=3.5e-5), tails=dict(up=1e-8, down=4e-7), static_noise_v=1.26e-5)
     figures = dict(blocks.summary(parameters, details))
     assert float(figures["units_mean_ff"]) == pytest.approx(401.0)
@@ -344,6 +375,10 @@ def test_printed_figures_name_the_noise_an_estimate():
     assert float(figures["gain_0_db"]) == 86.5 and float(figures["gain_min_db"]) == 85.0
     assert float(figures["settle_residue_ppm"]) == pytest.approx(36.0)
     assert float(figures["opamp_noise_estimate_uv"]) == pytest.approx(2.8)
+    assert float(figures["opamp_sampled_uv"]) == pytest.approx(9.0)
+
+    # a pole of 6.0/12.0 and 6.1/12.13 on the sides, 0.5014 on average: 9 x 0.1190 / 0.4986 = 2.148 uV
+    assert float(figures["opamp_sampled_band_uv"]) == pytest.approx(2.148, rel=1e-3)
     assert float(figures["offset_uv"]) == pytest.approx(-2000.0)
     assert all("estimate" in name for name in figures if "noise" in name and "static" not in name)
     assert "opamp_noise_v" not in figures

@@ -63,13 +63,17 @@ def test_equalised_units_take_each_side_mean():
 def test_block_figures_add_the_ktc_estimate():
     levels = [float(level) for level in blocks.GAIN_LEVELS]
     parameters = ideal(units_p=[UNIT] * 14 + [1.01 * UNIT], gain_levels_v=levels, gain_db=[70.0] + [80.0] * 18,
-                       settle_residue=3e-5, opamp_noise_v=2e-6, temperature_c=70.0)
+                       settle_residue=3e-5, opamp_noise_v=2e-6, opamp_sampled_v=12e-6, temperature_c=70.0)
     details = dict(residues=dict(up=3e-5, down=2e-5), tails=dict(up=1e-8, down=2e-8), static_noise_v=1.2e-5)
     figures = dict(model_bench.block_figures(parameters, details))
     assert figures["units_spread_pct"] == pytest.approx(1.0, rel=1e-3)
     assert figures["gain_min_db"] == 70.0 and figures["gain_0_db"] == 80.0
     assert figures["settle_residue_ppm"] == pytest.approx(30.0)
     assert figures["opamp_noise_estimate_uv"] == pytest.approx(2.0)
+
+    # 12 uV a sample with CS = CF is 12 x 0.1190 x 2 = 2.856 uV in band
+    assert figures["opamp_sampled_uv"] == pytest.approx(12.0)
+    assert figures["opamp_sampled_band_uv"] == pytest.approx(2.856, rel=1e-3)
 
     # kT/C of CS = CF = 6 pF at 70 C in the 20 kHz band, 6kT/(CS x 70.56): about 8.2 uV
     assert figures["ktc_estimate_uv"] == pytest.approx(8.2, abs=0.1)

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from snowfield import dwa, modulator, rnm
+from snowfield import dwa, modulator, noise as opamp_noise, rnm
 
 CLOCK_HZ = modulator.CLOCK_HZ
 UNIT = 0.4e-12
@@ -26,6 +26,7 @@ def ideal(**changes):
         "offset_v": 0.0,
         "settle_residue": 0.0,
         "opamp_noise_v": 0.0,
+        "opamp_sampled_v": 0.0,
         "temperature_c": 70.0,
     }
     parameters.update(changes)
@@ -232,6 +233,23 @@ def test_opamp_noise_is_white_on_the_output_only(tmp_path):
     assert band_power(noise) == pytest.approx(noise_v ** 2, rel=0.08)
 
 
+def test_sampled_opamp_noise_is_trapped_on_cf(tmp_path):
+    sampled_v = 20e-6
+    parameters = ideal(units_p=[1e-9] * 15, units_n=[1e-9] * 15, feedback_p=15e-9, feedback_n=15e-9,
+                       opamp_sampled_v=sampled_v)
+    codes = [8] * 2 ** 17
+    noise = (rnm.run(parameters, codes, tmp_path / "on", thermal=True, seed=6)
+             - rnm.run(parameters, codes, tmp_path / "off", thermal=False))
+
+    # Trapped on CF each cycle, it decays with the pole of 0.5 like the transfer kT/C
+    predicted = sampled_v ** 2 / (1 - 0.5 ** 2)
+    in_band = opamp_noise.sampled_band_rms(sampled_v, 0.5)
+    print(f"sampled op-amp noise variance {noise.var():.4e} V^2 against {predicted:.4e} V^2, "
+          f"band power {band_power(noise):.4e} V^2 against {in_band ** 2:.4e} V^2")
+    assert noise.var() == pytest.approx(predicted, rel=0.03)
+    assert band_power(noise) == pytest.approx(in_band ** 2, rel=0.08)
+
+
 def test_seeds_repeat_and_differ(tmp_path):
     parameters = ideal(opamp_noise_v=3e-6)
     codes = random_codes(2000)
@@ -260,6 +278,9 @@ def replace_line(lines, start, new):
 PARAMETER_DAMAGE = {
     "unknown name": (lambda lines: lines + ["gain_slope 1.0"], "unknown parameter"),
     "missing name": (lambda lines: replace_line(lines, "offset_v ", None), "no 'offset_v'"),
+    "missing sampled noise": (lambda lines: replace_line(lines, "opamp_sampled_v ", None), "no 'opamp_sampled_v'"),
+    "negative sampled noise": (lambda lines: replace_line(lines, "opamp_sampled_v ", "opamp_sampled_v -1e-06"),
+                               "opamp_sampled_v must not be negative"),
     "missing element": (lambda lines: replace_line(lines, "units_n 7 ", None), "no 'units_n 7'"),
     "element past the array": (lambda lines: lines + ["units_p 15 4e-13"], "elements 0 to 14"),
     "given twice": (lambda lines: lines + ["reference_v 0.8"], "twice"),
@@ -322,11 +343,14 @@ def test_a_switch_other_than_0_or_1_stops_the_model(tmp_path):
 
 # runner checks
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "short units", "unequal gain table", "not a number"])
+@pytest.mark.parametrize("change", ["missing", "missing sampled noise", "unknown", "short units",
+                                    "unequal gain table", "not a number"])
 def test_a_wrong_parameter_dictionary_is_refused(tmp_path, change):
     parameters = ideal()
     if change == "missing":
         del parameters["settle_residue"]
+    elif change == "missing sampled noise":
+        del parameters["opamp_sampled_v"]
     elif change == "unknown":
         parameters["gain_slope"] = 1.0
     elif change == "short units":

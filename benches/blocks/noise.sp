@@ -3,6 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/benches/opamp_loop.sp
 
+* Island voltage that CS carries off when P2 opens, noiseless as a B-source
+Bsampled sampled 0 v=(v(sp)-v(vop))-(v(sn)-v(von))
+
 * The default solver only: KLU breaks .noise. The loop is closed through the array,
 * and the source in series with the positive input refers the output noise to it.
 .control
@@ -24,6 +27,10 @@ foreach state 0 1
   set wr_singlescale
   set wr_vecnames
   wrdata spectrum{$state}.txt inoise_spectrum onoise_spectrum
+
+  echo "step: chopper state $state, island voltage sampled at the end of the transfer"
+  noise v(sampled) vbreakp dec 20 10 1g 1
+  print all > sampled{$state}.txt
 end
 .endc
 .end
