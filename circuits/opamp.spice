@@ -70,7 +70,7 @@ XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 * and the loads' drain voltages, so the loads take exactly the tail current at
 * every corner and the common-mode error is what mismatch leaves.
 XM15 TR VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ a quarter of XMT, 0.3 um short for the model's width term against 48 um
-XM17 VLG VCP TR TR sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ pair replica, twice XM1's density puts TR at TAIL with its gate at VCP
+XM17 VLG VCP TR TR sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.9 ad=5.44 as=5.44 pd=38.08 ps=38.08 $ pair replica at twice XM1's density, gate at VCP, holds TR within 0.1 V of TAIL
 XM18 VLG VCN LR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ XM5 at half width and half current, holds LR at the loads' drain voltage
 XM16 LR VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ load replica, one of the four halves
 * reset: the second-stage gates are held at a replica of their working level, so the
