@@ -18,14 +18,14 @@ XMB5 VCN VCN SCN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 p
 * A triode device under the replica sets the loads' drain voltage. It shares the
 * replica's gate, so SCN follows the nmos corner and not the resistor corner,
 * which left the cascodes below Vdsat at fast_hot with high passives.
-XMB6 SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.26 V across the loads, 60 to 120 mV over their Vdsat at every corner
+XMB6 SCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.26 to 0.27 V across the loads, 84 to 124 mV over their Vdsat at the corners and crossings
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * A supply divider sets VICM and VCP. The ratio cancels the resistor corner,
 * and tracking VDD keeps the tail headroom at 1.62 V.
 XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=269 $ 5 uA through 360 kohm
 XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=27 $ VCP 135 mV below VICM at 1.8 V, the input pair's Vds
-XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=64 $ VICM at 0.253 of VDD, 60 mV over Vdsat for the pair and its cascode at ff 1.62 V 70 C
+XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=64 $ VICM at 0.253 of VDD, which keeps the pair and its cascode 58 mV over Vdsat at ff 1.62 V 70 C
 XCI1 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, four make 7.3 pF for the top-plate charge
 XCI2 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1
 XCI3 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1

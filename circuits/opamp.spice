@@ -46,11 +46,11 @@ XCL4 L2 CH1B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * loads, all four halves on the cmfb diode
 * Every load half takes its gate from the CMFB, so the CMFB sets the whole load
-* current and a current error moves the output common mode half as far as with
-* a fixed half beside it.
-XM7 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA, two halves give gm/Id 11 as before, for noise near the pair's
+* current and a current error moves the output common mode half as far as it did
+* with a fixed half from VBN beside each CMFB half.
+XM7 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA, two halves a side at gm/Id 11 keep the loads' noise near the pair's
 XM8 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7
-XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7, four equal to XM16 for an exact ratio
+XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7, each the size of XM16 for a ratio of four
 XM10 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7
 
 * second stage, X1 drives VON
@@ -66,9 +66,9 @@ XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair g
 XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 
 * cmfb transconductor and its replica of the first stage
-* At VCMFB = VBP the replica carries a quarter of the tail current with the tail's
-* and the loads' drain voltages, so the loads take exactly the tail current at
-* every corner and the common-mode error is what mismatch leaves.
+* At VCMFB = VBP the replica carries a quarter of the tail current near the tail's
+* and the loads' drain voltages, so the loads take the tail current by ratio at
+* every corner, not by the match of separate nmos and pmos mirrors.
 XM15 TR VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ a quarter of XMT, 0.3 um short for the model's width term against 48 um
 XM17 VLG VCP TR TR sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.9 ad=5.44 as=5.44 pd=38.08 ps=38.08 $ pair replica at twice XM1's density, gate at VCP, holds TR within 0.1 V of TAIL
 XM18 VLG VCN LR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ XM5 at half width and half current, holds LR at the loads' drain voltage
