@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from snowfield import blocks, measure, modulator, post, rnm, spectrum, stimulus, stream
+from snowfield import blocks, clock, measure, modulator, post, rnm, spectrum, stimulus, stream
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -47,7 +47,7 @@ def convert(parameters, codes, folder, **settings):
 def block_figures(parameters, details):
     """Figures of the block runs, and the in-band kT/C that the model draws from them."""
     yield from blocks.summary(parameters, details)
-    fraction = (modulator.BAND_HZ[1] - modulator.BAND_HZ[0]) / (modulator.CLOCK_HZ / 2)
+    fraction = (clock.BAND_HZ[1] - clock.BAND_HZ[0]) / (clock.CLOCK_HZ / 2)
     ktc = rnm.ktc_band_power(parameters["units_p"], parameters["units_n"], parameters["feedback_p"],
                              parameters["feedback_n"], parameters["temperature_c"], fraction)
     yield "ktc_estimate_uv", 1e6 * float(np.sqrt(ktc))

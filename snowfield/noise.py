@@ -5,10 +5,10 @@ import pathlib
 
 import numpy as np
 
-from snowfield import measure, modulator
+from snowfield import clock, measure
 
-CHOP_HZ = modulator.CLOCK_HZ / 2
-BAND = (20.0, 20e3)
+CHOP_HZ = clock.CLOCK_HZ / 2
+BAND = clock.BAND_HZ
 
 # instances of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
 OPAMP_INSTANCES = ("xcore", "xcmfb")
@@ -183,7 +183,7 @@ def sampled_rms(devices):
     return math.sqrt(power)
 
 
-def sampled_band_rms(per_sample, pole, band=BAND, clock_hz=modulator.CLOCK_HZ):
+def sampled_band_rms(per_sample, pole, band=BAND, clock_hz=clock.CLOCK_HZ):
     """In-band rms (V) of a white noise of per_sample rms trapped on CF once a cycle.
 
     The noise spreads evenly up to half the clock, and the recursion's DC gain
