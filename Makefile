@@ -119,7 +119,8 @@ signoff: all
 
 # Run the short benches at each crossing, one crossing a run, so that every
 # verdict that signoff prints belongs to one crossing. Missed rows fail the
-# target only after the page is written.
+# target only after the page is written. The mismatch rows are left out with
+# --samples 0, because they belong to their own corner.
 crossings: private SHELL := bash
 crossings: private .SHELLFLAGS := -o pipefail -c
 crossings: all
@@ -128,7 +129,7 @@ crossings: all
 	started=$$(date +%s); status=0; \
 	for crossing in $(CROSSINGS); do \
 		echo "crossings: $$crossing"; \
-		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$crossing -j $(CROSSING_JOBS) \
+		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j $(CROSSING_JOBS) \
 			--out $(BUILD)/crossings/$$crossing 2>&1 | tee $(BUILD)/crossings/$$crossing.log || status=1; \
 	done; \
 	elapsed=$$(( $$(date +%s) - started )); \
