@@ -241,3 +241,44 @@ def test_command_line_fails_on_a_broken_run(tmp_path, capsys):
     assert status == 1
     assert "cannot read" in capsys.readouterr().err
     assert not (tmp_path / "page.md").exists()
+
+
+def drawn_run(folder, notes):
+    """A run whose configuration draws cap_array, with signoff's schematic line at each crossing."""
+    (folder / "drawn.toml").write_text('[[cell]]\nname = "cap_array"\nlayout = "build/gds/cap_array.gds"\n')
+    logs = {crossing: LOGS[crossing][:4] + ([notes[crossing]] if notes[crossing] else []) for crossing in CROSSINGS}
+    run = make_run(folder, logs=logs)
+    (folder / "config.toml").write_text(CONFIG.replace('include = ["limits.toml"]', 'include = ["limits.toml", "drawn.toml"]'))
+    return run
+
+
+def schematic_note(crossing, cells):
+    return f"Not a sign-off. Schematic of {cells}; runs in build/crossings/{crossing}/spec"
+
+
+def test_drawn_block_is_named_with_the_schematic_blocks(tmp_path):
+    notes = {crossing: schematic_note(crossing, "bias, opamp") for crossing in CROSSINGS}
+    page, _ = write(tmp_path, drawn_run(tmp_path, notes))
+    assert "come from cap_array drawn and extracted by signoff (capacitance only), with bias, opamp as" in page
+    assert "no layout" not in page
+
+
+def test_drawn_block_simulated_from_its_schematic_fails(tmp_path):
+    notes = {crossing: schematic_note(crossing, "bias, cap_array, opamp") for crossing in CROSSINGS}
+    with pytest.raises(crossings.CrossingsError, match="cap_array has a layout"):
+        write(tmp_path, drawn_run(tmp_path, notes))
+
+
+@pytest.mark.parametrize("second", [None, "bias, clkgen, opamp"])
+def test_drawn_configuration_without_the_same_schematic_line_fails(tmp_path, second):
+    notes = {CROSSINGS[0]: schematic_note(CROSSINGS[0], "bias, opamp"),
+             CROSSINGS[1]: second and schematic_note(CROSSINGS[1], second)}
+    with pytest.raises(crossings.CrossingsError, match="same schematic blocks"):
+        write(tmp_path, drawn_run(tmp_path, notes))
+
+
+def test_missing_included_file_fails(tmp_path):
+    run = make_run(tmp_path)
+    (tmp_path / "config.toml").write_text(CONFIG.replace('"limits.toml"', '"absent.toml"'))
+    with pytest.raises(crossings.CrossingsError, match="cannot find the included file absent.toml"):
+        write(tmp_path, run)
