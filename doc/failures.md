@@ -46,7 +46,21 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **Miller capacitors of two sizes.** When the Miller capacitors were enlarged for the doubled pair, only XCC1 was redrawn at 40 um and XCC2 stayed at 28 um. The phase margin in the transfer phase fell to 61 degrees at tt, against 81 with both at 40 um. Both capacitors now carry the same size.
 
-**NMOS cascodes below Vdsat at ff with high passives.** At the crossing fast_high_passives (ff, 1.98 V, 70 C, high resistance) the NMOS cascodes XM5/XM6 sit 6 mV below Vdsat at mid-scale and 10 mV at +/-0.8 V (crossing run of commit 031b27b, schematic), against 12 mV above in the first cut. The VCN replica's 45 kohm resistor sets the loads' Vds, so the high resistor corner lifts the cascodes' sources while the fast devices lower the first-stage output, and the lengthened loads leave less room than before. Every row is still met there. It is not mended yet and stands in signoff/pending.
+**NMOS cascodes below Vdsat at ff with high passives.** At the crossing fast_high_passives (ff, 1.98 V, 70 C, high resistance) the NMOS cascodes XM5/XM6 sit 6 mV below Vdsat at mid-scale and 10 mV at +/-0.8 V (crossing run of commit 031b27b, schematic), against 12 mV above in the first cut. The VCN replica's 45 kohm resistor sets the loads' Vds, so the high resistor corner lifts the cascodes' sources while the fast devices lower the first-stage output, and the lengthened loads leave less room than before. Every row was still met there. VCN now comes from a triode NMOS under the cascode replica, which shares the replica's gate, so the loads' drain follows the NMOS corner and not the resistor corner, and the cascodes were widened to 24/0.5 um (next entries).
+
+**Op-amp noise sampled onto CF left out.** When P2 opens, CS leaves the island with CS (v(sp) - v(vop)), so the op-amp's wideband noise across CF at that instant is frozen there, and the recursion's DC gain of 2 and the band's share of fs/2 (1/70.56) bring it in band. Neither the opamp_noise row nor the model held it: .noise of (v(sp) - v(vop)) - (v(sn) - v(von)) to 1 GHz, op-amp devices only, gives 11.4 uV a sample at tt and 13.9 uV at fast_hot with the 120/1 pair, 2.7 and 3.3 uV in band (noise bench, extracted array). The noise bench now prints the sampled term, the row judges its root sum with the chopped estimate, and the model traps its variance on CF beside the transfer kT/C. Below the loop's bandwidth the term is the input-referred noise times the summing node's capacitance over CF + CS, and the pair's gates were about 0.6 pF of the 1.1 pF.
+
+**A smaller pair raised the chopped noise instead.** A sweep of about 30 pair sizes (noise bench, tt and fast_hot) lowered the sampled term with the pair's area, but the pair's flicker noise at the chopper frequency rose about as fast, so the root sum barely moved: 3.91 and 4.70 uV for 120/1, 3.73 and 4.50 for 80/0.75, 3.95 and 4.98 for 60/0.5, and 5.4 and 7.3 uV in the 0.35 um bin. L = 0.75 left the pair 41 mV over Vdsat at fast_hot, so the pair is 75/0.9 (3.83 and 4.58 uV, 0.22 pF of gate a device). Two single changes beside it missed as well. Load halves at L = 6 gave 3.43 uV at tt but 4.73 uV at fast_hot, where their larger Vdsat let the unchopped flicker of the NMOS cascodes (about 2 uV each) through. A tail of 84 uA with the Miller capacitors unchanged gave 3.64 and 4.32 uV, because the higher crossover (20.9 MHz) raised the sampled term, and the unscaled CMFB replica moved the common mode 36 mV.
+
+**Output common mode out of its window under mismatch.** The startup bench over five fixed-seed mismatch samples at fast_hot ended with the output common mode at -11.3 and -14.0 mV in two samples, against the startup row's 10 mV window (-8.2 mV without mismatch, extracted array). The SC CMFB sets VCMFB to VBP plus the output common-mode error, so the error is whatever control voltage the first stage needs to balance its currents. Only the CMFB halves of the loads answered it, through about 280 uS, and the tail and the fixed halves came from separate PMOS and NMOS mirrors, so a systematic current error of about 4% already took most of the window. All four load halves now hang on the CMFB's diode, which doubles the control, and that diode is the bottom of a replica of the first stage (a quarter of the tail, a pair replica at VCP, a cascode replica at VCN and one load half), so at VCMFB = VBP the loads take the tail current by ratio at every corner. The five samples now end at -2.7 to 5.7 mV (startup_mismatch row) and the systematic error is 1.1 to 1.4 mV at the three corners and the four crossings.
+
+**VCN replica at the wrong current density.** The first replica of the cascode in the CMFB's copy of the first stage ran at twice the density of XM5. It held the replica load's drain low, so the loads took a few percent more than the ratio, and the output common mode ended 2.4 to 3.6 mV above VCM at the corners (startup bench, extracted array). The replica cascode now runs at XM5's density.
+
+**Ratio between PMOS devices of different widths.** The CMFB's transconductor copies a quarter of the tail. Drawn at 12 um against the tail's 48 um, it was about 3% stronger per micron, because the kit's threshold has a term in 1/W, and the output common mode sat 2 to 3.5 mV above VCM at every corner. Moving its drain voltage changed that by only 0.35 mV. It is drawn at 11.7 um, which leaves -0.6 to +0.9 mV in the opamp bench at the three corners.
+
+**CMFB switch charge on the control node.** With the whole load under the CMFB, the output common mode stepped 2.5 mV between the phases and read +3.3 mV at tt and slow_cold and -1.7 mV at fast_hot, because VBP sits at 0.38, 0.61 and 0.86 V at the three corners and either the NMOS or the PMOS half of each complementary switch dominated the charge it left on VCMFB. NMOS-only switches with dummies removed the step but left -5.2 mV at fast_hot, likely from the charge drawn off the refreshed capacitor at turn-on (not checked further). The complementary switches stay, with half-width dummies of both types beside the two switches on VCMFB, which leaves 1.1 to 1.4 mV at the three corners and the four crossings.
+
+**Pair and PMOS cascode short of headroom at ff, 1.62 V, 70 C.** Once VCN tracked, the opamp bench at that crossing still read 28 mV over Vdsat for the pair and 42 mV for its cascode, with about 70 mV of slack between them. VICM moved from 0.222 to 0.253 of VDD and VCP from 100 to 135 mV below VICM at 1.8 V (divider taps 269/27/64), which leaves at least 54 mV for every stacked device at the corners and crossings.
 
 ## Op-amp bench
 
