@@ -127,3 +127,38 @@ The first whole back end was read as a netlist and run again: a whole CI run on 
      - minor
      - The encoder's planted fault is the "new pointer below old" slip, which makes code 15 select nothing.
      - the ``encoder_bench`` row and the planted wrap fault, which the bench catches with code 15 at every pointer. The equivalent slip is not planted.
+
+Review of the chopped core on the drawn array
+---------------------------------------------
+
+The chopped op-amp, the drawn array and the model were reviewed again once every row was met at the three corners. The reviewers ran .noise of the voltage that each transfer leaves on CF, the startup bench over five fixed-seed mismatch samples at fast_hot, and the short benches at the crossings on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - When P2 opens, CS leaves the island with CS (v(sp) - v(vop)), so the op-amp's wideband noise across CF at that instant is frozen there, and the recursion's DC gain of 2 and the band's share of fs/2 (1/70.56) bring it in band. .noise of (v(sp) - v(vop)) - (v(sn) - v(von)) to 1 GHz, op-amp devices only, gives 11.4 uV rms a sample at tt and 13.9 uV at fast_hot, 2.7 and 3.3 uV in band. Neither the ``opamp_noise`` row nor the model held this term.
+     - serious
+     - The noise bench prints the sampled term (``noise.sampled_uv``) and the row judges the root sum of it and the chopped estimate. The model traps the term's variance on CF beside the transfer kT/C. The input pair, sized for flicker noise that the chopper now moves out of band, is 75/0.9 um in place of 120/1. The aim of 3.5 uV at every corner is not met (4.4 uV at fast_hot): a smaller pair raises the flicker at the chopper frequency about as much as it lowers the sampled term, and lower load transconductance runs out of headroom under the first-stage output. It stands in signoff/pending with its three attempts in doc/failures.md.
+     - the noise bench at every corner and crossing (``opamp_noise``, at most 5 uV), the model's ``sndr`` and ``dynamic_range`` rows, and a known-answer test of the referral in band (kT/C of an RC, tests/test_noise.py).
+   * - G2
+     - The startup row fails with mismatch at fast_hot. Of five fixed-seed samples, two end with the output common mode at -11.3 and -14.0 mV against the row's 10 mV window (-8.2 mV without mismatch). The SC CMFB sets its control node to VBP plus the output common-mode error, so the error is whatever control the first stage needs to balance the tail against the fixed load halves and the CMFB halves, through about 280 uS, and a systematic current error of about 4% already used most of the window.
+     - serious
+     - All four load halves hang on the CMFB's diode, which is the bottom of a replica of the first stage (a quarter of the tail, a pair replica at VCP, a cascode replica at VCN and one load half), so the loads take the tail current by ratio at VCMFB = VBP and the CMFB's control over the load current is doubled. Dummies on the CMFB node cancel the charge of its complementary switches.
+     - the project's rows ``startup_mismatch`` (the startup bench over five fixed-seed mismatch samples at fast_hot, at most 20 us) and ``startup_common_mode`` (the final output common-mode error without mismatch, within 3 mV, at the three corners), and the startup bench at the four crossings in doc/crossings.md.
+   * - G3
+     - The crossing page came from the schematic run of commit 031b27b, before the array was drawn, and the extracted array had raised settling at fast_hot from 0.002% to 0.033%.
+     - minor
+     - ``make crossings`` runs on the drawn array, as every bench that holds it does, and the page names the extracted block and the schematic ones from signoff's own line.
+     - ``make crossings`` and doc/crossings.md, written by it.
+   * - G4
+     - At ff, 1.98 V, 70 C with high passives the NMOS cascodes sat 6 to 10 mV below Vdsat, because VCN was 5 uA through a poly resistor and rose with the resistor corner.
+     - moderate
+     - A triode NMOS under the cascode replica, sharing its gate, sets the loads' drain voltage, so VCN follows the NMOS corner. The cascodes are twice as wide, and VICM and VCP moved up so that the pair and its PMOS cascode keep their margin at ff, 1.62 V, 70 C.
+     - the opamp bench's ``vds_margin_mv`` at the three corners and the four crossings (at least 54 mV in doc/crossings.md).

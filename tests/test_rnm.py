@@ -217,13 +217,18 @@ def test_ktc_band_power_weighs_sampling_and_feedback_differently():
     assert small_units == pytest.approx(2 * kt * (1 / 6e-12 + 2 / 3e-12), rel=1e-9)
 
 
+def mid_scale_noise(parameters, folder, seed):
+    """Model output at code 8 with thermal noise less the same run without it."""
+    codes = [8] * 2 ** 17
+    return (rnm.run(parameters, codes, folder / "on", thermal=True, seed=seed)
+            - rnm.run(parameters, codes, folder / "off", thermal=False))
+
+
 def test_opamp_noise_is_white_on_the_output_only(tmp_path):
     noise_v = 20e-6
     parameters = ideal(units_p=[1e-9] * 15, units_n=[1e-9] * 15, feedback_p=15e-9, feedback_n=15e-9,
                        opamp_noise_v=noise_v)
-    codes = [8] * 2 ** 17
-    noise = (rnm.run(parameters, codes, tmp_path / "on", thermal=True, seed=4)
-             - rnm.run(parameters, codes, tmp_path / "off", thermal=False))
+    noise = mid_scale_noise(parameters, tmp_path, seed=4)
     sigma = noise_v * math.sqrt((CLOCK_HZ / 2) / (20e3 - 20.0))
     correlation = np.corrcoef(noise[1:], noise[:-1])[0, 1]
     print(f"op-amp noise {noise.std():.4e} V rms, lag-1 correlation {correlation:.4f}, "
@@ -237,9 +242,7 @@ def test_sampled_opamp_noise_is_trapped_on_cf(tmp_path):
     sampled_v = 20e-6
     parameters = ideal(units_p=[1e-9] * 15, units_n=[1e-9] * 15, feedback_p=15e-9, feedback_n=15e-9,
                        opamp_sampled_v=sampled_v)
-    codes = [8] * 2 ** 17
-    noise = (rnm.run(parameters, codes, tmp_path / "on", thermal=True, seed=6)
-             - rnm.run(parameters, codes, tmp_path / "off", thermal=False))
+    noise = mid_scale_noise(parameters, tmp_path, seed=6)
 
     # Trapped on CF each cycle, it decays with the pole of 0.5 like the transfer kT/C
     predicted = sampled_v ** 2 / (1 - 0.5 ** 2)
