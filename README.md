@@ -16,38 +16,40 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from the CI run of commit 28afa27 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+Every figure below comes from the CI run of commit 36d20c6 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | transistors, extracted array |
-| codes_gain_error (%) | at most 1 | 0.0066 | 0.0063 | 0.013 | codes | transistors, extracted array |
-| stream_tracking (LSB) | at most 0.25 | 0.0010 | | | stream | transistors, extracted array |
+| codes_gain_error (%) | at most 1 | 0.0051 | 0.0045 | 0.0073 | codes | transistors, extracted array |
+| stream_tracking (LSB) | at most 0.25 | 0.0012 | | | stream | transistors, extracted array |
 | stream_selection (cycles) | 0 | 0 | | | stream | transistors, extracted array |
-| settling (% of step) | at most 0.1 | 0.0045 | 0.0040 | 0.033 | settle | transistors, extracted array |
-| opamp_gain (dB) | at least 66 | 85.6 | 86.0 | 79.5 | opamp | transistors, extracted array |
-| opamp_phase_margin_charge (deg) | at least 55 | 81.6 | 87.8 | 74.8 | opamp | transistors, extracted array |
-| opamp_phase_margin_transfer (deg) | at least 55 | 75.1 | 81.6 | 68.4 | opamp | transistors, extracted array |
-| cmfb_phase_margin (deg) | at least 45 | 78.5 | 82.5 | 73.7 | opamp | transistors, extracted array |
+| settling (% of step) | at most 0.1 | 0.0078 | 0.0040 | 0.033 | settle | transistors, extracted array |
+| opamp_gain (dB) | at least 66 | 89.7 | 89.6 | 85.4 | opamp | transistors, extracted array |
+| opamp_phase_margin_charge (deg) | at least 55 | 81.3 | 87.7 | 74.1 | opamp | transistors, extracted array |
+| opamp_phase_margin_transfer (deg) | at least 55 | 75.6 | 82.1 | 68.5 | opamp | transistors, extracted array |
+| cmfb_phase_margin (deg) | at least 45 | 60.4 | 67.4 | 52.4 | opamp | transistors, extracted array |
 | startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | transistors, extracted array |
-| supply_current (uA) | at most 500 | 306 | | | power | transistors, extracted array |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0108 to 0.0217 (5 samples) | | | testmode | transistors, extracted array |
-| sndr (dB) | at least 90 | 93.8 | 94.7 | 92.6 | model | model, noise estimated from .noise |
+| supply_current (uA) | at most 500 | 310 | | | power | transistors, extracted array |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0097 to 0.0148 (5 samples) | | | testmode | transistors, extracted array |
+| sndr (dB) | at least 90 | 93.4 | 94.3 | 92.2 | model | model, noise estimated from .noise |
 | mismatch_shaping (dB) | at least 20 | 44.9 to 55.8 (5 samples) | | | model_mismatch | model, units of the extracted array in each sample |
-| model_agreement (% of full scale) | at most 0.2 | 0.0049 | 0.0054 | 0.0042 | agreement | model against transistors, extracted array |
-| dynamic_range (dB), stretch | at least 96 | 96.9 | 97.8 | 95.7, missed | model | model, noise estimated from .noise |
-| sndr_wide_mismatch (dB), stretch | at least 102 | 109.6 | 109.6 | 109.6 | model | model, units drawn at 0.21% sigma, thermal noise off |
+| model_agreement (% of full scale) | at most 0.2 | 0.0062 | 0.0048 | 0.0080 | agreement | model against transistors, extracted array |
+| dynamic_range (dB), stretch | at least 96 | 96.5 | 97.4 | 95.3, missed | model | model, noise estimated from .noise |
+| sndr_wide_mismatch (dB), stretch | at least 102 | 109.7 | 109.6 | 109.7 | model | model, units drawn at 0.21% sigma, thermal noise off |
 | encoder_bench (mismatches) | 0 | 0 | | | encoder_bench | RTL in Verilator, CI run of 10e2edd |
 | encoder_reset (unknown bits) | 0 | 0 | | | encoder_reset | RTL in Icarus, CI run of 10e2edd |
 | encoder setup slack, ss_n40C_1v60 and ff_n40C_1v95 (ns) | at least 0 | 162.70 and 173.53 | | | encoder_flow | routed encoder, stock OpenROAD flow, CI run of 10e2edd |
 | encoder hold slack, ss_n40C_1v60 and ff_n40C_1v95 (ns) | at least 0 | 1.312 and 0.397 | | | encoder_flow | the same run |
 | encoder_route (violations) | 0 | 0 | | | encoder_flow | the same run |
-| array_element_error (% of a unit) | at most 0.05 | 0.0081 | 0.0076 | 0.0088 | array | transistors, extracted array alone |
-| reset_output_differential (mV), the project's own | -10 to 10 | 0.0016 | -0.039 | -0.0005 | startup | transistors, extracted array |
-| reset_cf_precharge (mV), the project's own | -20 to 20 | 2.58 | 8.20 | -0.44 | startup | transistors, extracted array |
-| opamp_noise (uV rms), the project's own | at most 5 | 2.82 | 2.58 | 3.38 | noise | transistors, extracted array, an estimate from .noise |
+| array_element_error (% of a unit) | at most 0.05 | 0.0082 | 0.0074 | 0.0089 | array | transistors, extracted array alone |
+| reset_output_differential (mV), the project's own | -10 to 10 | 0.0017 | -0.058 | -0.0005 | startup | transistors, extracted array |
+| reset_cf_precharge (mV), the project's own | -20 to 20 | 3.68 | 7.71 | 1.88 | startup | transistors, extracted array |
+| startup_common_mode (mV), the project's own | -3 to 3 | 1.23 | 1.08 | 1.42 | startup | transistors, extracted array |
+| startup_mismatch (us), the project's own | at most 20 | | | 4.4 in each of 5 samples | startup | transistors, extracted array, fixed-seed mismatch |
+| opamp_noise (uV rms), the project's own | at most 5 | 3.75 | 3.39 | 4.42 | noise | transistors, extracted array, an estimate from .noise |
 
-The encoder rows have no process corner, and come from the CI run of commit 10e2edd; `signoff run --release` of that commit gave the same figures for every row of the table. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.3 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (3.4 uV) add up to 9.4 uV. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+The encoder rows have no process corner, and come from the CI run of commit 10e2edd; `signoff run --release` of that commit gave the same figures for every row of the table. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -2.7 to 5.7 mV against the row's 10 mV window, and startup_common_mode judges the CMFB's systematic error without mismatch. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.7 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (4.4 uV) add up to 9.8 uV. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row of 5 uV but not the aim of 3.5 uV, which stands in signoff/pending. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
 
 ### Model
 
@@ -56,62 +58,68 @@ The model bench prints the block figures that it converts with (same CI run, ext
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | mean unit (fF) | 400.4 | 452.5 | 351.6 |
-| least op-amp gain over +/-0.8 V (dB) | 85.6 | 86.0 | 79.5 |
-| settling residue of a full-scale transfer, block run (ppm) | 36 | 42 | 142 |
-| op-amp in-band noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
+| least op-amp gain over +/-0.8 V (dB) | 89.7 | 89.6 | 85.4 |
+| settling residue of a full-scale transfer, block run (ppm) | 55 | 36 | 196 |
+| op-amp in-band noise, chopped estimate (uV rms) | 2.90 | 2.65 | 3.36 |
+| op-amp noise sampled onto CF, a sample (uV rms) | 10.0 | 8.9 | 12.1 |
+| the same in band (uV rms) | 2.38 | 2.12 | 2.88 |
 | kT/C in band, both phases and sides (uV rms) | 7.66 | 6.87 | 8.74 |
-| SNDR (dB) | 93.8 | 94.7 | 92.6 |
+| SNDR (dB) | 93.4 | 94.3 | 92.2 |
 
-The SNDR sits within 0.1 dB of the signal (0.40 V rms) against the root sum of the two noise figures, so the distortion of the gain curve and the quantization noise are far below the thermal floor. With fixed element order the mismatch error of the five samples lies at -94 to -86 dBFS in band, and DWA takes it to -144 to -136 dBFS. In the agreement bench every code's held level lies within 0.09 mV of the model's at every corner. The planted unit-size fault (one P unit drawn at a tenth of its area) takes the SNDR to 83.6 to 83.8 dB, and signoff catches it at every corner.
+The SNDR sits within 0.1 dB of the signal (0.40 V rms) against the root sum of the in-band noise figures, so the distortion of the gain curve and the quantization noise are far below the thermal floor. With fixed element order the mismatch error of the five samples lies at -94 to -86 dBFS in band, and DWA takes it to -144 to -136 dBFS. In the agreement bench every code's held level lies within 0.13 mV of the model's at every corner. The planted unit-size fault (one P unit drawn at a tenth of its area) takes the SNDR to 83.5 to 83.8 dB, and signoff catches it at every corner.
 
 ### Op-amp
 
-The opamp bench also prints the gain curve that the distortion budget needs (the same CI run, extracted array). At tt the gain is 86.0 dB at mid-scale and 85.8 dB at +/-0.57 V differential, at slow_cold 87.0 and 86.7 dB, and at fast_hot 79.9 and 79.7 dB. That is short of the 90 and 85 dB aimed at, except at +/-0.57 V at tt and slow_cold, and the curve is flat within 1 dB over +/-0.8 V at every corner. The loop crosses unity at 15.8, 16.3 and 14.5 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 64, 62 and 53 mV at tt, slow_cold and fast_hot. On the schematic, before the layout, the crossover was 17.3, 17.9 and 16.0 MHz and the transfer-phase margin 78.9, 85.6 and 71.6 degrees.
+The opamp bench also prints the gain curve that the distortion budget needs (the same CI run, extracted array). At tt the gain is 90.1 dB at mid-scale and 89.9 dB at +/-0.57 V differential, at slow_cold 90.6 and 90.3 dB, and at fast_hot 85.8 and 85.6 dB. That meets the 90 and 85 dB aimed at except at mid-scale at fast_hot and at +/-0.57 V at tt, and the curve is flat within 1 dB over +/-0.8 V at every corner. The loop crosses unity at 15.4, 15.8 and 14.4 MHz with the transfer-phase load, and the least Vds over Vdsat of the stacked devices is 105, 99 and 67 mV at tt, slow_cold and fast_hot. On the schematic, before the layout, the crossover was 17.3, 17.9 and 16.0 MHz and the transfer-phase margin 78.9, 85.6 and 71.6 degrees.
 
-The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). The figures below are from the same CI run (.noise, extracted array).
+The noise bench runs .noise on the op-amp in its transfer-phase configuration with the array and the 5 pF loads, in each static chopper state. ngspice has no periodic noise analysis, so the in-band figure of the chopped op-amp is an estimate: the input-referred static spectrum S(f) is moved by the square-wave modulation, S_band(f) = sum over odd k of (2/(pi k))^2 (S(k fc - f) + S(k fc + f)) with fc = 1.4112 MHz, brought to the output through the static noise gain, and the in-band flicker noise of the devices outside the chopper is added unchanged (snowfield/noise.py). When P2 opens, CS leaves the island with CS (v(sp) - v(vop)), so the op-amp's wideband noise across CF at that instant is frozen there. The bench runs .noise of (v(sp) - v(vop)) - (v(sn) - v(von)) up to 1 GHz and sums the op-amp's own devices (the switches' share is the kT/C that the model already holds). That per-sample figure reaches the band through the recursion's DC gain of 1/(1 - p) = 2 and the band's share of fs/2, 1/70.56. The row's figure is the root sum of the chopped estimate and this sampled term. The figures below are from the same CI run (.noise, extracted array).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| in-band output noise, chopped estimate (uV rms) | 2.82 | 2.58 | 3.38 |
-| in-band output noise, static state (uV rms) | 12.57 | 12.28 | 13.03 |
-| input-referred density at 1 kHz, static (nV/rtHz) | 142.7 | 140.4 | 146.4 |
-| input-referred density at fs/2 (nV/rtHz) | 17.7 | 16.5 | 20.1 |
-| largest static contribution, a CMFB load half (uV rms) | 6.19 | 5.96 | 6.48 |
-| flicker noise of the devices outside the chopper (uV rms) | 0.60 | 0.49 | 1.12 |
+| in-band output noise, opamp_noise (uV rms) | 3.75 | 3.39 | 4.42 |
+| in-band output noise, chopped estimate (uV rms) | 2.90 | 2.65 | 3.36 |
+| noise sampled onto CF, a sample (uV rms) | 10.0 | 8.9 | 12.1 |
+| noise sampled onto CF, in band (uV rms) | 2.38 | 2.12 | 2.88 |
+| in-band output noise, static state (uV rms) | 13.11 | 12.65 | 13.82 |
+| input-referred density at 1 kHz, static (nV/rtHz) | 148.8 | 144.6 | 155.4 |
+| input-referred density at fs/2 (nV/rtHz) | 18.4 | 17.0 | 21.0 |
+| largest static contribution, a load half (uV rms) | 6.16 | 5.94 | 6.50 |
+| flicker noise of the devices outside the chopper (uV rms) | 0.44 | 0.38 | 0.57 |
 
-On the schematic, before the layout, the chopped estimate was 2.68, 2.45 and 3.15 uV. The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic, drawn before the layout).
+The input pair is 75/0.9 um, down from 120/1, because its gates were about 0.6 pF of the summing node's 1.1 pF and the sampled term scales with that capacitance. A smaller pair raises its flicker noise at the chopper frequency about as much as it lowers the sampled term, so the aim of 3.5 uV is not met (doc/failures.md, Op-amp and bias). On the schematic, before the layout and before the sampled term was counted, the chopped estimate was 2.68, 2.45 and 3.15 uV. The first cut gave 25.8 uV in the same bench at tt. The plot compares the two spectra (`make noise-plot`, schematic, drawn before the layout).
 
 ![Op-amp noise at tt](doc/noise.png)
 
-The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench its amplitude is 212 to 1818 uV differential (0.017 LSB at most), far outside the band.
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench in the same CI run its amplitude is 5 to 1827 uV differential (0.017 LSB at most), far outside the band.
 
 ### Stream
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0010 LSB (extracted array, the stream bench of the CI run, which also made the plot below).
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0012 LSB (extracted array, the stream bench of the CI run, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit 28afa27 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
+Time of one run of each bench in the CI run of commit 36d20c6 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | tt, slow_cold, fast_hot | 283, 280, 311 s |
-| agreement | tt, slow_cold, fast_hot | 303, 272, 282 s |
-| stream | tt | 504 s |
-| settle | tt, slow_cold, fast_hot | 115, 132, 166 s |
-| startup | tt, slow_cold, fast_hot | 110, 150, 137 s |
-| testmode | 5 samples at tt | 190 to 225 s |
-| power | tt | 64 s |
-| model | tt, slow_cold, fast_hot | 29, 37, 29 s |
+| codes | tt, slow_cold, fast_hot | 292, 264, 259 s |
+| agreement | tt, slow_cold, fast_hot | 251, 245, 263 s |
+| stream | tt | 455 s |
+| settle | tt, slow_cold, fast_hot | 112, 116, 134 s |
+| startup | tt, slow_cold, fast_hot | 127, 116, 101 s |
+| startup | 5 samples at fast_hot | 72 to 104 s |
+| testmode | 5 samples at tt | 162 to 227 s |
+| power | tt | 42 s |
+| model | tt, slow_cold, fast_hot | 57, 70, 40 s |
 | model_mismatch | 5 samples at tt | 1 to 3 s |
-| opamp | 3 corners | 22 to 28 s |
-| noise | 3 corners | 2 to 5 s |
-| array (signoff/cap_array.toml) | 3 corners | 23 to 26 s |
+| opamp | 3 corners | 26 to 39 s |
+| noise | 3 corners | 3 to 21 s |
+| array (signoff/cap_array.toml) | 3 corners | 30 to 35 s |
 | encoder_bench, encoder_reset, encoder_flow | no corner | 22 s, 1 s, 163 s (signoff sim at tt on one core, outside CI) |
 
-The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 787 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
+The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 871 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
 ## Array layout
 
@@ -148,7 +156,7 @@ The summing-node coupling comes from the strips, which run beside each other and
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints.
 
-There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. In the CI run of commit 10e2edd both configurations end SIGNOFF PASS: every one of snowfield_dac's 25 rows is met and its three planted faults are caught (the op-amp compensation fault, the unit-size fault and the encoder's wrap fault). signoff/pending still holds the crossings, which are not closed, and the dynamic range's stretch row. `signoff run --release`, tried on the same commit, also ended SIGNOFF PASS. The crossings stay open all the same: the release bars do not judge them, and no release is cut while they stand in signoff/pending.
+There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. In the CI run of commit 36d20c6 both configurations end SIGNOFF PASS: every one of snowfield_dac's 27 rows is met and its three planted faults are caught (the op-amp compensation fault, the unit-size fault and the encoder's wrap fault). signoff/pending holds two figures that gate nothing and are not met: the dynamic range's stretch row at fast_hot and the aim of 3.5 uV for the op-amp's noise. `signoff run --release` was not run on this commit (it ended SIGNOFF PASS on commit 10e2edd, before the op-amp changed).
 
 ## Getting started
 
@@ -222,8 +230,8 @@ dac_core (circuits/dac_core.spice) wires the five blocks. Decks include it; it i
 
 | Block | File | Contents |
 |---|---|---|
-| opamp | circuits/opamp.spice | low-threshold PMOS input pair at VICM (56 uA, gm/Id 13.6), telescopic first stage chopped at fs/2 at its inputs and at the pair's and the loads' drains, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB through a PMOS transconductor and NMOS diode on half of each first-stage load, and in reset the second-stage gates held at a 60 uA replica of their working level |
-| bias | circuits/bias.spice | mirrors of the 10 uA input, and VICM (about 0.22 VDD) and VCP from a poly divider decoupled with 7.3 pF |
+| opamp | circuits/opamp.spice | low-threshold PMOS input pair 75/0.9 um at VICM (56 uA, gm/Id 12.5), telescopic first stage chopped at fs/2 at its inputs and at the pair's and the loads' drains, NMOS common-source second stage at 110 uA a side, Miller compensation with nulling resistors, SC CMFB whose PMOS transconductor drives a quarter-size replica of the first stage, whose NMOS diode sets all four load halves, and in reset the second-stage gates held at a 60 uA replica of their working level |
+| bias | circuits/bias.spice | mirrors of the 10 uA input, VCN from a cascode replica over a triode NMOS that tracks the NMOS corner, and VICM (about 0.25 VDD) and VCP from a poly divider decoupled with 7.3 pF |
 | cap_array | circuits/cap_array.spice | 2 x 15 units and 2 x 15 CF units of 0.4 pF, top-plate switches with half-size dummies, reference switches, native and low-threshold output switches (at most 1.6 kohm at slow_cold over 0.5 to 1.3 V), reset switches with two output ties a side, drawn by layout/cap_array.tcl |
 | drivers | circuits/drivers.spice | per element, EP = P1D and SEL, EN = P1D and not SEL, with their complements |
 | clkgen | circuits/clkgen.spice | non-overlap generator whose gaps are set by poly RC delays, with phase splitters for the complements, and the op-amp's chopper clock from a master-slave toggle flip-flop with reset and a cross-coupled non-overlap stage |
@@ -287,14 +295,14 @@ It prints each element's step and its error in % of a unit, and the largest. A m
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the crossings, which are not closed, and the dynamic range's stretch row at fast_hot. Every part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (79.5 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
+signoff/pending lists what is not met: the dynamic range's stretch row at fast_hot, and the aim of 3.5 uV for the op-amp's in-band noise (3.75, 3.39 and 4.42 uV at the three corners against a row of 5 uV). Every part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (85.4 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
 
-The model's settling residue comes from a block run of the array and the op-amp alone (142 ppm at fast_hot), and the whole-core settle bench reads 330 ppm at the same corner. Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
+The model's settling residue comes from a block run of the array and the op-amp alone (196 ppm at fast_hot), and the whole-core settle bench reads 327 ppm at the same corner. Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
-On the extracted array two rows keep less margin at fast_hot than on the schematic. Settling reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode sits 8.2 mV below VCM there, inside the startup row's 10 mV window by 1.8 mV, as it did on the schematic.
+On the extracted array settling keeps less margin at fast_hot than on the schematic: it reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode ends 1.1 to 1.4 mV from VCM at the three corners and the four crossings, and -2.7 to 5.7 mV in the five mismatch samples at fast_hot, against the startup row's 10 mV window.
 
-The crossing runs of commit 031b27b meet every row at all four crossings (doc/crossings.md, schematic). The thinnest figures there are the op-amp's gain, 70.5 dB at fast_low_supply, and its noise estimate, 3.4 uV at the same crossing. The model bench run once at that crossing, with the circuits, model and bench code of commit 28afa27 (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.4 dB with the gain curve's least 70.0 dB, and a dynamic range of 95.6 dB, which misses the stretch row as fast_hot does. At fast_high_passives the NMOS cascodes sit up to 10 mV below Vdsat, so the corners are not closed yet, and that case stands in signoff/pending.
+The crossing runs of commit d5e57a2, on the drawn array, meet every row at all four crossings (doc/crossings.md). The thinnest figures there are at fast_low_supply: the op-amp's gain, 76.7 dB, its noise, 4.59 uV against the row's 5 uV, the stacked devices' 54 mV over Vdsat, and the CMFB's phase margin, 51.7 degrees. The model bench run once at that crossing on commit 0eb7008 (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.1 dB with the gain curve's least 76.7 dB, and a dynamic range of 95.2 dB, which misses the stretch row as fast_hot does.
 
 The datasheet is doc/datasheet.md. The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

@@ -14,7 +14,7 @@ With x = 0 and equal units this is y[n] = p y[n-1] + (1 - p) Vd[n]. The op-amp c
 
 where A is the op-amp's DC gain interpolated in dB along the gain curve (held flat past its ends), and chop is +1 on line 0 and alternates every line, which gives the fs/2 ripple of the chopper's residual offset. The implicit equation is solved by eight fixed-point iterations. An incomplete transfer leaves settle_residue of the step from the last output in the output that is written.
 
-Thermal noise comes from the model's own seeded generator (xorshift64* with Box-Muller), so that every simulator gives the same stream. The charge phase adds vcharge with variance kT/CS a side. The transfer phase leaves a voltage of variance kT CS/(CF (CS + CF)) on CF, which the recursion carries on. The op-amp adds a white sample to the written output only, scaled so that its 20 Hz to 20 kHz power is opamp_noise_v squared. The in-band kT/C power that the model draws is kT (1/CF + 2/CS) a side times the band's share of fs/2, 67 pV^2 for CS = CF = 6 pF at 70 C (`rnm.ktc_band_power`).
+Thermal noise comes from the model's own seeded generator (xorshift64* with Box-Muller), so that every simulator gives the same stream. The charge phase adds vcharge with variance kT/CS a side. The transfer phase leaves a voltage of variance kT CS/(CF (CS + CF)) + opamp_sampled_v^2/2 on CF a side, the second term being the op-amp's wideband noise that the end of the transfer freezes there, and the recursion carries it on. The op-amp's chopped in-band noise is a white sample added to the written output only, scaled so that its 20 Hz to 20 kHz power is opamp_noise_v squared. The in-band kT/C power that the model draws is kT (1/CF + 2/CS) a side times the band's share of fs/2, 67 pV^2 for CS = CF = 6 pF at 70 C (`rnm.ktc_band_power`).
 
 ## Parameters from the block runs
 
@@ -29,9 +29,10 @@ Every model bench runs its own block simulations at its corner, through the head
 | offset_v | half the difference of the static input errors v(gp) - v(gn) of the two chopper states at zero output, at reltol 1e-6 and vntol 1 nV | opamp.sp |
 | settle_residue | fraction of a full-scale step left where P2 falls, against a transfer stretched by four periods, the worse of the up and down steps | settle.sp |
 | opamp_noise_v | in-band output noise of the op-amp in the transfer-phase configuration, worse chopper state, the estimate of snowfield/noise.py from the static .noise spectra | noise.sp |
+| opamp_sampled_v | differential rms a sample of (v(sp) - v(vop)) - (v(sn) - v(von)) from the op-amp's own devices, .noise to 1 GHz in the same configuration, worse chopper state | noise.sp |
 | temperature_c | the header's .temp | |
 
-The settling deck holds the array, the op-amp and its bias with 5 pF loads and drives the phases and element lines as the array bench does, with the chopper held straight. ngspice has no periodic noise analysis, so opamp_noise_v and every figure that uses it is an estimate from .noise.
+The settling deck holds the array, the op-amp and its bias with 5 pF loads and drives the phases and element lines as the array bench does, with the chopper held straight. ngspice has no periodic noise analysis, so opamp_noise_v, opamp_sampled_v and every figure that uses them are estimates from .noise.
 
 ## Benches
 
