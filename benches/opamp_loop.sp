@@ -5,7 +5,7 @@
 * supply, bias current and references
 Vsupply vdd 0 {vdd}
 Ibias vdd ib 10u
-Xbias vdd 0 ib vbn vbp vcn vcp vicm bias
+Xbias vdd 0 ib vbp vcn vcp vicm bias
 Vcm_source vcm_source 0 0.9
 Rcm vcm_source vcm 100 noisy=0
 Vrefp_source refp_source 0 1.3
@@ -46,7 +46,7 @@ Cloadn von 0 5p
 Vbreakp gp sp dc 0 ac 0.5
 Vbreakn gn sn dc 0 ac -0.5
 Vbreakc cmg cmn dc 0 ac 0
-Xcore vdd 0 gp gn vop von cmg vbn vbp vcn vcp vdd ch1 ch1b ch2 ch2b opamp_core
+Xcore vdd 0 gp gn vop von cmg vbp vcn vcp vdd ch1 ch1b ch2 ch2b opamp_core
 Xcmfb vdd 0 vop von cmn p1 p1b p2 p2b vdd vcm vbp opamp_cmfb
 
 * DC-closing loop across each CF, near 25 Hz with CF of 6 pF

@@ -1,11 +1,9 @@
 * Op-amp bias
 
-.subckt bias VDD VSS IBIAS VBN VBP VCN VCP VICM
+.subckt bias VDD VSS IBIAS VBP VCN VCP VICM
 
-* input diode and filtered load bias
+* input diode
 XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, L of the 12/3 load halves
-XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, with XCBN a 4 MHz filter
-XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * pmos current-source bias
 XMB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, as XMB1

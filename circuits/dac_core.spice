@@ -3,7 +3,7 @@
 + SEL12 SEL13 SEL14 REFP REFN VCM IBIAS OUTP OUTN CKE
 
 * bias and clocks
-Xbias VDD VSS IBIAS VBN VBP VCN VCP VICM bias
+Xbias VDD VSS IBIAS VBP VCN VCP VICM bias
 Xclkgen VDD VSS CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB CKE CH1 CH1B CH2 CH2B clkgen
 
 * element drivers
@@ -20,7 +20,7 @@ Xarray VDD VSS VIP VIN OUTP OUTN REFP REFN VICM VCM RST_N P1 P1B P2 P2B P2D P2DB
 + ENB1 ENB2 ENB3 ENB4 ENB5 ENB6 ENB7 ENB8 ENB9 ENB10 ENB11 ENB12 ENB13 ENB14 cap_array
 
 * amplifier
-Xopamp VDD VSS VIP VIN OUTP OUTN P1 P1B P2 P2B RST_N VCM VBN VBP VCN VCP CH1 CH1B CH2 CH2B opamp
+Xopamp VDD VSS VIP VIN OUTP OUTN P1 P1B P2 P2B RST_N VCM VBP VCN VCP CH1 CH1B CH2 CH2B opamp
 
 * estimated wire loads between the blocks, about 0.1 fF/um of minimum metal over field
 Cwire_vip VIP VSS 10f $ 100 um from the array's top-plate switch to the input pair

@@ -1,6 +1,6 @@
 * Two-stage op-amp
 
-.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N CH1 CH1B CH2 CH2B
+.subckt opamp_core VDD VSS VIP VIN VOP VON VCMFB VBP VCN VCP RST_N CH1 CH1B CH2 CH2B
 
 * input chopper, CH1 straight and CH2 crossed
 * CH1 and CH2 never overlap, because these switches would short VIP to VIN.
@@ -12,9 +12,9 @@ XCI4 VIN CH2 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * tail and input pair
 * Keep the pair small, because its gate capacitance on the summing node scales the
 * op-amp noise that P2 samples onto CF. A smaller pair raises the flicker noise at
-* the chopper frequency instead. L 0.9 leaves the pair 58 mV over Vdsat at fast_hot,
-* where L 0.75 left 41 mV at the same noise.
-XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units, for a pair gm well above the loads'
+* the chopper frequency instead. L 0.9 kept the pair 58 mV over Vdsat at fast_hot
+* where L 0.75 left 41 mV, before VICM moved up to 0.253 of VDD.
+XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units; more current raised the noise sampled onto CF as much as it lowered the chopped noise
 XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ gm/Id 12.5 at 28 uA with 0.22 pF of gate on the summing node
 XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ as XM1
 
@@ -31,7 +31,7 @@ XCD4N D2 CH1B C1 VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.65 ad=2.9 as=2.9 pd=20
 XCD4P D2 CH1 C1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XCD1P
 
 * pmos cascodes, each in its own well
-XM3 X1 VCP C1 C1 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion, low Vsg leaves the pair 65 mV over Vdsat at fast_hot
+XM3 X1 VCP C1 C1 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion, low Vsg leaves room for the pair; a 300 um cascode lowered its own margin instead
 XM4 X2 VCP C2 C2 sky130_fd_pr__pfet_01v8_lvt w=200 l=0.7 ad=58 as=58 pd=400.58 ps=400.58 $ as XM3
 
 * nmos cascodes
@@ -47,7 +47,7 @@ XCL4 L2 CH1B S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * loads, all four halves on the cmfb diode
 * Every load half takes its gate from the CMFB, so the CMFB sets the whole load
 * current and a current error moves the output common mode half as far as it did
-* with a fixed half from VBN beside each CMFB half.
+* with a fixed half from the bias beside each CMFB half.
 XM7 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA, two halves a side at gm/Id 11 keep the loads' noise near the pair's
 XM8 L2 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7
 XM9 L1 VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM7, each the size of XM16 for a ratio of four
@@ -62,7 +62,7 @@ XM14 VOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 ad=25.52 as=25.52 pd=176.5
 * miller compensation with nulling resistor
 XRZ1 X1 Z1 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ 1 kohm, zero in the left half plane near 90 MHz and its pole with the 2 pF at X1 near 80 MHz
 XRZ2 X2 Z2 VSS sky130_fd_pr__res_high_po_0p35 l=1 $ as XRZ1
-XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 17 MHz loop crossover at tt
+XCC1 Z1 VON sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the doubled pair gm, 15 MHz loop crossover at tt
 XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 
 * cmfb transconductor and its replica of the first stage
@@ -134,7 +134,7 @@ XS9N VCMFB RST VBP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd
 XS9P VCMFB RST_N VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XS1P
 .ends opamp_cmfb
 
-.subckt opamp VDD VSS VIP VIN VOP VON P1 P1B P2 P2B RST_N VCM VBN VBP VCN VCP CH1 CH1B CH2 CH2B
-XCORE VDD VSS VIP VIN VOP VON VCMFB VBN VBP VCN VCP RST_N CH1 CH1B CH2 CH2B opamp_core
+.subckt opamp VDD VSS VIP VIN VOP VON P1 P1B P2 P2B RST_N VCM VBP VCN VCP CH1 CH1B CH2 CH2B
+XCORE VDD VSS VIP VIN VOP VON VCMFB VBP VCN VCP RST_N CH1 CH1B CH2 CH2B opamp_core
 XCMFB VDD VSS VOP VON VCMFB P1 P1B P2 P2B RST_N VCM VBP opamp_cmfb
 .ends opamp

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 Ibias vdd_bench ibias 10u $ the bias block's input current
-Xbias vdd 0 ibias vbn vbp vcn vcp vicm bias
+Xbias vdd 0 ibias vbp vcn vcp vicm bias
 Vrefp refp_source 0 1.3
 Rrefp refp_source refp 100 $ reference buffer's output resistance
 Vrefn refn_source 0 0.5
@@ -97,7 +97,7 @@ Xarray vdd 0 vip vin outp outn refp refn vicm vcm rst_n p1 p1b p2 p2b p2d p2db e
 + epb0 epb1 epb2 epb3 epb4 epb5 epb6 epb7 epb8 epb9 epb10 epb11 epb12 epb13 epb14
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14
 + enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 enb8 enb9 enb10 enb11 enb12 enb13 enb14 cap_array
-Xopamp vdd 0 vip vin outp outn p1 p1b p2 p2b rst_n vcm vbn vbp vcn vcp ch1 ch1b ch2 ch2b opamp
+Xopamp vdd 0 vip vin outp outn p1 p1b p2 p2b rst_n vcm vbp vcn vcp ch1 ch1b ch2 ch2b opamp
 Cloadp outp 0 5p $ next stage, 5 pF a side
 Cloadn outn 0 5p $ as Cloadp
 

@@ -10,7 +10,7 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
                 |                |                                              v
                 +--CKE (encoder) +-------------------------------> cap_array (2 x 15 units, CF, switches)
                 +--CH1 CH2 (chopper)-----------+
- IBIAS --> bias --VBN VBP VCN VCP VICM--> opamp (chopped telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
+ IBIAS --> bias --VBP VCN VCP VICM--> opamp (chopped telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
  REFP REFN VCM (references), RST_N (reset switches) ---------------------------^
 ```
 

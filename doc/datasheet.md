@@ -21,7 +21,7 @@ snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It ta
                 |                |                                              v
                 +--CKE (encoder) +-------------------------------> cap_array (2 x 15 units, CF, switches)
                 +--CH1 CH2 (chopper)-----------+
- IBIAS --> bias --VBN VBP VCN VCP VICM--> opamp (chopped telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
+ IBIAS --> bias --VBP VCN VCP VICM--> opamp (chopped telescopic + CS, SC CMFB) <--VIP VIN, OUTP OUTN
  REFP REFN VCM (references), RST_N (reset switches) ---------------------------^
 ```
 
