@@ -16,22 +16,22 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from the CI run of commit 36d20c6 on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+Every figure below comes from the CI run of commit f6f25fe on a clean clone, which ran `signoff run` on both configurations. The drawn array is simulated as signoff extracts it from the layout (capacitance only), and the other blocks as schematics (transistors with junction areas, and estimated wire loads between the blocks). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
 | codes_linearity (LSB) | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | transistors, extracted array |
-| codes_gain_error (%) | at most 1 | 0.0051 | 0.0045 | 0.0073 | codes | transistors, extracted array |
+| codes_gain_error (%) | at most 1 | 0.0050 | 0.0045 | 0.0073 | codes | transistors, extracted array |
 | stream_tracking (LSB) | at most 0.25 | 0.0012 | | | stream | transistors, extracted array |
 | stream_selection (cycles) | 0 | 0 | | | stream | transistors, extracted array |
-| settling (% of step) | at most 0.1 | 0.0078 | 0.0040 | 0.033 | settle | transistors, extracted array |
+| settling (% of step) | at most 0.1 | 0.0076 | 0.0040 | 0.033 | settle | transistors, extracted array |
 | opamp_gain (dB) | at least 66 | 89.7 | 89.6 | 85.4 | opamp | transistors, extracted array |
 | opamp_phase_margin_charge (deg) | at least 55 | 81.3 | 87.7 | 74.1 | opamp | transistors, extracted array |
-| opamp_phase_margin_transfer (deg) | at least 55 | 75.6 | 82.1 | 68.5 | opamp | transistors, extracted array |
+| opamp_phase_margin_transfer (deg) | at least 55 | 75.5 | 82.1 | 68.5 | opamp | transistors, extracted array |
 | cmfb_phase_margin (deg) | at least 45 | 60.4 | 67.4 | 52.4 | opamp | transistors, extracted array |
 | startup (us) | at most 20 | 4.4 | 4.4 | 4.4 | startup | transistors, extracted array |
 | supply_current (uA) | at most 500 | 310 | | | power | transistors, extracted array |
-| testmode_element_error (% of a unit) | at most 0.05 | 0.0097 to 0.0148 (5 samples) | | | testmode | transistors, extracted array |
+| testmode_element_error (% of a unit) | at most 0.05 | 0.0099 to 0.0127 (5 samples) | | | testmode | transistors, extracted array |
 | sndr (dB) | at least 90 | 93.4 | 94.3 | 92.2 | model | model, noise estimated from .noise |
 | mismatch_shaping (dB) | at least 20 | 44.9 to 55.8 (5 samples) | | | model_mismatch | model, units of the extracted array in each sample |
 | model_agreement (% of full scale) | at most 0.2 | 0.0062 | 0.0048 | 0.0080 | agreement | model against transistors, extracted array |
@@ -46,10 +46,10 @@ Every figure below comes from the CI run of commit 36d20c6 on a clean clone, whi
 | reset_output_differential (mV), the project's own | -10 to 10 | 0.0017 | -0.058 | -0.0005 | startup | transistors, extracted array |
 | reset_cf_precharge (mV), the project's own | -20 to 20 | 3.68 | 7.71 | 1.88 | startup | transistors, extracted array |
 | startup_common_mode (mV), the project's own | -3 to 3 | 1.23 | 1.08 | 1.42 | startup | transistors, extracted array |
-| startup_mismatch (us), the project's own | at most 20 | | | 4.4 in each of 5 samples | startup | transistors, extracted array, fixed-seed mismatch |
+| startup_mismatch (us), the project's own | at most 20 | | | 4.4 to 4.8 (5 samples) | startup | transistors, extracted array, fixed-seed mismatch |
 | opamp_noise (uV rms), the project's own | at most 5 | 3.75 | 3.39 | 4.42 | noise | transistors, extracted array, an estimate from .noise |
 
-The encoder rows have no process corner, and come from the CI run of commit 10e2edd; `signoff run --release` of that commit gave the same figures for every row of the table. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -2.7 to 5.7 mV against the row's 10 mV window, and startup_common_mode judges the CMFB's systematic error without mismatch. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.7 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (4.4 uV) add up to 9.8 uV. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row of 5 uV but not the aim of 3.5 uV, which stands in signoff/pending. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
+The encoder rows have no process corner, and come from the CI run of commit 10e2edd; `signoff run --release` of that commit gave the same figures for every row of the table. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -0.7 to 6.6 mV against the row's 10 mV window, and startup_common_mode judges the CMFB's systematic error without mismatch. The two stretch rows gate nothing. The dynamic range misses 96 dB at fast_hot by 0.7 dB, where kT/C of the smaller units at 70 C (8.7 uV in band) and the op-amp (4.4 uV) add up to 9.8 uV. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row of 5 uV but not the aim of 3.5 uV, which stands in signoff/pending. The op-amp and noise rows come from benches that place the op-amp in the extracted array held in each phase's static state, in both chopper states, and judge the worse state.
 
 ### Model
 
@@ -90,7 +90,7 @@ The input pair is 75/0.9 um, down from 120/1, because its gates were about 0.6 p
 
 ![Op-amp noise at tt](doc/noise.png)
 
-The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench in the same CI run its amplitude is 5 to 1827 uV differential (0.017 LSB at most), far outside the band.
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench in the same CI run its amplitude is 390 to 2949 uV differential (0.028 LSB at most), far outside the band.
 
 ### Stream
 
@@ -100,26 +100,26 @@ The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles 
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit 36d20c6 on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
+Time of one run of each bench in the CI run of commit f6f25fe on 8 cores, eight runs at once, read off the run folders. Each ngspice run is single-threaded, so these are close to CPU times.
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | tt, slow_cold, fast_hot | 292, 264, 259 s |
-| agreement | tt, slow_cold, fast_hot | 251, 245, 263 s |
-| stream | tt | 455 s |
-| settle | tt, slow_cold, fast_hot | 112, 116, 134 s |
-| startup | tt, slow_cold, fast_hot | 127, 116, 101 s |
-| startup | 5 samples at fast_hot | 72 to 104 s |
-| testmode | 5 samples at tt | 162 to 227 s |
-| power | tt | 42 s |
-| model | tt, slow_cold, fast_hot | 57, 70, 40 s |
+| codes | tt, slow_cold, fast_hot | 249, 213, 253 s |
+| agreement | tt, slow_cold, fast_hot | 248, 227, 225 s |
+| stream | tt | 383 s |
+| settle | tt, slow_cold, fast_hot | 103, 105, 125 s |
+| startup | tt, slow_cold, fast_hot | 107, 103, 107 s |
+| startup | 5 samples at fast_hot | 89 to 118 s |
+| testmode | 5 samples at tt | 101 to 127 s |
+| power | tt | 40 s |
+| model | tt, slow_cold, fast_hot | 52, 52, 32 s |
 | model_mismatch | 5 samples at tt | 1 to 3 s |
-| opamp | 3 corners | 26 to 39 s |
-| noise | 3 corners | 3 to 21 s |
-| array (signoff/cap_array.toml) | 3 corners | 30 to 35 s |
+| opamp | 3 corners | 22 to 45 s |
+| noise | 3 corners | 3 to 19 s |
+| array (signoff/cap_array.toml) | 3 corners | 22 to 24 s |
 | encoder_bench, encoder_reset, encoder_flow | no corner | 22 s, 1 s, 163 s (signoff sim at tt on one core, outside CI) |
 
-The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 871 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
+The agreement bench holds the codes bench's deck and about 30 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 774 s of wall time (aim: 30 minutes), against 490 s before the model benches. CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out allows for a host five times slower than the fastest, running eight at once. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
 ## Array layout
 
@@ -156,7 +156,7 @@ The summing-node coupling comes from the strips, which run beside each other and
 
 The project needs `signoff`, the sign-off command installed on the machine, which judges every row of the specification from the project's own benches and plants the project's faults. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in signoff/pending, which CI prints.
 
-There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. In the CI run of commit 36d20c6 both configurations end SIGNOFF PASS: every one of snowfield_dac's 27 rows is met and its three planted faults are caught (the op-amp compensation fault, the unit-size fault and the encoder's wrap fault). signoff/pending holds two figures that gate nothing and are not met: the dynamic range's stretch row at fast_hot and the aim of 3.5 uV for the op-amp's noise. `signoff run --release` was not run on this commit (it ended SIGNOFF PASS on commit 10e2edd, before the op-amp changed).
+There are two configurations. signoff/snowfield_dac.toml holds every row of the whole back end, with the drawn array extracted and the other blocks as schematics. signoff/cap_array.toml (kind analog) judges the drawn array alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match against circuits/cap_array.spice, its extraction, the array_element_error row and the swapped-plate fault. In the CI run of commit f6f25fe both configurations end SIGNOFF PASS: every one of snowfield_dac's 27 rows is met and its three planted faults are caught (the op-amp compensation fault, the unit-size fault and the encoder's wrap fault). signoff/pending holds two figures that gate nothing and are not met: the dynamic range's stretch row at fast_hot and the aim of 3.5 uV for the op-amp's noise. `signoff run --release` was not run on this commit (it ended SIGNOFF PASS on commit 10e2edd, before the op-amp changed).
 
 ## Getting started
 
@@ -301,8 +301,8 @@ The model's settling residue comes from a block run of the array and the op-amp 
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
-On the extracted array settling keeps less margin at fast_hot than on the schematic: it reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode ends 1.1 to 1.4 mV from VCM at the three corners and the four crossings, and -2.7 to 5.7 mV in the five mismatch samples at fast_hot, against the startup row's 10 mV window.
+On the extracted array settling keeps less margin at fast_hot than on the schematic: it reads 0.033% of the step against 0.002%, with the limit at 0.1%, because the transfer rings longer with the summing nodes' wiring (doc/failures.md, Array layout). The output common mode ends 1.1 to 1.4 mV from VCM at the three corners and the four crossings, and -0.7 to 6.6 mV in the five mismatch samples at fast_hot, against the startup row's 10 mV window.
 
-The crossing runs of commit d5e57a2, on the drawn array, meet every row at all four crossings (doc/crossings.md). The thinnest figures there are at fast_low_supply: the op-amp's gain, 76.7 dB, its noise, 4.59 uV against the row's 5 uV, the stacked devices' 54 mV over Vdsat, and the CMFB's phase margin, 51.7 degrees. The model bench run once at that crossing on commit 0eb7008 (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.1 dB with the gain curve's least 76.7 dB, and a dynamic range of 95.2 dB, which misses the stretch row as fast_hot does.
+The crossing runs of commit f6f25fe, on the drawn array, meet every row at all four crossings (doc/crossings.md). The thinnest figures there are at fast_low_supply: the op-amp's gain, 76.7 dB, its noise, 4.59 uV against the row's 5 uV, the stacked devices' 54 mV over Vdsat, and the CMFB's phase margin, 51.7 degrees. The model bench run once at that crossing on commit 0eb7008, before the unused VBN was taken out (`signoff sim crossings/snowfield_dac.toml model --corner fast_low_supply`, extracted array) gives an SNDR of 92.1 dB with the gain curve's least 76.7 dB, and a dynamic range of 95.2 dB, which misses the stretch row as fast_hot does.
 
 The datasheet is doc/datasheet.md. The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

@@ -60,33 +60,33 @@ RST_N low ties the summing and top-plate nodes to VICM and the outputs to VCM, h
 
 ## Electrical characteristics
 
-The figures in the table come from the CI run of commit 36d20c6 on a clean clone, which ran `signoff run` on both configurations and ended SIGNOFF PASS for each. They are read off that run's values files. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp's pair, CMFB and cascode bias changed, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted array" means the drawn array as signoff extracts it (capacitance only) with the other blocks as transistor schematics, with junction areas and estimated wire loads. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+The figures in the table come from the CI run of commit f6f25fe on a clean clone, which ran `signoff run` on both configurations and ended SIGNOFF PASS for each. They are read off that run's values files. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp's pair, CMFB and cascode bias changed, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted array" means the drawn array as signoff extracts it (capacitance only) with the other blocks as transistor schematics, with junction areas and estimated wire loads. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
 | codes_linearity | LSB | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | extracted array |
-| codes_gain_error | % | at most 1 | 0.00511 | 0.00453 | 0.00726 | codes | extracted array |
+| codes_gain_error | % | at most 1 | 0.00499 | 0.00453 | 0.00726 | codes | extracted array |
 | stream_tracking | LSB | at most 0.25 | 0.0012 |  |  | stream | extracted array, encoder in the loop |
 | stream_selection | cycles | 0 | 0 |  |  | stream | extracted array, encoder in the loop |
-| settling | % of step | at most 0.1 | 0.0078 | 0.004 | 0.03274 | settle | extracted array |
+| settling | % of step | at most 0.1 | 0.0076 | 0.004 | 0.03274 | settle | extracted array |
 | opamp_gain | dB | at least 66 | 89.68 | 89.61 | 85.44 | opamp | extracted array |
 | opamp_phase_margin_charge | deg | at least 55 | 81.32 | 87.67 | 74.14 | opamp | extracted array |
-| opamp_phase_margin_transfer | deg | at least 55 | 75.58 | 82.09 | 68.48 | opamp | extracted array |
-| cmfb_phase_margin | deg | at least 45 | 60.42 | 67.42 | 52.44 | opamp | extracted array |
+| opamp_phase_margin_transfer | deg | at least 55 | 75.53 | 82.09 | 68.48 | opamp | extracted array |
+| cmfb_phase_margin | deg | at least 45 | 60.39 | 67.42 | 52.45 | opamp | extracted array |
 | startup | us | at most 20 | 4.418 | 4.418 | 4.418 | startup | extracted array |
 | supply_current | uA | at most 500 | 310.0 |  |  | power | extracted array |
-| testmode_element_error | % of a unit | at most 0.05 | 0.00966 to 0.01478 (5 samples) |  |  | testmode | extracted array |
+| testmode_element_error | % of a unit | at most 0.05 | 0.00992 to 0.01273 (5 samples) |  |  | testmode | extracted array |
 | array_element_error | % of a unit | at most 0.05 | 0.0082 | 0.0074 | 0.0089 | array (cap_array) | extracted array alone |
 | sndr | dB | at least 90 | 93.43 | 94.33 | 92.24 | model | model, noise estimated from .noise |
 | mismatch_shaping | dB | at least 20 | 44.87 to 55.82 (5 samples) |  |  | model_mismatch | model, units of the extracted array in each sample |
-| model_agreement | % of full scale | at most 0.2 | 0.0062 | 0.0048 | 0.0080 | agreement | model against extracted array |
+| model_agreement | % of full scale | at most 0.2 | 0.0062 | 0.0048 | 0.0081 | agreement | model against extracted array |
 | dynamic_range | dB, stretch | at least 96 | 96.49 | 97.42 | 95.29 | model | model, noise estimated from .noise |
 | sndr_wide_mismatch | dB, stretch | at least 102 | 109.7 | 109.6 | 109.7 | model | model, units at 0.21% sigma, thermal noise off |
-| reset_output_differential | mV, the project's own | -10 to 10 | 0.0017 | -0.05841 | -0.00053 | startup | extracted array |
+| reset_output_differential | mV, the project's own | -10 to 10 | 0.0017 | -0.0584 | -0.00048 | startup | extracted array |
 | reset_cf_precharge | mV, the project's own | -20 to 20 | 3.679 | 7.71 | 1.881 | startup | extracted array |
 | startup_common_mode | mV, the project's own | -3 to 3 | 1.227 | 1.084 | 1.416 | startup | extracted array |
-| startup_mismatch | us, the project's own | at most 20 |  |  | 4.418 in each of 5 samples | startup | extracted array, fixed-seed mismatch |
-| opamp_noise | uV rms, the project's own | at most 5 | 3.755 | 3.393 | 4.424 | noise | extracted array, estimate from .noise |
+| startup_mismatch | us, the project's own | at most 20 |  |  | 4.418 to 4.772 (5 samples) | startup | extracted array, fixed-seed mismatch |
+| opamp_noise | uV rms, the project's own | at most 5 | 3.754 | 3.392 | 4.424 | noise | extracted array, estimate from .noise |
 | encoder_bench | mismatches | 0 | 0 (no corner) |  |  | encoder_bench | RTL, Verilator |
 | encoder_reset | unknown bits | 0 | 0 (no corner) |  |  | encoder_reset | RTL, Icarus |
 | encoder_setup_slow | ns | at least 0 | 162.7 (no corner) |  |  | encoder_flow | routed encoder, ss_n40C_1v60 |
@@ -95,11 +95,11 @@ The figures in the table come from the CI run of commit 36d20c6 on a clean clone
 | encoder_hold_fast | ns | at least 0 | 0.3965 (no corner) |  |  | encoder_flow | routed encoder, ff_n40C_1v95 |
 | encoder_route | violations | 0 | 0 (no corner) |  |  | encoder_flow | routed encoder |
 
-The two stretch rows gate nothing. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row but not the aim of 3.5 uV. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -2.74 to 5.65 mV. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The encoder rows have no process corner: the encoder bench and reset test are RTL simulations, and the flow script times its own slow and fast Liberty corners.
+The two stretch rows gate nothing. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row but not the aim of 3.5 uV. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -0.69 to 6.58 mV. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The encoder rows have no process corner: the encoder bench and reset test are RTL simulations, and the flow script times its own slow and fast Liberty corners.
 
 ## Typical curves
 
-The curves below were drawn by the CI run of commit 36d20c6 (`make datasheet-plots`) from its own sign-off folders at tt.
+The curves below were drawn by the CI run of commit f6f25fe (`make datasheet-plots`) from its own sign-off folders at tt.
 
 The output spectrum of the 1 kHz tone at -3 dBFS, converted by the model over 70,560 cycles with DWA and the thermal noise estimated from .noise. The noise rises above the band with the modulator's shaped quantization noise, which the DCT pole filters above 325 kHz.
 
@@ -163,7 +163,7 @@ It prints each element's step and its error in % of a unit, and the largest. doc
 
 ## Chopper ripple at fs/2
 
-The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit 36d20c6 (extracted array) the amplitude is 5 to 1827 uV differential (0.017 LSB at most). A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
+The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit f6f25fe (extracted array) the amplitude is 390 to 2949 uV differential (0.028 LSB at most). A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
 
 ## Estimates and what is not verified
 

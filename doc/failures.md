@@ -52,9 +52,9 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **A smaller pair raised the chopped noise instead.** A sweep of about 30 pair sizes (noise bench, tt and fast_hot) lowered the sampled term with the pair's area, but the pair's flicker noise at the chopper frequency rose about as fast, so the root sum barely moved: 3.91 and 4.70 uV for 120/1, 3.73 and 4.50 for 80/0.75, 3.95 and 4.98 for 60/0.5, and 5.4 and 7.3 uV in the 0.35 um bin. L = 0.75 left the pair 41 mV over Vdsat at fast_hot, so the pair is 75/0.9 (3.83 and 4.58 uV, 0.22 pF of gate a device). Two single changes beside it missed as well. Load halves at L = 6 gave 3.43 uV at tt but 4.73 uV at fast_hot, where their larger Vdsat let the unchopped flicker of the NMOS cascodes (about 2 uV each) through. A tail of 84 uA with the Miller capacitors unchanged gave 3.64 and 4.32 uV, because the higher crossover (20.9 MHz) raised the sampled term, and the unscaled CMFB replica moved the common mode 36 mV.
 
-**Combined changes for the noise aim ran out of headroom.** The third attempt at 3.5 uV changed the tail (75 to 112 uA), the pair, the load halves (L 4 to 6), the cascodes, the Miller capacitors, the second stage and the nulling resistors together in 17 variants, with the CMFB's replica scaled with each (noise and opamp benches, extracted array). More tail current lowered the chopped term but raised the sampled one, because the second stage (3.5 to 3.9 uV a sample a device), the nulling resistors and the input chopper switches set a floor that neither Cc nor the pair's gm moves. Loads below about gm/Id 6 leave the first-stage output at 0.43 V at fast_hot too low for the pair, both cascodes and the loads to keep 50 mV over Vdsat each. The lowest figure, 2.87 uV at tt and 3.41 uV at fast_hot (tail 75 uA, pair 100/0.9, loads 10/6, Cc 52 um), left the NMOS cascodes 42.8 mV over Vdsat at fast_hot and 0.5 mV below it at ff, 1.62 V, 70 C, with the crossover down from 15.4 to 12.6 MHz. Loads of 12/6 cut the CMFB's phase margin to 38 degrees, and a doubled replica to 39.7 degrees. None went in. The aim stands in signoff/pending with the circuit's figures, 3.75 uV at tt and 4.42 uV at fast_hot (CI run of commit 36d20c6); a wider window at the first-stage output, such as another second-stage device, is what it needs.
+**Combined changes for the noise aim ran out of headroom.** The third attempt at 3.5 uV changed the tail (75 to 112 uA), the pair, the load halves (L 4 to 6), the cascodes, the Miller capacitors, the second stage and the nulling resistors together in 17 variants, with the CMFB's replica scaled with each (noise and opamp benches, extracted array). More tail current lowered the chopped term but raised the sampled one, because the second stage (3.5 to 3.9 uV a sample a device), the nulling resistors and the input chopper switches set a floor that neither Cc nor the pair's gm moves. Loads below about gm/Id 6 leave the first-stage output at 0.43 V at fast_hot too low for the pair, both cascodes and the loads to keep 50 mV over Vdsat each. The lowest figure, 2.87 uV at tt and 3.41 uV at fast_hot (tail 75 uA, pair 100/0.9, loads 10/6, Cc 52 um), left the NMOS cascodes 42.8 mV over Vdsat at fast_hot and 0.5 mV below it at ff, 1.62 V, 70 C, with the crossover down from 15.4 to 12.6 MHz. Loads of 12/6 cut the CMFB's phase margin to 38 degrees, and a doubled replica to 39.7 degrees. None went in. The aim stands in signoff/pending with the circuit's figures, 3.75 uV at tt and 4.42 uV at fast_hot (CI run of commit f6f25fe); a wider window at the first-stage output, such as another second-stage device, is what it needs.
 
-**Output common mode out of its window under mismatch.** The startup bench over five fixed-seed mismatch samples at fast_hot ended with the output common mode at -11.3 and -14.0 mV in two samples, against the startup row's 10 mV window (-8.2 mV without mismatch, extracted array). The SC CMFB sets VCMFB to VBP plus the output common-mode error, so the error is whatever control voltage the first stage needs to balance its currents. Only the CMFB halves of the loads answered it, through about 280 uS, and the tail and the fixed halves came from separate PMOS and NMOS mirrors, so a systematic current error of about 4% already took most of the window. All four load halves now hang on the CMFB's diode, which doubles the control, and that diode is the bottom of a replica of the first stage (a quarter of the tail, a pair replica at VCP, a cascode replica at VCN and one load half), so at VCMFB = VBP the loads take the tail current by ratio at every corner. The five samples now end at -2.7 to 5.7 mV (startup_mismatch row) and the systematic error is 1.1 to 1.4 mV at the three corners and the four crossings.
+**Output common mode out of its window under mismatch.** The startup bench over five fixed-seed mismatch samples at fast_hot ended with the output common mode at -11.3 and -14.0 mV in two samples, against the startup row's 10 mV window (-8.2 mV without mismatch, extracted array). The SC CMFB sets VCMFB to VBP plus the output common-mode error, so the error is whatever control voltage the first stage needs to balance its currents. Only the CMFB halves of the loads answered it, through about 280 uS, and the tail and the fixed halves came from separate PMOS and NMOS mirrors, so a systematic current error of about 4% already took most of the window. All four load halves now hang on the CMFB's diode, which doubles the control, and that diode is the bottom of a replica of the first stage (a quarter of the tail, a pair replica at VCP, a cascode replica at VCN and one load half), so at VCMFB = VBP the loads take the tail current by ratio at every corner. The five samples now end at -0.7 to 6.6 mV (startup_mismatch row, CI run of commit f6f25fe) and the systematic error is 1.1 to 1.4 mV at the three corners and the four crossings.
 
 **VCN replica at the wrong current density.** The first replica of the cascode in the CMFB's copy of the first stage ran at twice the density of XM5. It held the replica load's drain low, so the loads took a few percent more than the ratio, and the output common mode ended 2.4 to 3.6 mV above VCM at the corners (startup bench, extracted array). The replica cascode now runs at XM5's density.
 
@@ -64,7 +64,7 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **Pair and PMOS cascode short of headroom at ff, 1.62 V, 70 C.** Once VCN tracked, the opamp bench at that crossing still read 28 mV over Vdsat for the pair and 42 mV for its cascode, with about 70 mV of slack between them. VICM moved from 0.222 to 0.253 of VDD and VCP from 100 to 135 mV below VICM at 1.8 V (divider taps 269/27/64), which leaves at least 54 mV for every stacked device at the corners and crossings.
 
-**Dynamic range short of its stretch row at fast_hot.** The model reads 95.29 dB at fast_hot against 96 (96.49 at tt, 97.42 at slow_cold, CI run of commit 36d20c6). The -60 dBFS tone is judged against the in-band noise, and at fast_hot kT/C of both phases is 8.74 uV in band, the op-amp's chopped estimate 3.36 uV and its noise sampled onto CF 2.88 uV, 9.79 uV in all. 96 dB needs 8.96 uV at most, so even a silent op-amp would leave only 2.0 uV for it beside the kT/C. The floor is the units' 0.35 pF at the low capacitor corner and 70 C. The op-amp's noise was worked on (the entries above), and larger units, which the row would need, were not tried, because they change the drawn array, the references' load and the op-amp's settling together.
+**Dynamic range short of its stretch row at fast_hot.** The model reads 95.29 dB at fast_hot against 96 (96.49 at tt, 97.42 at slow_cold, CI run of commit f6f25fe). The -60 dBFS tone is judged against the in-band noise, and at fast_hot kT/C of both phases is 8.74 uV in band, the op-amp's chopped estimate 3.36 uV and its noise sampled onto CF 2.88 uV, 9.79 uV in all. 96 dB needs 8.96 uV at most, so even a silent op-amp would leave only 2.0 uV for it beside the kT/C. The floor is the units' 0.35 pF at the low capacitor corner and 70 C. The op-amp's noise was worked on (the entries above), and larger units, which the row would need, were not tried, because they change the drawn array, the references' load and the op-amp's settling together.
 
 ## Op-amp bench
 
