@@ -18,7 +18,7 @@ JOBS = 2
 # references of the decks, and the array's instance in them
 REFP, REFN = 1.3, 0.5
 ARRAY = "xarray"
-CHOPPER_STATES = (0, 1)
+CHOPPER_STATES = opamp_noise.CHOPPER_STATES
 GAIN_LEVELS = ("-0.8", "-0.7", "-0.6", "-0.57", "-0.5", "-0.4", "-0.3", "-0.2", "-0.1", "0",
                "0.1", "0.2", "0.3", "0.4", "0.5", "0.57", "0.6", "0.7", "0.8")
 
@@ -284,15 +284,11 @@ def noise_estimate(folder):
 
     Each is the worse chopper state's, and each an estimate from .noise.
     """
-    estimates, static, sampled = [], [], []
-    for state in CHOPPER_STATES:
-        frequency, input_density, output_density = opamp_noise.read_spectrum(folder / f"spectrum{state}.txt")
-        total, devices = opamp_noise.read_contributions(folder / f"contributions{state}.txt")
-        estimates.append(opamp_noise.chopped_band_noise(frequency, input_density, output_density, devices))
-        static.append(total)
-        _, devices = opamp_noise.read_contributions(folder / f"sampled{state}.txt")
-        sampled.append(opamp_noise.sampled_rms(devices))
-    return readout.worst(estimates), readout.worst(static), readout.worst(sampled)
+    states = [opamp_noise.read_state(folder, state) for state in CHOPPER_STATES]
+    chopped = readout.worst([state.chopped for state in states])
+    static = readout.worst([state.static for state in states])
+    sampled = readout.worst([state.sampled for state in states])
+    return chopped, static, sampled
 
 
 def pole(parameters):

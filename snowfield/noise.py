@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -9,6 +10,9 @@ from snowfield import clock, measure
 
 CHOP_HZ = clock.CLOCK_HZ / 2
 BAND = clock.BAND_HZ
+
+# static chopper states of the noise decks, 0 straight and 1 crossed
+CHOPPER_STATES = (0, 1)
 
 # instances of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
 OPAMP_INSTANCES = ("xcore", "xcmfb")
@@ -196,3 +200,25 @@ def sampled_band_rms(per_sample, pole, band=BAND, clock_hz=clock.CLOCK_HZ):
         raise measure.MeasurementError(f"pole {pole!r} must lie in 0 to 1")
     fraction = (band[1] - band[0]) / (clock_hz / 2)
     return per_sample * math.sqrt(fraction) / (1 - pole)
+
+
+class StateNoise(NamedTuple):
+    """One static chopper state of a noise run: its spectra, its devices and both estimates (V)."""
+
+    frequency: np.ndarray
+    input_density: np.ndarray
+    output_density: np.ndarray
+    static: float
+    devices: dict
+    chopped: float
+    sampled: float
+
+
+def read_state(folder, state):
+    """Read one chopper state's spectrum, in-band contributions and island contributions from a noise run."""
+    folder = pathlib.Path(folder)
+    frequency, input_density, output_density = read_spectrum(folder / f"spectrum{state}.txt")
+    static, devices = read_contributions(folder / f"contributions{state}.txt")
+    _, island = read_contributions(folder / f"sampled{state}.txt")
+    return StateNoise(frequency, input_density, output_density, static, devices,
+                      chopped_band_noise(frequency, input_density, output_density, devices), sampled_rms(island))

@@ -177,32 +177,26 @@ def startup(folder):
     yield "final_mv", 1e3 * differential[-1]
 
 
-CHOPPER_STATES = (0, 1)
-
-
 def noise(folder):
     """In-band op-amp noise of each static chopper state, the chopped and sampled estimates, worst state judged."""
     print("noise: the chopped and sampled figures are estimates from static .noise spectra, "
           "because ngspice has no periodic noise analysis")
     chopped, sampled, static, low, chop, largest = [], [], [], [], [], []
-    for state in CHOPPER_STATES:
-        frequency, input_density, output_density = opamp_noise.read_spectrum(folder / f"spectrum{state}.txt")
-        total, devices = opamp_noise.read_contributions(folder / f"contributions{state}.txt")
-        chopped.append(opamp_noise.chopped_band_noise(frequency, input_density, output_density, devices))
-        static.append(total)
-        density_low, density_chop = opamp_noise.density_at(frequency, input_density, [1e3, opamp_noise.CHOP_HZ])
+    for state in opamp_noise.CHOPPER_STATES:
+        # The sampled figure is the op-amp's share of the island voltage, since the switches' share is the model's kT/C
+        run = opamp_noise.read_state(folder, state)
+        chopped.append(run.chopped)
+        sampled.append(run.sampled)
+        static.append(run.static)
+        density_low, density_chop = opamp_noise.density_at(run.frequency, run.input_density, [1e3, opamp_noise.CHOP_HZ])
         low.append(density_low)
         chop.append(density_chop)
-        device, value = opamp_noise.largest_contribution(devices)
+        device, value = opamp_noise.largest_contribution(run.devices)
         largest.append(value)
         print(f"noise: chopper state {state}, largest static contribution {1e6 * value:.3g} uV from {device}")
-        yield f"chopped{state}_uv", 1e6 * chopped[-1]
-        yield f"unchopped_flicker{state}_uv", 1e6 * opamp_noise.unchopped_flicker(devices)
-
-        # Take the op-amp's share of the island voltage, since the switches' share is the model's kT/C
-        _, devices = opamp_noise.read_contributions(folder / f"sampled{state}.txt")
-        sampled.append(opamp_noise.sampled_rms(devices))
-        print(f"noise: chopper state {state}, {1e6 * sampled[-1]:.3g} uV rms a sample on CF from the op-amp")
+        print(f"noise: chopper state {state}, {1e6 * run.sampled:.3g} uV rms a sample on CF from the op-amp")
+        yield f"chopped{state}_uv", 1e6 * run.chopped
+        yield f"unchopped_flicker{state}_uv", 1e6 * opamp_noise.unchopped_flicker(run.devices)
     yield "static_uv", 1e6 * measure.worst(static)
     yield "density_1k_nv", 1e9 * measure.worst(low)
     yield "density_chop_nv", 1e9 * measure.worst(chop)
