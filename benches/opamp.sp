@@ -1,14 +1,11 @@
 * Op-amp loop gain, phase margin and common-mode feedback
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuits/opamp.spice
-.include ../circuits/bias.spice
-.include ../circuits/cap_array.spice
-.param vdd=1.8
-.include $ROOT/benches/opamp_loop.sp
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/opamp_loop.sp
 
 .control
 set num_threads=1
-save v(sp) v(sn) v(gp) v(gn) v(vop) v(von) v(cmn) v(cmg) v(vcm)
+save v(sp) v(sn) v(gp) v(gn) v(vop) v(von) v(xop.vcmfb) v(xop.vcmfb_gate) v(vcm)
 set least = 1
 
 * Run every measurement in both static chopper states, 0 straight and 1 crossed
@@ -37,7 +34,7 @@ foreach state 0 1
   alter vbreakn acmag=0
   alter vbreakc acmag=1
   ac lin 1 1 1
-  let cmloop = real(-v(cmn)/v(cmg))
+  let cmloop = real(-v(xop.vcmfb)/v(xop.vcmfb_gate))
   set cmloop{$state} = "$&cmloop"
   alter vbreakc acmag=0
   alter vbreakp acmag=0.5
@@ -61,7 +58,7 @@ foreach state 0 1
   alter vbreakn acmag=0
   alter vbreakc acmag=1
   ac dec 20 1 1g
-  let loop = -v(cmn)/v(cmg)
+  let loop = -v(xop.vcmfb)/v(xop.vcmfb_gate)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
   meas ac cm_ugf_charge_hz when loopdb=0
@@ -73,7 +70,7 @@ foreach state 0 1
   echo "step: transfer-phase common-mode loop"
   alter vphase dc=1
   ac dec 20 1 1g
-  let loop = -v(cmn)/v(cmg)
+  let loop = -v(xop.vcmfb)/v(xop.vcmfb_gate)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
   meas ac cm_ugf_transfer_hz when loopdb=0
@@ -111,10 +108,11 @@ foreach state 0 1
       set gainmin = "$&gain"
     end
 
-    * least Vds over Vdsat of the stacked devices
-    foreach device xmt.msky130_fd_pr__pfet_01v8 xm1.msky130_fd_pr__pfet_01v8_lvt xm2.msky130_fd_pr__pfet_01v8_lvt xm3.msky130_fd_pr__pfet_01v8_lvt xm4.msky130_fd_pr__pfet_01v8_lvt xm5.msky130_fd_pr__nfet_01v8 xm6.msky130_fd_pr__nfet_01v8 xm7.msky130_fd_pr__nfet_01v8 xm8.msky130_fd_pr__nfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8_lvt xm12.msky130_fd_pr__nfet_01v8_lvt xm13.msky130_fd_pr__pfet_01v8 xm14.msky130_fd_pr__pfet_01v8
+    * Least Vds over Vdsat of the stacked devices, one finger each. XM7 and
+    * XM8 stand for their parallel halves XM9 and XM10 too.
+    foreach device xmt_1.msky130_fd_pr__pfet_01v8 xm1_1.msky130_fd_pr__pfet_01v8_lvt xm2_1.msky130_fd_pr__pfet_01v8_lvt xm3_1.msky130_fd_pr__pfet_01v8_lvt xm4_1.msky130_fd_pr__pfet_01v8_lvt xm5_1.msky130_fd_pr__nfet_01v8 xm6_1.msky130_fd_pr__nfet_01v8 xm7_1.msky130_fd_pr__nfet_01v8 xm8_1.msky130_fd_pr__nfet_01v8 xm11_1.msky130_fd_pr__nfet_01v8_lvt xm12_1.msky130_fd_pr__nfet_01v8_lvt xm13_1.msky130_fd_pr__pfet_01v8 xm14_1.msky130_fd_pr__pfet_01v8
       let least = $least
-      let margin = abs(@m.xcore.{$device}[vds]) - abs(@m.xcore.{$device}[vdsat])
+      let margin = abs(@m.xop.{$device}[vds]) - abs(@m.xop.{$device}[vdsat])
       if margin < least
         let least = margin
       end

@@ -1,6 +1,8 @@
 * Op-amp in its array, held in static phases
-* Expects the parameter vdd and the cells opamp, bias and cap_array. Vphase selects the
-* charge phase (0) or the transfer phase (1), Vchop the straight (0) or crossed (1) chopper.
+* Expects the parameter vdd, the cells bias and cap_array, and the op-amp as
+* snowfield/opamp_netlist.py prepares it, flat with its CMFB transconductor's
+* gate on vcmfb_gate. Vphase selects the charge phase (0) or the transfer phase
+* (1), Vchop the straight (0) or crossed (1) chopper.
 
 * supply, bias current and references
 Vsupply vdd 0 {vdd}
@@ -41,13 +43,12 @@ Xarray vdd 0 sp sn vop von refp refn vicm vcm vdd p1 p1b p2 p2b p2 p2b
 Cloadp vop 0 5p
 Cloadn von 0 5p
 
-* op-amp halves, with the differential loop broken at the inputs and the
+* op-amp, with the differential loop broken at the inputs and the
 * common-mode loop at the transconductor gate
 Vbreakp gp sp dc 0 ac 0.5
 Vbreakn gn sn dc 0 ac -0.5
-Vbreakc cmg cmn dc 0 ac 0
-Xcore vdd 0 gp gn vop von cmg vbp vcn vcp vdd ch1 ch1b ch2 ch2b opamp_core
-Xcmfb vdd 0 vop von cmn p1 p1b p2 p2b vdd vcm vbp opamp_cmfb
+Xop vdd 0 gp gn vop von p1 p1b p2 p2b vdd vcm vbp vcn vcp ch1 ch1b ch2 ch2b opamp
+Vbreakc xop.vcmfb_gate xop.vcmfb dc 0 ac 0
 
 * DC-closing loop across each CF, near 25 Hz with CF of 6 pF
 * Each closes through 1 Gohm for small signals, and the few pA that the input
@@ -68,15 +69,15 @@ Rpinn sn vicm 10G noisy=0
 * Twins of the CMFB capacitors, all equal at 0.1 ms with the charge that the
 * refresh leaves on each capacitor as a series source
 Rtwinsp vop twinsp 500meg noisy=0
-Btwinsp twinsp cmn v=v(vcm)-v(vbp)
+Btwinsp twinsp xop.vcmfb v=v(vcm)-v(vbp)
 Rtwinsn von twinsn 500meg noisy=0
-Btwinsn twinsn cmn v=v(vcm)-v(vbp)
-Rtwinrp xcmfb.rap twinrp 500meg noisy=0
-Btwinrp twinrp xcmfb.rbp v=v(vcm)-v(vbp)
-Rtwinrn xcmfb.ran twinrn 500meg noisy=0
-Btwinrn twinrn xcmfb.rbn v=v(vcm)-v(vbp)
+Btwinsn twinsn xop.vcmfb v=v(vcm)-v(vbp)
+Rtwinrp xop.xcmfb_rap twinrp 500meg noisy=0
+Btwinrp twinrp xop.xcmfb_rbp v=v(vcm)-v(vbp)
+Rtwinrn xop.xcmfb_ran twinrn 500meg noisy=0
+Btwinrn twinrn xop.xcmfb_rbn v=v(vcm)-v(vbp)
 
 * Start the operating point near the balanced state, because the closing loop
 * and the CMFB twins also admit solutions with the outputs at a rail.
-.nodeset v(vop)=0.9 v(von)=0.9 v(sp)=0.4 v(sn)=0.4 v(gp)=0.4 v(gn)=0.4 v(cmn)=0.6 v(cmg)=0.6 v(vbp)=0.6
-+ v(xcore.x1)=0.5 v(xcore.x2)=0.5
+.nodeset v(vop)=0.9 v(von)=0.9 v(sp)=0.4 v(sn)=0.4 v(gp)=0.4 v(gn)=0.4 v(xop.vcmfb)=0.6 v(xop.vcmfb_gate)=0.6 v(vbp)=0.6
++ v(xop.xcore_x1)=0.5 v(xop.xcore_x2)=0.5

@@ -9,11 +9,14 @@ import subprocess
 
 import numpy as np
 
-from snowfield import measure as readout, noise as opamp_noise, stimulus
+from snowfield import measure as readout, noise as opamp_noise, opamp_netlist, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "blocks"
 JOBS = 2
+
+# decks built on benches/opamp_loop.sp
+LOOP_DECKS = ("opamp", "noise")
 
 # references of the decks, and the array's instance in them
 REFP, REFN = 1.3, 0.5
@@ -85,6 +88,15 @@ def step_schedule():
     schedule = StepSchedule("blocks settle", [dict(code=code) for code in codes], stretch=stretch)
     schedule.steps = steps
     return schedule
+
+
+def environment():
+    """Header, netlist and run folder that the sign-off command hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise readout.MeasurementError(f"{', '.join(missing)} not set")
+    return tuple(pathlib.Path(os.environ[name]) for name in names)
 
 
 def fill(template, header, netlist):
@@ -299,8 +311,11 @@ def pole(parameters):
 
 
 def write_decks(header, netlist, folder):
+    # The loop decks take the op-amp flat, with its CMFB gate on a net of its own
+    loop_netlist = opamp_netlist.write_prepared(netlist, folder)
     for name in ("capacitors", "opamp", "noise", "settle"):
-        (folder / f"{name}.sp").write_text(fill(DECKS / f"{name}.sp", header, netlist))
+        chosen = loop_netlist if name in LOOP_DECKS else netlist
+        (folder / f"{name}.sp").write_text(fill(DECKS / f"{name}.sp", header, chosen))
     schedule = step_schedule()
     (folder / "settle_stimulus.sp").write_text(schedule.deck())
     return schedule

@@ -1,6 +1,5 @@
 """Model benches: block simulations, the real-number model and its figures."""
 
-import os
 import pathlib
 import sys
 
@@ -18,15 +17,6 @@ WIDE_SEED = 21
 # op-amp of the mismatch bench, which judges the array alone
 IDEAL_OPAMP = dict(gain_levels_v=[-0.8, 0.8], gain_db=[200.0, 200.0], offset_v=0.0,
                    settle_residue=0.0, opamp_noise_v=0.0, opamp_sampled_v=0.0)
-
-
-def environment():
-    """Header, netlist and run folder that the sign-off command hands a command bench."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise measure.MeasurementError(f"{', '.join(missing)} not set")
-    return tuple(pathlib.Path(os.environ[name]) for name in names)
 
 
 def model_record(dbfs):
@@ -163,7 +153,7 @@ def main(argv):
         print(f"usage: python3 -m snowfield.model_bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        header, netlist, folder = environment()
+        header, netlist, folder = blocks.environment()
         for name, value in BENCHES[argv[1]](header, netlist, folder):
             print(measure.figure_line(name, value), flush=True)
     except (measure.MeasurementError, rnm.ModelError, modulator.RecordError, ValueError) as error:

@@ -14,8 +14,8 @@ BAND = clock.BAND_HZ
 # static chopper states of the noise decks, 0 straight and 1 crossed
 CHOPPER_STATES = (0, 1)
 
-# instances of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
-OPAMP_INSTANCES = ("xcore", "xcmfb")
+# instance of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
+OPAMP_INSTANCE = "xop"
 
 # devices between the input chopper and the output choppers; their flicker moves to the chopper's harmonics
 CHOPPED = ("xm1", "xm2", "xm7", "xm8", "xm9", "xm10")
@@ -96,9 +96,9 @@ DEVICE_KINDS = (("onoise_total.m.", ".", MOS_PARTS), ("onoise_total_r.", "_", RE
 def read_contributions(path):
     """In-band output noise of each device (V rms) from ngspice's print of the integrated noise plot.
 
-    The lines read 'onoise_total = 1.2e-05', 'onoise_total.m.xcore.xm7.msky130_fd_pr__nfet_01v8 = 9.2e-06',
+    The lines read 'onoise_total = 1.2e-05', 'onoise_total.m.xop.xm7_1.msky130_fd_pr__nfet_01v8 = 9.2e-06',
     the same name with a part ('.1overf', '.id', ...), and for resistors
-    'onoise_total_r.xcore.xrz1.x0.rbody' with '_1overf' or '_thermal'. Input-referred
+    'onoise_total_r.xop.xrz1_1.x0.rbody' with '_1overf' or '_thermal'. Input-referred
     lines are skipped. Returns the total and {device: {part: value}}, where part '' is
     the device's whole figure; the whole figures must add up to the total.
     """
@@ -140,9 +140,9 @@ def read_contributions(path):
 
 
 def is_chopped(device):
-    """True for a first-stage device inside the chopper, e.g. 'xcore.xm7.msky130_fd_pr__nfet_01v8'."""
+    """True for a first-stage device inside the chopper, e.g. finger 2 of XM7, 'xop.xm7_2.msky130_fd_pr__nfet_01v8'."""
     parts = device.split(".")
-    return len(parts) >= 2 and parts[0] == "xcore" and parts[1] in CHOPPED
+    return len(parts) >= 2 and parts[0] == OPAMP_INSTANCE and parts[1].rpartition("_")[0] in CHOPPED
 
 
 def unchopped_flicker(devices):
@@ -173,9 +173,9 @@ def chopped_band_noise(frequency, input_density, output_density, devices, chop_h
 
 def opamp_devices(devices):
     """The op-amp's own devices among the contributions, those of its core and its CMFB."""
-    chosen = {device: parts for device, parts in devices.items() if device.split(".")[0] in OPAMP_INSTANCES}
+    chosen = {device: parts for device, parts in devices.items() if device.split(".")[0] == OPAMP_INSTANCE}
     if not chosen:
-        raise measure.MeasurementError(f"no op-amp device ({', '.join(OPAMP_INSTANCES)}) among the contributions")
+        raise measure.MeasurementError(f"no op-amp device ({OPAMP_INSTANCE}) among the contributions")
     return chosen
 
 

@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from snowfield import blocks, measure, noise, stimulus
+from snowfield import blocks, measure, noise, opamp_netlist, stimulus
 from snowfield.measure import MeasurementError
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -276,11 +276,13 @@ def test_step_schedule_selects_every_element_in_the_up_transfer_only():
 # decks and runs
 def test_every_deck_fills_and_runs_one_thread(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    netlist.write_text(opamp_netlist.SCHEMATIC.read_text())
     blocks.write_decks(header, netlist, tmp_path)
     for name in ("capacitors", "opamp", "noise", "settle"):
         text = (tmp_path / f"{name}.sp").read_text()
+        used = tmp_path / "opamp_prepared.spice" if name in blocks.LOOP_DECKS else netlist
         assert text.startswith("* ") and "@" not in text
-        assert f".include {header}" in text and f".include {netlist}" in text
+        assert f".include {header}" in text and f".include {used}" in text
         assert "set num_threads=1" in text
     assert "klu" not in (tmp_path / "noise.sp").read_text()
     assert (tmp_path / "settle_stimulus.sp").read_text().startswith("* Stimulus of the blocks settle bench\n")
@@ -328,11 +330,11 @@ def write_noise_folder(folder, sampled_levels):
         rows = ["frequency inoise_spectrum onoise_spectrum"] + [f"{f:.9e} 2e-08 2e-08" for f in frequency]
         (folder / f"spectrum{state}.txt").write_text("\n".join(rows) + "\n")
         (folder / f"contributions{state}.txt").write_text(
-            "onoise_total = 2.8e-06\nonoise_total.m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt = 2.8e-06\n")
+            "onoise_total = 2.8e-06\nonoise_total.m.xop.xm1_1.msky130_fd_pr__pfet_01v8_lvt = 2.8e-06\n")
         whole = math.hypot(level, 15e-6)
         (folder / f"sampled{state}.txt").write_text(
             f"onoise_total = {whole:.9e}\n"
-            f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt = {level:.9e}\n"
+            f"onoise_total.m.xop.xm11_1.msky130_fd_pr__nfet_01v8_lvt = {level:.9e}\n"
             "onoise_total.m.xarray.x95.msky130_fd_pr__nfet_01v8 = 1.5e-05\n")
 
 

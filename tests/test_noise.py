@@ -86,18 +86,18 @@ def contributions_text(pair=3e-6, load=4e-6, cascode_flicker=0.5e-6, resistor=0.
     whole = math.sqrt(2 * pair ** 2 + 2 * load ** 2 + cascode ** 2 + resistor ** 2)
     lines = [
         "inoise_total = 1.0e-05",
-        "inoise_total.m.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt = 2.9e-06",
+        "inoise_total.m.xop.xm1_1.msky130_fd_pr__pfet_01v8_lvt = 2.9e-06",
         f"onoise_total = {whole if total is None else total:.9e}",
     ]
     for device, value in (("xm1", pair), ("xm2", pair), ("xm7", load), ("xm8", load)):
-        lines += [f"onoise_total.m.xcore.{device}.msky130_fd_pr__nfet_01v8 = {value:.9e}",
-                  f"onoise_total.m.xcore.{device}.msky130_fd_pr__nfet_01v8.1overf = {0.9 * value:.9e}",
-                  f"onoise_total.m.xcore.{device}.msky130_fd_pr__nfet_01v8.id = {0.4 * value:.9e}"]
-    lines += [f"onoise_total.m.xcore.xm5.msky130_fd_pr__nfet_01v8 = {cascode:.9e}",
-              f"onoise_total.m.xcore.xm5.msky130_fd_pr__nfet_01v8.1overf = {cascode_flicker:.9e}",
-              f"onoise_total_r.xcore.xrz1.x0.rbody = {resistor:.9e}",
-              "onoise_total_r.xcore.xrz1.x0.rbody_1overf = 0.0",
-              f"onoise_total_r.xcore.xrz1.x0.rbody_thermal = {resistor:.9e}"]
+        lines += [f"onoise_total.m.xop.{device}_1.msky130_fd_pr__nfet_01v8 = {value:.9e}",
+                  f"onoise_total.m.xop.{device}_1.msky130_fd_pr__nfet_01v8.1overf = {0.9 * value:.9e}",
+                  f"onoise_total.m.xop.{device}_1.msky130_fd_pr__nfet_01v8.id = {0.4 * value:.9e}"]
+    lines += [f"onoise_total.m.xop.xm5_1.msky130_fd_pr__nfet_01v8 = {cascode:.9e}",
+              f"onoise_total.m.xop.xm5_1.msky130_fd_pr__nfet_01v8.1overf = {cascode_flicker:.9e}",
+              f"onoise_total_r.xop.xrz1_1.x0.rbody = {resistor:.9e}",
+              "onoise_total_r.xop.xrz1_1.x0.rbody_1overf = 0.0",
+              f"onoise_total_r.xop.xrz1_1.x0.rbody_thermal = {resistor:.9e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,10 +105,10 @@ def test_contributions_are_read_by_device_and_part(tmp_path):
     path = tmp_path / "contributions.txt"
     path.write_text(contributions_text())
     total, devices = noise.read_contributions(path)
-    assert set(devices) == {f"xcore.{name}.msky130_fd_pr__nfet_01v8" for name in ("xm1", "xm2", "xm7", "xm8", "xm5")} | {
-        "xcore.xrz1.x0.rbody"}
-    assert devices["xcore.xm7.msky130_fd_pr__nfet_01v8"]["1overf"] == pytest.approx(3.6e-6)
-    assert devices["xcore.xrz1.x0.rbody"]["thermal"] == pytest.approx(0.6e-9)
+    assert set(devices) == {f"xop.{name}_1.msky130_fd_pr__nfet_01v8" for name in ("xm1", "xm2", "xm7", "xm8", "xm5")} | {
+        "xop.xrz1_1.x0.rbody"}
+    assert devices["xop.xm7_1.msky130_fd_pr__nfet_01v8"]["1overf"] == pytest.approx(3.6e-6)
+    assert devices["xop.xrz1_1.x0.rbody"]["thermal"] == pytest.approx(0.6e-9)
     assert total == pytest.approx(math.sqrt(2 * 9e-12 + 2 * 16e-12 + 0.26e-12 + 0.36e-18), rel=1e-6)
 
 
@@ -126,7 +126,7 @@ def test_largest_contribution_in_either_order(tmp_path, pair, load):
     _, devices = noise.read_contributions(path)
     device, value = noise.largest_contribution(devices)
     assert value == pytest.approx(4e-6)
-    assert device.split(".")[1] in (("xm7", "xm8") if load > pair else ("xm1", "xm2"))
+    assert device.split(".")[1] in (("xm7_1", "xm8_1") if load > pair else ("xm1_1", "xm2_1"))
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "unknown", "total"])
@@ -134,9 +134,9 @@ def test_missing_or_garbled_contributions_fail(tmp_path, damage):
     path = tmp_path / "contributions.txt"
     text = contributions_text()
     if damage == "garbled":
-        text = text.replace("onoise_total.m.xcore.xm7.msky130_fd_pr__nfet_01v8.id = ", "onoise_total.m.xcore.xm7 ~ ")
+        text = text.replace("onoise_total.m.xop.xm7_1.msky130_fd_pr__nfet_01v8.id = ", "onoise_total.m.xop.xm7_1 ~ ")
     elif damage == "unknown":
-        text += "onoise_total.q.xcore.xq1 = 1e-9\n"
+        text += "onoise_total.q.xop.xq1_1 = 1e-9\n"
     elif damage == "total":
         text = contributions_text(total=2e-5)
     if damage != "missing":
@@ -147,7 +147,7 @@ def test_missing_or_garbled_contributions_fail(tmp_path, damage):
 
 def test_chopped_estimate_of_a_white_op_amp_is_its_white_noise():
     density = np.full(FREQUENCY.size, WHITE)
-    devices = {"xcore.xm1.m": {"": 1e-6, "1overf": 0.9e-6}}
+    devices = {"xop.xm1_1.m": {"": 1e-6, "1overf": 0.9e-6}}
     estimate = noise.chopped_band_noise(FREQUENCY, density, 1.05 * density, devices)
     assert estimate == pytest.approx(1.05 * WHITE * math.sqrt(20e3 - 20.0), rel=1e-3)
 
@@ -157,10 +157,10 @@ def sampled_text(core=8e-6, cmfb=1e-6, array=15e-6, bias=0.8e-6, total=None):
     lines = [
         "inoise_total = 5.0e-04",
         f"onoise_total = {whole if total is None else total:.9e}",
-        f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt = {core:.9e}",
-        f"onoise_total.m.xcore.xm11.msky130_fd_pr__nfet_01v8_lvt.id = {0.99 * core:.9e}",
-        f"onoise_total_r.xcmfb.xr1.x0.rbody = {cmfb:.9e}",
-        f"onoise_total_r.xcmfb.xr1.x0.rbody_thermal = {cmfb:.9e}",
+        f"onoise_total.m.xop.xm11_1.msky130_fd_pr__nfet_01v8_lvt = {core:.9e}",
+        f"onoise_total.m.xop.xm11_1.msky130_fd_pr__nfet_01v8_lvt.id = {0.99 * core:.9e}",
+        f"onoise_total_r.xop.xr1_1.x0.rbody = {cmfb:.9e}",
+        f"onoise_total_r.xop.xr1_1.x0.rbody_thermal = {cmfb:.9e}",
         f"onoise_total.m.xarray.x95.msky130_fd_pr__nfet_01v8 = {array:.9e}",
         f"onoise_total.m.xarray.x183.msky130_fd_pr__nfet_01v8 = {array:.9e}",
         f"onoise_total.m.xbias.xmb1.msky130_fd_pr__nfet_01v8 = {bias:.9e}",
@@ -233,7 +233,7 @@ def test_missing_or_garbled_sampled_contributions_fail(tmp_path, damage, message
         path.write_text(sampled_text().replace("xarray.x95.msky130_fd_pr__nfet_01v8 = ", "xarray.x95 : "))
     elif damage == "no op-amp":
         text = sampled_text(core=0.0, cmfb=0.0)
-        path.write_text("\n".join(line for line in text.splitlines() if "xcore" not in line and "xcmfb" not in line))
+        path.write_text("\n".join(line for line in text.splitlines() if "xop." not in line))
     else:
         path.write_text(sampled_text(total=40e-6))
     with pytest.raises(measure.MeasurementError, match=message):
@@ -249,3 +249,11 @@ def test_bench_judges_the_larger_sampled_noise(tmp_path, sampled_levels):
     # 12 uV a sample is 12 x 0.1190 x 2 = 2.856 uV in band
     assert figures["sampled_uv"] == pytest.approx(2.856, rel=1e-3)
     assert figures["noise_uv"] == pytest.approx(math.hypot(figures["chopped_uv"], 2.856), rel=1e-3)
+
+
+@pytest.mark.parametrize("device, chopped", [
+    ("xop.xm7_2.msky130_fd_pr__nfet_01v8", True), ("xop.xm1_12.msky130_fd_pr__pfet_01v8_lvt", True),
+    ("xop.xm5_1.msky130_fd_pr__nfet_01v8", False), ("xop.xm17_1.msky130_fd_pr__pfet_01v8_lvt", False),
+    ("xarray.xm7_1.msky130_fd_pr__nfet_01v8", False), ("xop.xm7.msky130_fd_pr__nfet_01v8", False)])
+def test_chopped_devices_are_found_by_their_fingers_names(device, chopped):
+    assert noise.is_chopped(device) is chopped
