@@ -237,6 +237,17 @@ def prepared(text, schematic_text):
     return "\n".join(kept + body) + "\n"
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, 2.5f or 1e-15."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise measure.MeasurementError(f"unparsed value {text!r}")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
 def wiring_capacitance(text, nets, cell=CELL):
     """Capacitance (F) of the wiring capacitors of a cell that touch each net, to any other net.
 
@@ -250,8 +261,8 @@ def wiring_capacitance(text, nets, cell=CELL):
         if element.name[0] != "c":
             continue
         try:
-            farads = float(element.rest.split()[0])
-        except ValueError:
+            farads = spice_number(element.rest.split()[0])
+        except measure.MeasurementError:
             raise measure.MeasurementError(f"unparsed capacitor {element_line(element)!r}") from None
         for node in set(element.nodes):
             if node in totals:

@@ -122,3 +122,15 @@ def test_wiring_capacitance_sums_every_capacitor_on_a_net():
 def test_wiring_capacitance_of_a_garbled_capacitor_fails():
     with pytest.raises(measure.MeasurementError, match="unparsed capacitor"):
         opamp_netlist.wiring_capacitance(DRAWN.replace("Cw1 INP VSS 3e-15", "Cw1 INP VSS 3fF?"), ["INP"])
+
+
+@pytest.mark.parametrize("text, value", [("2.5f", 2.5e-15), ("1e-15", 1e-15), ("3meg", 3e6), ("4m", 4e-3),
+                                         ("0.1pF", 1e-13), (".5n", 5e-10)])
+def test_spice_values_take_their_scale(text, value):
+    assert opamp_netlist.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "f", "1..2", "x3", "-"])
+def test_garbled_spice_values_fail(text):
+    with pytest.raises(measure.MeasurementError):
+        opamp_netlist.spice_number(text)
