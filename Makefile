@@ -62,19 +62,26 @@ $(MODEL): $(MODEL_SOURCES)
 		$(MODEL_SOURCES) > $(BUILD)/model/verilator.log 2>&1 || { tail -20 $(BUILD)/model/verilator.log; exit 1; }
 	@echo "model: built $@"
 
-# draw the array; Magic writes the GDS, never committed
-layout: $(BUILD)/gds/cap_array.gds
+# draw the array and the op-amp; Magic writes each GDS and LEF abstract, never committed
+DRAWN := cap_array opamp
+layout: $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds $(BUILD)/lef/$(cell).lef)
 
-$(BUILD)/gds/cap_array.gds: layout/cap_array.tcl
-	mkdir -p $(BUILD)/gds && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_array.tcl > $(BUILD)/gds/magic.log 2>&1 \
-		|| { tail -20 $(BUILD)/gds/magic.log; exit 1; }
-	test -s $@ || { tail -20 $(BUILD)/gds/magic.log; echo "layout: Magic wrote no $@"; exit 1; }
-	@echo "layout: built $@"
+$(BUILD)/gds/opamp.gds $(BUILD)/lef/opamp.lef: layout/opamp_core.tcl layout/opamp_cmfb.tcl
 
-# picture of the drawn array for the documentation
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: layout/%.tcl layout/draw.tcl layout/lef.tcl
+	mkdir -p $(BUILD)/gds $(BUILD)/lef && rm -f $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl > $(BUILD)/gds/$*.log 2>&1 \
+		|| { tail -20 $(BUILD)/gds/$*.log; exit 1; }
+	for file in $(BUILD)/gds/$*.gds $(BUILD)/lef/$*.lef; do \
+		test -s $$file || { tail -20 $(BUILD)/gds/$*.log; echo "layout: Magic wrote no $$file"; exit 1; }; \
+	done
+	@echo "layout: built $(BUILD)/gds/$*.gds and $(BUILD)/lef/$*.lef"
+
+# pictures of the drawn cells for the documentation
 layout-plot: layout
-	PYTHONPATH=. $(PYTHON_EXE) -m snowfield.layout_picture $(BUILD)/gds/cap_array.gds doc/cap_array.png
+	for cell in $(DRAWN); do \
+		PYTHONPATH=. $(PYTHON_EXE) -m snowfield.layout_picture $(BUILD)/gds/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # write the bench stimuli
 stimuli: $(STIMULI)

@@ -69,7 +69,7 @@ XCC2 Z2 VOP sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ as XCC1
 * At VCMFB = VBP the replica carries a quarter of the tail current near the tail's
 * and the loads' drain voltages, so the loads take the tail current by ratio at
 * every corner, not by the match of separate nmos and pmos mirrors.
-XM15 TR VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ a quarter of XMT, 0.3 um short for the model's width term against 48 um
+XM15 TR VCMFB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ a quarter of XMT as three of its 4 um fingers, an exact ratio where 11.7 um corrected the model's width term only for one 11.7 um device against one 48 um device
 XM17 VLG VCP TR TR sky130_fd_pr__pfet_01v8_lvt w=18.75 l=0.9 ad=5.44 as=5.44 pd=38.08 ps=38.08 $ pair replica at twice XM1's density, gate at VCP, holds TR within 0.1 V of TAIL
 XM18 VLG VCN LR VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ XM5 at half width and half current, holds LR at the loads' drain voltage
 XM16 LR VLG VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ load replica, one of the four halves
@@ -82,7 +82,7 @@ XMR1 RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMR2 RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XMR1
 XMR3 VDD RST_N RS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ powers the replica in reset only, 10 mV drop at 60 uA
 XMR4 XR VBP RS VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 60 uA, six bias units against eleven in XM13
-XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=163.6 l=1 ad=47.44 as=47.44 pd=327.78 ps=327.78 $ XM11 scaled by 60/110, same current density
+XMR5 XR XR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ sixteen of XM11's 10 um fingers, 2% above XM11's current density at 60 uA, harmless for a replica of the gate level
 XMR6 X1 RST XR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 500 ohm at 0.5 V, off leakage equal on both sides
 XMR7 X2 RST XR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMR6
 .ends opamp_core

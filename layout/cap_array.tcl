@@ -1,5 +1,7 @@
 # Capacitor array layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # The 60 units sit in a 9 x 7 grid inside a ring of dummy units. Each group
 # (P and N units, feedback units of each side) has its centroid at the grid
 # centre, so a linear gradient cancels in p = CF/(CF + CS) and between the
@@ -103,38 +105,11 @@ set switch_bus_width 0.6
 set switch_bus_top 185.2
 set switch_left -23.05
 
-# Paint a rectangle from two corners in any order, snapped to the 5 nm grid
-proc array_rect {layer x0 y0 x1 y1} {
-    set corners {}
-    foreach value [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {
-        lappend corners [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-    }
-    box {*}$corners
-    paint $layer
-}
-
-# Paint a rectangle of width w and height h centred at (x, y)
-proc centred {layer x y w h} {
-    array_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
 # Paint rectangles listed as {x x0 y0 x1 y1}, corners relative to (x, y)
 proc offset_rects {layer y rects} {
     foreach {x x0 y0 x1 y1} $rects {
-        array_rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+        rect $layer [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
     }
-}
-
-# Paint a via centred at (x, y) with its metal pads; the met1 pad of a via1
-# runs along y unless along is x
-proc via {level x y {along y}} {
-    set shapes [dict get {
-        1 {metal1 0.26 0.32 metal2 0.32 0.26 via1 0.26 0.26}
-        2 {metal2 0.37 0.28 metal3 0.33 0.33 via2 0.28 0.28}
-        3 {metal3 0.32 0.38 metal4 0.33 0.33 via3 0.32 0.32}
-    } $level]
-    if {$along eq "x"} { set shapes [lreplace $shapes 1 2 0.32 0.26] }
-    foreach {layer w h} $shapes { centred $layer $x $y $w $h }
 }
 
 # Drop a via1 of height h onto a device's met1 strip, widening the strip
@@ -145,29 +120,22 @@ proc strap {x y h} {
 
 # Paint a met2 bar from x0 to x1 centred on y
 proc bar {x0 x1 y {height 0.32}} {
-    array_rect metal2 $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
+    rect metal2 $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
 }
 
 # Paint a p or n tap strip centred on y, its contacts inset 0.1 more than its
 # local interconnect. With a supply x, run met1 out to that met3 line.
 proc tap {type x0 x1 y height local inset {supply ""}} {
     set cut [list [expr {$x0 + $inset + 0.1}] [expr {$y - 0.085}] [expr {$x1 - $inset - 0.1}] [expr {$y + 0.085}]]
-    array_rect ${type}subdiff $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
-    array_rect locali [expr {$x0 + $inset}] [expr {$y - $local / 2.0}] [expr {$x1 - $inset}] [expr {$y + $local / 2.0}]
-    array_rect ${type}subdiffcont {*}$cut
+    rect ${type}subdiff $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
+    rect locali [expr {$x0 + $inset}] [expr {$y - $local / 2.0}] [expr {$x1 - $inset}] [expr {$y + $local / 2.0}]
+    rect ${type}subdiffcont {*}$cut
     if {$supply eq ""} { return }
-    array_rect viali {*}$cut
-    array_rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
+    rect viali {*}$cut
+    rect metal1 [expr {$x0 + 0.1}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
     via 1 [expr {$supply - 0.67}] $y
-    array_rect metal2 [expr {$supply - 0.85}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
+    rect metal2 [expr {$supply - 0.85}] [expr {$y - 0.2}] $supply [expr {$y + 0.2}]
     via 2 [expr {$supply - 0.24}] $y
-}
-
-# Label a port on a drawn shape of the top cell
-proc port_label {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
 }
 
 # Name the unit at site (i, j), dummies of the ring included
@@ -203,7 +171,7 @@ proc track_y {j t} {
 # A dummy is covered fully and gets a met4 bridge to its bottom plate, which
 # ties its two plates together.
 proc array_mim {cx cy dummy {contact_y ""}} {
-    array_rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + ($dummy ? 8.2 : 7.2)}] [expr {$cy + 7.2}]
+    rect metal3 [expr {$cx - 7.2}] [expr {$cy - 7.2}] [expr {$cx + ($dummy ? 8.2 : 7.2)}] [expr {$cy + 7.2}]
     centred mimcap $cx $cy 14.0 14.0
     if {$contact_y eq ""} {
         foreach {layer size} {mimcc 13.6 metal4 13.61} { centred $layer $cx $cy $size $size }
@@ -212,7 +180,7 @@ proc array_mim {cx cy dummy {contact_y ""}} {
         centred metal4 $cx $contact_y 13.61 1.61
     }
     if {$dummy} {
-        array_rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
+        rect metal4 [expr {$cx + 6.805}] [expr {$cy - 6.805}] [expr {$cx + 8.1}] [expr {$cy + 6.805}]
         centred via3 [expr {$cx + 7.7}] $cy 0.32 13.0
     }
 }
@@ -259,9 +227,9 @@ proc array_units {} {
             set t [array_track_of $unit $j]
             set ty [track_y $j $t]
             set bottom [track_y $j [expr {[string match C* $unit] ? 3 : $t}]]
-            array_rect metal3 [expr {$x + $array_tab_x0}] [expr {$bottom - 0.3}] \
+            rect metal3 [expr {$x + $array_tab_x0}] [expr {$bottom - 0.3}] \
                 [expr {$x + $array_tab_x1}] [expr {$y + $array_tab_top}]
-            array_rect via2 [expr {$x + $array_tab_x0 + 0.16}] [expr {$ty - 0.14}] \
+            rect via2 [expr {$x + $array_tab_x0 + 0.16}] [expr {$ty - 0.14}] \
                 [expr {$x + $array_tab_x1 - 0.16}] [expr {$ty + 0.14}]
             set end [expr {$x + $array_tab_x1}]
             if {![info exists array_track_end($j,$t)] || $array_track_end($j,$t) < $end} {
@@ -291,7 +259,7 @@ proc array_tracks {} {
                 set end [expr {$center + 0.3}]
                 via 2 $center $ty
             }
-            array_rect metal2 -2.0 [expr {$ty - 0.2}] $end [expr {$ty + 0.2}]
+            rect metal2 -2.0 [expr {$ty - 0.2}] $end [expr {$ty + 0.2}]
         }
     }
 
@@ -301,13 +269,13 @@ proc array_tracks {} {
     for {set j 1} {$j <= 7} {incr j} {
         set y0 [expr {[track_y $j 0] - 0.5}]
         set y1 [expr {[track_y $j 8] + 0.5}]
-        array_rect metal4 0.0 $y0 [expr {$array_spine_x1 + 0.1}] $y1
-        array_rect via3 [expr {$array_spine_x0 + 0.34}] [expr {$y0 + 0.5}] \
+        rect metal4 0.0 $y0 [expr {$array_spine_x1 + 0.1}] $y1
+        rect via3 [expr {$array_spine_x0 + 0.34}] [expr {$y0 + 0.5}] \
             [expr {$array_spine_x0 + 0.66}] [expr {$y0 + 0.82}]
     }
 
     # Join the dummy tracks to the VSS rail
-    array_rect metal3 $array_spine_x0 -3.0 $array_spine_x1 [expr {[track_y 8 0] + 0.3}]
+    rect metal3 $array_spine_x0 -3.0 $array_spine_x1 [expr {[track_y 8 0] + 0.3}]
 }
 
 # Draw the met5 strips of rows 1 to 7 and the buses they end on
@@ -318,10 +286,10 @@ proc array_top_plates {bus_bottom} {
         set bx [dict get $array_bus_x $net]
         for {set j 1} {$j <= 7} {incr j} {
             set y0 [expr {$j * $pitch_y + [dict get $array_strip_y $net]}]
-            array_rect metal5 $array_strip_x0 $y0 [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
+            rect metal5 $array_strip_x0 $y0 [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
             centred via4 [expr {$bx + $array_bus_width / 2.0}] [expr {$y0 + $array_strip_width / 2.0}] 1.18 1.18
         }
-        array_rect metal4 $bx [dict get $bus_bottom $net] [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
+        rect metal4 $bx [dict get $bus_bottom $net] [expr {$bx + $array_bus_width}] [expr {$y0 + $array_strip_width}]
     }
 }
 
@@ -331,7 +299,7 @@ proc array_to_bus {net x1 y height} {
     set bx [dict get $array_bus_x $net]
     bar [expr {$bx + 0.1}] $x1 $y $height
     via 2 [expr {$bx + 0.29}] $y
-    array_rect metal3 [expr {$bx + 0.1}] [expr {$y - 0.25}] [expr {$bx + 1.5}] [expr {$y + 0.25}]
+    rect metal3 [expr {$bx + 0.1}] [expr {$y - 0.25}] [expr {$bx + 1.5}] [expr {$y + 0.25}]
     via 3 [expr {$bx + 1.16}] $y
 }
 
@@ -392,13 +360,13 @@ proc array_switch_top {cells yn a b} {
             array_to_bus $net [expr {$lx + 0.4}] $low $nh
         }
         bar $px [expr {$lx + 0.4}] $high $ph
-        array_rect metal3 $lx [expr {min($low, $high) - 0.2}] [expr {$lx + 0.4}] [expr {max($low, $high) + 0.2}]
+        rect metal3 $lx [expr {min($low, $high) - 0.2}] [expr {$lx + 0.4}] [expr {max($low, $high) + 0.2}]
         via 2 [expr {$lx + 0.2}] $low
         via 2 [expr {$lx + 0.2}] $high
     }
 
     # Tap the substrate below and the n-well above
-    array_rect nwell [expr {$xn - 1.4}] [expr {$yp - 1.7}] [expr {$xn + 2.6}] [expr {$yp + 2.75}]
+    rect nwell [expr {$xn - 1.4}] [expr {$yp - 1.7}] [expr {$xn + 2.6}] [expr {$yp + 2.75}]
     tap p [expr {$xn - 1.8}] [expr {$xd + 1.4}] [expr {$yn - 3.1}] 0.5 0.34 0.1 $array_vss_x1
     tap n [expr {$xn - 1.1}] [expr {$xn + 2.3}] [expr {$yp + 2.2}] 0.5 0.34 0.1 $array_vdd_x1
 }
@@ -440,10 +408,10 @@ proc array_switches {} {
     # Draw the vertical lines and label the gate and common-mode ports
     foreach {net bottom top} {VICM 4.2 39.8 G1 -0.1 17.7 G1 25.5 38.5 G1 49.5 62.5 G2 27.7 40.6 G2 51.7 64.6} {
         set x [dict get $array_line_x $net]
-        array_rect metal3 $x $bottom [expr {$x + $array_line_width}] $top
+        rect metal3 $x $bottom [expr {$x + $array_line_width}] $top
     }
-    array_rect metal3 $array_vss_x0 -3.0 $array_vss_x1 59.3
-    array_rect metal3 $array_vdd_x0 -0.1 $array_vdd_x1 69.1
+    rect metal3 $array_vss_x0 -3.0 $array_vss_x1 59.3
+    rect metal3 $array_vdd_x0 -0.1 $array_vdd_x1 69.1
     foreach {name net y} {VICM VICM 20.0 P1 G1 31.0 P1B G2 33.0 P2 G1 55.0 P2B G2 57.0} {
         set x [dict get $array_line_x $net]
         port_label $name metal3 $x $y [expr {$x + $array_line_width}] [expr {$y + 1.0}]
@@ -452,8 +420,8 @@ proc array_switches {} {
     # Bring RST and VDD up under the VSS rail on met2
     set g1 [dict get $array_line_x G1]
     set vdd [expr {($array_vdd_x0 + $array_vdd_x1) / 2.0}]
-    array_rect metal2 $g1 -8.0 [expr {$g1 + $array_line_width}] 0.3
-    array_rect metal2 [expr {$vdd - 0.3}] -6.0 [expr {$vdd + 0.3}] 0.3
+    rect metal2 $g1 -8.0 [expr {$g1 + $array_line_width}] 0.3
+    rect metal2 [expr {$vdd - 0.3}] -6.0 [expr {$vdd + 0.3}] 0.3
     via 2 [expr {$g1 + $array_line_width / 2.0}] 0.14
     via 2 $vdd 0.14
     via 2 $vdd -5.0
@@ -469,9 +437,9 @@ proc draw_array {} {
     array_switches
 
     # Run the VSS, VDD and RST rails below the array and the switch column
-    array_rect metal3 $switch_left -3.0 $array_vdd_x1 -1.0
-    array_rect metal3 $switch_left -6.0 $array_vdd_x1 -4.0
-    array_rect metal2 $switch_left -8.0 $array_vdd_x1 -7.6
+    rect metal3 $switch_left -3.0 $array_vdd_x1 -1.0
+    rect metal3 $switch_left -6.0 $array_vdd_x1 -4.0
+    rect metal2 $switch_left -8.0 $array_vdd_x1 -7.6
 
     # Label the summing nodes on their buses
     foreach net {VIP VIN} {
@@ -541,11 +509,11 @@ proc switch_group {xc side base levels spine} {
 
         # Bring the outer terminals and the gates out on met1
         set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] \
+        rect metal1 [expr {$outer - 0.115}] [expr {$bottom + 0.06}] \
             [expr {$outer + 0.115}] [expr {$bottom + max($pw, 2.0)}]
         via 1 $outer [expr {$base + $pterminal}]
         set outer [expr {$xc + $side * ($switch_nmos_edge + $nl + 0.405)}]
-        array_rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] \
+        rect metal1 [expr {$outer - 0.115}] [expr {min($nbottom, $bottom)}] \
             [expr {$outer + 0.115}] [expr {$ntop - 0.06}]
         via 1 $outer [expr {$base + $nterminal}]
         foreach x [list $xp $xn] y [list [expr {$bottom - 0.275}] [expr {$ntop + 0.275}]] {
@@ -557,7 +525,7 @@ proc switch_group {xc side base levels spine} {
     # Join the inner sides of both columns in one spine
     set spine_x [expr {$xc + $side * ($switch_pmos_edge + $switch_nmos_edge) / 2.0}]
     set half [expr {($switch_nmos_edge - $switch_pmos_edge) / 2.0 + 0.03}]
-    array_rect metal1 [expr {$spine_x - $half}] [lindex $spine 0] [expr {$spine_x + $half}] [lindex $spine 1]
+    rect metal1 [expr {$spine_x - $half}] [lindex $spine 0] [expr {$spine_x + $half}] [lindex $spine 1]
     foreach y [lrange $spine 2 end] { via 1 $spine_x $y }
     return $spine_x
 }
@@ -565,7 +533,7 @@ proc switch_group {xc side base levels spine} {
 # Draw the n-well and its tap across a pair's p-channel columns
 proc switch_well {xc base well_bottom} {
     global switch_well_half switch_ntap_y switch_well_top
-    array_rect nwell [expr {$xc - $switch_well_half}] [expr {$base + $well_bottom}] \
+    rect nwell [expr {$xc - $switch_well_half}] [expr {$base + $well_bottom}] \
         [expr {$xc + $switch_well_half}] [expr {$base + $switch_well_top}]
     set y [expr {$base + $switch_ntap_y}]
     tap n [expr {$xc - 1.0}] [expr {$xc + 1.0}] $y 0.42 0.25 0.05
@@ -620,7 +588,7 @@ proc switch_row {j} {
             set y [track_y $j [lsearch $tracks B$name$element]]
             set top [expr {$base + $high + ($side > 0 ? 4.0 : 2.0)}]
             set spine_x [switch_group $xc $side $base $levels($name) [list [expr {$y - 0.2}] $top $y]]
-            array_rect metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
+            rect metal2 [expr {$spine_x - 0.2}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
         }
 
         # Join the gates of both groups on local lines
@@ -669,7 +637,7 @@ proc switch_reset {} {
 
     # Join RST_N from the ties' and the inverter's gates on a met3 jumper
     set jumper [expr {$xc - 2.9}]
-    array_rect metal3 [expr {$jumper - 0.2}] [expr {$out - 0.45}] [expr {$jumper + 0.2}] [expr {$low + 2.45}]
+    rect metal3 [expr {$jumper - 0.2}] [expr {$out - 0.45}] [expr {$jumper + 0.2}] [expr {$low + 2.45}]
     foreach y [list [expr {$out - 0.275}] [expr {$low - 0.275}] [expr {$low + 2.275}]] \
             gate [list [switch_gate_x $switch_first_pair 1 pmos 0.35] [switch_gate_x $xc 1 pmos 0.15] \
                 [switch_gate_x $xc 1 nmos 0.15]] {
@@ -700,11 +668,11 @@ proc switch_buses {} {
     # Draw the buses; VSS joins its rail, VDD crosses it on met4
     foreach {net x} $switch_buses {
         set bottom [expr {$net eq "VSS" ? -2.0 : ($net eq "VDD" ? -0.56 : 0.0)}]
-        array_rect metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] $switch_bus_top
+        rect metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] $switch_bus_top
         port_label $net metal3 [expr {$x - 0.2}] 20.0 [expr {$x + 0.2}] 20.4
     }
     set x [dict get $switch_buses VDD]
-    array_rect metal4 [expr {$x - $half}] -5.35 [expr {$x + $half}] -0.1
+    rect metal4 [expr {$x - $half}] -5.35 [expr {$x + $half}] -0.1
     via 3 $x -0.3
     via 3 $x -5.0
 
@@ -724,7 +692,7 @@ proc switch_buses {} {
         foreach net [lrange [row_tracks $j] 0 2] t {0 1 2} {
             if {$net eq ""} { continue }
             set y [track_y $j $t]
-            array_rect metal2 [expr {$switch_left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
+            rect metal2 [expr {$switch_left + 0.1}] [expr {$y - 0.2}] -1.0 [expr {$y + 0.2}]
             via 2 [dict get $switch_buses $net] $y
         }
     }
@@ -746,6 +714,8 @@ if {[catch {
     select top cell
     puts "layout: cap_array [box width] x [box height] (internal units)"
     gds write build/gds/cap_array.gds
+    source [file join [file dirname [info script]] lef.tcl]
+    write_lef build/lef/cap_array.lef
 } message]} {
     puts stderr "layout: $message"
     exit 1
