@@ -21,9 +21,9 @@ XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 
 * A supply divider sets VICM and VCP. The ratio cancels the resistor corner,
 * and tracking VDD keeps the tail headroom at 1.62 V.
-XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=269 $ 5 uA through 360 kohm
+XRD1 VDD VICM VSS sky130_fd_pr__res_high_po_0p35 l=267 $ 5 uA through 360 kohm
 XRD2 VICM VCP VSS sky130_fd_pr__res_high_po_0p35 l=27 $ VCP 135 mV below VICM at 1.8 V, the input pair's Vds
-XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=64 $ VICM at 0.253 of VDD, which keeps the pair and its cascode 58 mV over Vdsat at ff 1.62 V 70 C
+XRD3 VCP VSS VSS sky130_fd_pr__res_high_po_0p35 l=66 $ VICM at 0.258 of VDD, which keeps the drawn pair and its cascodes 55 mV over Vdsat at ff 1.62 V 70 C over the whole swing
 XCI1 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, four make 7.3 pF for the top-plate charge
 XCI2 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1
 XCI3 VICM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as XCI1
