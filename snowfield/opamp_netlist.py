@@ -35,7 +35,7 @@ class Subcircuit(NamedTuple):
 
 
 def logical_lines(text):
-    """Lines with continuations joined, comments and inline '$' comments dropped, in lower case."""
+    """Lines with continuations joined, and comments and inline '$' comments dropped."""
     lines = []
     for line in text.splitlines():
         line = line.split(" $")[0].split("\t$")[0].rstrip()
@@ -47,7 +47,7 @@ def logical_lines(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return lines
 
 
 def parse_element(line):
@@ -69,7 +69,7 @@ def parse_element(line):
 def subcircuits(text):
     """{name: Subcircuit} of every subcircuit in a netlist text; elements outside any are ignored."""
     found, current = {}, None
-    for line in logical_lines(text):
+    for line in logical_lines(text.lower()):
         fields = line.split()
         if fields[0] == ".subckt":
             if current is not None or len(fields) < 2:
@@ -223,10 +223,10 @@ def prepared(text, schematic_text):
     body = [f".subckt {CELL} {' '.join(cells[CELL].ports)}", *(element_line(element) for element in elements),
             f".ends {CELL}"]
 
-    # Keep every other subcircuit as it was written, in lower case
+    # Keep every other line as it was written
     kept, skipping = [], False
     for line in logical_lines(text):
-        fields = line.split()
+        fields = line.lower().split()
         if fields[0] == ".subckt" and fields[1] == CELL:
             skipping = True
         elif skipping and fields[0] == ".ends":

@@ -78,6 +78,7 @@ def test_a_schematic_netlist_is_prepared_too():
 
 def test_other_subcircuits_pass_unchanged():
     text = opamp_netlist.prepared(DRAWN, SCHEMATIC)
+    assert ".subckt other A B\nR1 A B 1k\n.ends" in text
     assert opamp_netlist.subcircuits(text)["other"].elements == [opamp_netlist.Element("r1", ("a", "b"), "", "1k")]
 
 
