@@ -7,7 +7,10 @@ XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.5
 
 * pmos current-source bias
 XMB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, as XMB1
-XMB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA unit of every pmos source
+* The unit is two of the op-amp's 4 um fingers, because the kit's threshold has a
+* term in 1/W and a single 8 um device mirrored 20% more current into them.
+XMB3A VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the 10 uA unit of every pmos source
+XMB3B VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMB3A
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against second-stage kickback
 
 * nmos cascode bias

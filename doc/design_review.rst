@@ -162,3 +162,28 @@ The chopped op-amp, the drawn array and the model were reviewed again once every
      - moderate
      - A triode NMOS under the cascode replica, sharing its gate, sets the loads' drain voltage, so VCN follows the NMOS corner. The cascodes are twice as wide, and VICM and VCP moved up so that the pair and its PMOS cascode keep their margin at ff, 1.62 V, 70 C.
      - the opamp bench's ``vds_margin_mv`` at the three corners and the four crossings (at least 54 mV in doc/crossings.md).
+
+Review of the signed-off back end and of the plan for the drawn op-amp
+----------------------------------------------------------------------
+
+The signed-off back end was run again on a clean clone, and the plan's next steps (the drawn op-amp and the operating modes) were read against the circuits as built. The findings on the operating modes (H1, H3, H5 and H6) go with those modes, which are not built yet. The two below concern the drawn op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - The plan put XMT, XM13, XM14, XM15 and XMR4 on one gate line. XM15's gate is VCMFB and XMR4's source is RS, so drawn that way VCMFB merges with VBP (the CMFB controls nothing) and the 60 uA reset replica stays on. XM15 had been trimmed to 11.7 um against 48 um for the kit's 1/W threshold term, and equal fingers change that ratio by about 2.5%, 2 to 3.5 mV of output common mode.
+     - serious
+     - XMT, XM13, XM14 and XMR4 share the VBP line in 4 um fingers (12, 22, 22 and 12). XM15 sits beside XMT as three of its fingers, exactly a quarter, on its own gate line to VCMFB, and XMR4 has its own source strap on RS. The schematic takes the drawn widths (XM15 12 um, XMR5 160 um), and in the extracted netlist every finger of the ratio has the same width, so the width term cancels.
+     - ``lvs:opamp`` in signoff/opamp.toml, and the ``startup_common_mode`` and ``startup_mismatch`` rows on the drawn op-amp.
+   * - H4
+     - At 3.072 MHz the transfer window shrinks from about 160 ns to 146 ns at fast_hot. The residue there was 0.033% at 2.8224 MHz, from a ringing tail, and the missing 13.5 ns could multiply it by up to 3.4, about 0.11% against 0.1%, before the drawn op-amp's summing-node capacitance is counted.
+     - serious
+     - The settling is budgeted on the drawn op-amp at fast_hot. The extracted op-amp damps the transfer's ringing better than its schematic did, so no circuit change was needed for it.
+     - the ``settling`` row on the drawn op-amp at the three corners, and the settle bench at 3.072 MHz at fast_hot, run outside CI (README, Op-amp layout).

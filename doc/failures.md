@@ -22,6 +22,18 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **Summing nodes coupled by the top-plate strips.** With the channels shielded, the settle bench read 0.062% of the step at fast_hot on the extracted array, against 0.002% on the schematic and a limit of 0.1%. The transfer overshot by 49 mV and still rang by about 1 mV at the end of the phase. The extraction coupled the two summing-node groups (VIP and TP against VIN and TN) by 0.77 pF, because every met5 strip ran over the met4 of the units of the other three top-plate nets, and the strips were interleaved (TP, TN, VIP, VIN). The same run with those four coupling capacitors taken out of the extracted netlist read 0.021%. Each unit's top-plate contact and met4 now cover only a band under its own strip, which left 0.36 pF, and the strips are grouped by side (TP, VIP, then VIN, TN) with the widest gap between the groups, which leaves 0.10 pF. The settle bench then read 0.033% at fast_hot, and the array bench 0.008% at tt.
 
+## Op-amp layout
+
+Figures in this section come from the drawn op-amp and array, extracted by signoff (capacitance only), unless a run on the schematic is named.
+
+**The CMFB loop could not be broken in a drawn cell.** The opamp bench broke the common-mode loop between the op-amp's two subcircuits, opamp_core and opamp_cmfb, which it placed apart. signoff simulates a drawn cell as one flat netlist, so that bench would have gone on measuring the schematic op-amp beside the drawn one. The loop, noise and block decks now place the whole cell, and snowfield/opamp_netlist.py gives each extracted finger the name of its schematic device, found by its connections, and moves XM15's gate onto a net of its own, which the deck joins to VCMFB through the break source. On the schematic the reworked benches gave the figures of the old ones to the last printed digit (opamp, noise and model benches at tt).
+
+**Spacing at the CMFB cell's clock lines.** The first DRC run of opamp_cmfb found met3 too close between the via pads of the four clock lines, and a met3 piece under its minimum area at a via stack of RAN. The clock lines moved to a 0.65 um pitch and the via stack got a met3 pad.
+
+**Fault patches out of step with the drawing scripts.** Once the three drawing scripts shared their painting procs (layout/draw.tcl), the swapped-plate patch no longer applied, because its added lines called the array's own proc, and the n-well and unit-size patches applied only with an offset or fuzz. All three were made again against the scripts as they now are, and each applies exactly. The unit-size patch's own added line still called the old proc, so in the first CI run with the drawn op-amp (commit 918dfb7) its build failed, which signoff counts as no catch; it now calls the shared one. The compensation patch now draws the capacitor layer small in the core's script and in the schematic together, since a schematic alone no longer sets what is simulated.
+
+**PMOS cascodes short of 50 mV at ff, 1.62 V, 70 C.** The first crossing run on the drawn op-amp read 49.6 mV over Vdsat for the least stacked device at fast_low_supply, against 54 mV on the schematic. The limit was the PMOS cascode XM3 at full swing: the extracted second stage, thirty 10 um fingers a side, holds its gate X1 at 0.444 V there, a few millivolts above the single 300 um device of the schematic, and XM3's source sits only 0.15 V above that. VICM and VCP moved up by 0.005 of VDD together (divider taps 267/27/66), which raises XM3's source and leaves the pair's Vds alone, since both of its ends move with VICM. The opamp bench then read at least 55.8 mV at the three corners and the four crossings (runs outside CI with the change, before commit 918dfb7).
+
 ## Clock generator
 
 **Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
@@ -58,7 +70,7 @@ Figures in this section come from the drawn array, extracted by signoff (capacit
 
 **VCN replica at the wrong current density.** The first replica of the cascode in the CMFB's copy of the first stage ran at twice the density of XM5. It held the replica load's drain low, so the loads took a few percent more than the ratio, and the output common mode ended 2.4 to 3.6 mV above VCM at the corners (startup bench, extracted array). The replica cascode now runs at XM5's density.
 
-**Ratio between PMOS devices of different widths.** The CMFB's transconductor copies a quarter of the tail. Drawn at 12 um against the tail's 48 um, it was about 3% stronger per micron, because the kit's threshold has a term in 1/W, and the output common mode sat 2 to 3.5 mV above VCM at every corner. Moving its drain voltage changed that by only 0.35 mV. It is drawn at 11.7 um, which leaves -0.6 to +0.9 mV in the opamp bench at the three corners.
+**Ratio between PMOS devices of different widths.** The CMFB's transconductor copies a quarter of the tail. Drawn at 12 um against the tail's 48 um, it was about 3% stronger per micron, because the kit's threshold has a term in 1/W, and the output common mode sat 2 to 3.5 mV above VCM at every corner. Moving its drain voltage changed that by only 0.35 mV. It was then drawn at 11.7 um, which left -0.6 to +0.9 mV in the opamp bench at the three corners. In the drawn op-amp it is three of the tail's 4 um fingers, so every finger of the ratio has the same width and the term cancels.
 
 **CMFB switch charge on the control node.** With the whole load under the CMFB, the output common mode stepped 2.5 mV between the phases and read +3.3 mV at tt and slow_cold and -1.7 mV at fast_hot, because VBP sits at 0.38, 0.61 and 0.86 V at the three corners and either the NMOS or the PMOS half of each complementary switch dominated the charge it left on VCMFB. NMOS-only switches with dummies removed the step but left -5.2 mV at fast_hot, likely from the charge drawn off the refreshed capacitor at turn-on (not checked further). The complementary switches stay, with half-width dummies of both types beside the two switches on VCMFB, which leaves 1.1 to 1.4 mV at the three corners and the four crossings.
 
