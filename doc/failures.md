@@ -34,6 +34,8 @@ Figures in this section come from the drawn op-amp and array, extracted by signo
 
 **PMOS cascodes short of 50 mV at ff, 1.62 V, 70 C.** The first crossing run on the drawn op-amp read 49.6 mV over Vdsat for the least stacked device at fast_low_supply, against 54 mV on the schematic. The limit was the PMOS cascode XM3 at full swing: the extracted second stage, thirty 10 um fingers a side, holds its gate X1 at 0.444 V there, a few millivolts above the single 300 um device of the schematic, and XM3's source sits only 0.15 V above that. VICM and VCP moved up by 0.005 of VDD together (divider taps 267/27/66), which raises XM3's source and leaves the pair's Vds alone, since both of its ends move with VICM. The opamp bench then read at least 55.8 mV at the three corners and the four crossings (runs outside CI with the change, before commit 918dfb7).
 
+**Every PMOS source 20% above its current.** The first CI run with the drawn op-amp (commit 918dfb7) read 369 uA of supply current at tt against 310 uA on the schematic. Its PMOS sources ran 20% over their design currents (the second stage at 124 uA a side, the tail at 67 uA), because the bias block's 10 uA unit was one 8 um device and the op-amp's sources are 4 um fingers, and the kit's threshold has a term in 1/W. The unit is now two 4 um devices, which puts the second stage at 109 uA and the tail at 59 uA (opamp bench's operating point at tt) and the supply current at 327 uA (power bench at tt). The settling residue at fast_hot had been 0.004% with the higher currents and is 0.018% at the design currents (settle bench, runs outside CI).
+
 ## Clock generator
 
 **Non-overlap windows missed at slow_cold.** The first cut gave 3.07 ns from P1 to P1D and 3.22 ns from P2 to P2D against the 1 to 3 ns window. At slow_cold the slow transistors stack with the high resistor and capacitor corners, so the RC part grows by about 28% while the gate part doubles. The delay resistors were cut from 22.9 to 16.9 and 15.9 kohm, and the sense resistors from 36 to 28.8 kohm to centre the 3 to 10 ns windows.
