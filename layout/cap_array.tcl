@@ -448,36 +448,6 @@ proc draw_array {} {
     }
 }
 
-# Place a device with its channel centred on x and starting at y; each kind
-# is generated once, with only the gate contact in use and no guard ring
-proc switch_device {device w l gate x y} {
-    global switch_cells
-    set key $device,$w,$l,$gate
-    if {![info exists switch_cells($key)]} {
-        set top [expr {$gate eq "top"}]
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
-
-        # Find the channel and the cell's extent in internal units
-        magic::pushstack $name
-        select top cell
-        set extent [box values]
-        select clear
-        box values {*}$extent
-        select area [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt nfet_03v3_nvt nnmos} $device]
-        set switch_cells($key) [list $name $extent [select bbox]]
-        select clear
-        magic::popstack
-    }
-
-    lassign $switch_cells($key) name extent gate_box
-    lassign $gate_box gate_x0 gate_y0 gate_x1
-    set llx [expr {round($x * 200) - ($gate_x0 + $gate_x1) / 2 + [lindex $extent 0]}]
-    set lly [expr {round($y * 200) - $gate_y0 + [lindex $extent 1]}]
-    box values $llx $lly $llx $lly
-    getcell $name
-}
-
 # Give the x of a group's gate contact in column pmos or nmos
 proc switch_gate_x {xc side column l} {
     global switch_pmos_edge switch_nmos_edge
@@ -504,8 +474,8 @@ proc switch_group {xc side base levels spine} {
         # Place the p-channel device gate down and the n-channel device gate up
         set xp [switch_gate_x $xc $side pmos $pl]
         set xn [switch_gate_x $xc $side nmos $nl]
-        switch_device $pdevice $pw $pl bottom $xp $bottom
-        switch_device $ndevice $nw $nl top $xn $nbottom
+        place_device $pdevice $pw $pl bottom $xp $bottom
+        place_device $ndevice $nw $nl top $xn $nbottom
 
         # Bring the outer terminals and the gates out on met1
         set outer [expr {$xc + $side * ($switch_pmos_edge - $pl - 0.405)}]

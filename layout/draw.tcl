@@ -45,3 +45,41 @@ proc port_label {name layer x0 y0 x1 y1 {index ""}} {
     label $name c $layer
     port make {*}$index
 }
+
+# Place a generated device with its channel centred on x and starting at y,
+# and give the y of its gate contact. Each kind is generated once, with no
+# guard ring and its gate contact on the side that gate names.
+proc place_device {device w l gate x y} {
+    global device_cells
+    set key $device,$w,$l,$gate
+    if {![info exists device_cells($key)]} {
+        set top [expr {$gate eq "top"}]
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+            w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
+
+        # Find the channel, the gate contact and the extent in internal units
+        magic::pushstack $name
+        select top cell
+        set extent [box values]
+        set channel_type [dict get {nfet_01v8 nmos pfet_01v8 pmos nfet_01v8_lvt nmoslvt
+            pfet_01v8_lvt pmoslvt nfet_03v3_nvt nnmos} $device]
+        set boxes {}
+        foreach type [list $channel_type polycont] {
+            select clear
+            box values {*}$extent
+            select area $type
+            lappend boxes [select bbox]
+        }
+        select clear
+        magic::popstack
+        set device_cells($key) [list $name $extent {*}$boxes]
+    }
+
+    lassign $device_cells($key) name extent channel contact
+    lassign $channel channel_x0 channel_y0 channel_x1
+    set llx [expr {round($x * 200) - ($channel_x0 + $channel_x1) / 2 + [lindex $extent 0]}]
+    set lly [expr {round($y * 200) - $channel_y0 + [lindex $extent 1]}]
+    box values $llx $lly $llx $lly
+    getcell $name
+    return [expr {$y + (([lindex $contact 1] + [lindex $contact 3]) / 2.0 - $channel_y0) / 200.0}]
+}

@@ -60,41 +60,6 @@ proc cmfb_stack {first last x y} {
     for {set level $first} {$level <= $last} {incr level} { via $level $x $y }
 }
 
-# Place a device with its channel centred on x and starting at y, and give
-# the y of its gate contact. Each kind is generated once, with no guard ring.
-proc cmfb_device {device w l gate x y} {
-    global cmfb_cells
-    set key $device,$w,$l,$gate
-    if {![info exists cmfb_cells($key)]} {
-        set top [expr {$gate eq "top"}]
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__$device \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {1 - $top}]]
-
-        # Find the channel, the gate contact and the extent in internal units
-        magic::pushstack $name
-        select top cell
-        set extent [box values]
-        set channel_type [dict get {nfet_01v8 nmos pfet_01v8 pmos nfet_01v8_lvt nmoslvt pfet_01v8_lvt pmoslvt} $device]
-        foreach type [list $channel_type polycont] {
-            select clear
-            box values {*}$extent
-            select area $type
-            lappend boxes [select bbox]
-        }
-        select clear
-        magic::popstack
-        set cmfb_cells($key) [list $name $extent {*}$boxes]
-    }
-
-    lassign $cmfb_cells($key) name extent channel contact
-    lassign $channel channel_x0 channel_y0 channel_x1
-    set llx [expr {round($x * 200) - ($channel_x0 + $channel_x1) / 2 + [lindex $extent 0]}]
-    set lly [expr {round($y * 200) - $channel_y0 + [lindex $extent 1]}]
-    box values $llx $lly $llx $lly
-    getcell $name
-    return [expr {$y + (([lindex $contact 1] + [lindex $contact 3]) / 2.0 - $channel_y0) / 200.0}]
-}
-
 # Paint a tap strip of type p or n along y with its met1 rail
 proc cmfb_rail {type y x0 x1 rail_x0 rail_x1} {
     rect ${type}subdiff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
@@ -130,8 +95,8 @@ proc cmfb_switches {} {
         set xc [expr {$column * $cmfb_pitch}]
 
         # Place the nmos gate down and the pmos gate up
-        set ny [cmfb_device nfet_01v8_lvt $nw $nl bottom $xc $cmfb_nmos_y]
-        set py [cmfb_device pfet_01v8_lvt $pw $pl top $xc $cmfb_pmos_y]
+        set ny [place_device nfet_01v8_lvt $nw $nl bottom $xc $cmfb_nmos_y]
+        set py [place_device pfet_01v8_lvt $pw $pl top $xc $cmfb_pmos_y]
 
         # Join the two devices' terminals between the rows
         foreach side {-1 1} net [list $west $east] {
@@ -171,8 +136,8 @@ proc cmfb_inverter {xc} {
     global cmfb_nmos_y cmfb_pmos_y cmfb_vss_y cmfb_vdd_y cmfb_west cmfb_lines_low cmfb_lines_high
 
     # Place both devices with their gates facing each other and join the gates
-    set ny [cmfb_device nfet_01v8 0.42 0.15 top $xc $cmfb_nmos_y]
-    set py [cmfb_device pfet_01v8 0.84 0.15 bottom $xc $cmfb_pmos_y]
+    set ny [place_device nfet_01v8 0.42 0.15 top $xc $cmfb_nmos_y]
+    set py [place_device pfet_01v8 0.84 0.15 bottom $xc $cmfb_pmos_y]
     rect metal1 [expr {$xc - 0.13}] $ny [expr {$xc + 0.13}] $py
 
     # Tie the sources to the rails
@@ -354,8 +319,8 @@ proc cmfb_capacitors {risers} {
 
 # Build the cell opamp_cmfb in the running Magic session
 proc draw_opamp_cmfb {} {
-    global cmfb_cells cmfb_gate_x cmfb_pitch
-    array unset cmfb_cells
+    global device_cells cmfb_gate_x cmfb_pitch
+    array unset device_cells
     array unset cmfb_gate_x
     load opamp_cmfb -silent
     set risers [cmfb_switches]
