@@ -14,8 +14,8 @@ XCI4 VIN CH2 G1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * op-amp noise that P2 samples onto CF. A smaller pair raises the flicker noise at
 * the chopper frequency instead. L 0.9 kept the pair 58 mV over Vdsat at fast_hot
 * where L 0.75 left 41 mV, before VICM moved up to 0.253 of VDD.
-XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 56 uA, six bias units; more current raised the noise sampled onto CF as much as it lowered the chopped noise
-XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ gm/Id 12.5 at 28 uA with 0.22 pF of gate on the summing node
+XMT VDD VBP TAIL VDD sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 59 uA, six bias units of two 4 um fingers; more current raised the noise sampled onto CF as much as it lowered the chopped noise
+XM1 D1 G1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ gm/Id 12.4 at 30 uA with 0.22 pF of gate on the summing node
 XM2 D2 G2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=75 l=0.9 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ as XM1
 
 * output chopper of the pair, into the pmos cascodes

@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - At slow_cold an NMOS input pair at 0.9 V leaves the tail no headroom, and a standard PMOS driver puts the first-stage output below what the NMOS stack needs.
      - serious
      - Low-threshold PMOS input pair in its own well at VICM of about 0.4 V, NMOS common-source second stage, first-stage output inside a 0.3 to 0.9 V window.
-     - opamp bench prints ``opamp.vds_margin_mv`` (least Vds over Vdsat of the stacked devices) at each corner, and the ``opamp_gain`` row at slow_cold. The crossing runs are not built yet.
+     - opamp bench prints ``opamp.vds_margin_mv`` (least Vds over Vdsat of the stacked devices) at each corner, and the ``opamp_gain`` row at slow_cold. The crossing runs (``make crossings``, doc/crossings.md) print it at the four crossings.
    * - R6
      - At 0.9 V and 1.62 V, 0 C, both halves of a standard complementary switch are below threshold, so the output-side switches have a dead band at mid-rail.
      - serious
@@ -161,7 +161,7 @@ The chopped op-amp, the drawn array and the model were reviewed again once every
      - At ff, 1.98 V, 70 C with high passives the NMOS cascodes sat 6 to 10 mV below Vdsat, because VCN was 5 uA through a poly resistor and rose with the resistor corner.
      - moderate
      - A triode NMOS under the cascode replica, sharing its gate, sets the loads' drain voltage, so VCN follows the NMOS corner. The cascodes are twice as wide, and VICM and VCP moved up so that the pair and its PMOS cascode keep their margin at ff, 1.62 V, 70 C.
-     - the opamp bench's ``vds_margin_mv`` at the three corners and the four crossings (at least 54 mV in doc/crossings.md).
+     - the opamp bench's ``vds_margin_mv`` at the three corners and the four crossings (at least 53.5 mV in doc/crossings.md, on the drawn op-amp).
 
 Review of the signed-off back end and of the plan for the drawn op-amp
 ----------------------------------------------------------------------

@@ -37,7 +37,7 @@ def stream_plot(folder, output, record=stimulus.STREAM_FILE):
     print(f"plot: wrote {output}")
 
 
-def noise_plot(folder, before, output, source="schematic"):
+def noise_plot(folder, before, output, source="extracted array and op-amp"):
     """Input-referred density of the chopped op-amp and its estimate in band, with the first cut's where given."""
     figure, axis = plt.subplots(figsize=(7, 4.2))
     if before is not None:
@@ -96,7 +96,7 @@ def inl_plot(folder, output):
     axis.set_xlabel("code (selected elements)")
     axis.set_ylabel("INL (LSB)")
     axis.set_title(f"Settled level against the least-squares line, {corner_of(folder)} "
-                   "(transistors, extracted array)", fontsize=10)
+                   "(transistors, extracted array and op-amp)", fontsize=10)
     axis.grid(True, color="0.9")
     figure.tight_layout()
     figure.savefig(output, dpi=110)
@@ -128,7 +128,7 @@ def step_plot(folder, output):
             axis.axvline(1e9 * (edge - begin), color="0.8", linestyle=":", linewidth=1)
     bottom.set_ylabel("from final (% of step)")
     bottom.set_xlabel("time from the start of the converting cycle (ns), transfer phase between the dotted lines")
-    top.set_title(f"Full-scale step, code 0 to 15, {corner_of(folder)} (transistors, extracted array)", fontsize=10)
+    top.set_title(f"Full-scale step, code 0 to 15, {corner_of(folder)} (transistors, extracted array and op-amp)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
     print(f"plot: wrote {output}")
@@ -146,7 +146,7 @@ def gain_plot(folder, output):
     axis.set_xlabel("differential output (V)")
     axis.set_ylabel("DC gain (dB)")
     axis.legend(loc="lower center", fontsize=8)
-    axis.set_title(f"Op-amp DC gain over the swing, {corner_of(folder)} (schematic op-amp, extracted array)",
+    axis.set_title(f"Op-amp DC gain over the swing, {corner_of(folder)} (extracted op-amp and array)",
                    fontsize=10)
     axis.grid(True, color="0.9")
     figure.tight_layout()
@@ -165,7 +165,7 @@ def datasheet_plots(run, corner, folder):
     inl_plot(benches / "codes" / corner, folder / "datasheet_inl.png")
     step_plot(benches / "settle" / corner, folder / "datasheet_step.png")
     gain_plot(benches / "model" / corner, folder / "datasheet_gain.png")
-    noise_plot(benches / "noise" / corner, None, folder / "datasheet_noise.png", source="extracted array")
+    noise_plot(benches / "noise" / corner, None, folder / "datasheet_noise.png")
 
 
 def main():

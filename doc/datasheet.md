@@ -1,6 +1,6 @@
 # snowfield-dac datasheet
 
-snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It takes the 16-level output of an audio delta-sigma modulator as a 15-bit thermometer code at 2.8224 MHz (OSR 64 for a 20 kHz band) and gives a fully differential output of +/-0.8 V around 0.9 V. It is a direct-charge-transfer (DCT) switched-capacitor DAC with fifteen cap_mim_m3_1 units of 0.4 pF a side and a chopped two-stage op-amp, and a data-weighted-averaging (DWA) encoder shapes the mismatch of the units out of the band. It gives about 94 dB of in-band SNDR at typical from 0.55 mW.
+snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It takes the 16-level output of an audio delta-sigma modulator as a 15-bit thermometer code at 2.8224 MHz (OSR 64 for a 20 kHz band) and gives a fully differential output of +/-0.8 V around 0.9 V. It is a direct-charge-transfer (DCT) switched-capacitor DAC with fifteen cap_mim_m3_1 units of 0.4 pF a side and a chopped two-stage op-amp, and a data-weighted-averaging (DWA) encoder shapes the mismatch of the units out of the band. It gives about 93 dB of in-band SNDR at typical from 0.59 mW.
 
 | Feature | Value |
 |---|---|
@@ -10,8 +10,8 @@ snowfield-dac is the analog back end of a hearing-aid audio DAC on SKY130. It ta
 | Input | 15-bit thermometer code (16 levels), bubbles tolerated |
 | Output | differential, +/-0.8 V full scale, 0.9 V common mode, 5 pF a side |
 | References | REFP 1.3 V, REFN 0.5 V, VCM 0.9 V, bias current 10 uA |
-| Supply current | 306 uA at 1.8 V and 27 C, bias and reference currents excluded |
-| Drawn core | the capacitor array with its switches, 238 x 214 um |
+| Supply current | 327 uA at 1.8 V and 27 C, bias and reference currents excluded |
+| Drawn cells | the capacitor array with its switches, 238 x 214 um, and the op-amp, 161 x 121 um, each with a LEF abstract |
 
 ## Block diagram
 
@@ -60,33 +60,34 @@ RST_N low ties the summing and top-plate nodes to VICM and the outputs to VCM, h
 
 ## Electrical characteristics
 
-The figures in the table come from the CI run of commit f6f25fe on a clean clone, which ran `signoff run` on both configurations and ended SIGNOFF PASS for each. They are read off that run's values files. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp's pair, CMFB and cascode bias changed, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted array" means the drawn array as signoff extracts it (capacitance only) with the other blocks as transistor schematics, with junction areas and estimated wire loads. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted array. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+The figures in the table come from the CI run of commit 63c517b on a clean clone, which ran `signoff run` on all three configurations and ended SIGNOFF PASS for each. They are read off that run's values files. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp changed and was drawn, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted" means the drawn array and op-amp as signoff extracts them (capacitance only), with the bias, clock generator and drivers as transistor schematics with junction areas, and estimated wire loads between the blocks. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted cells. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| codes_linearity | LSB | at most 0.1 | 0.0034 | 0.0035 | 0.0036 | codes | extracted array |
-| codes_gain_error | % | at most 1 | 0.00499 | 0.00453 | 0.00726 | codes | extracted array |
-| stream_tracking | LSB | at most 0.25 | 0.0012 |  |  | stream | extracted array, encoder in the loop |
-| stream_selection | cycles | 0 | 0 |  |  | stream | extracted array, encoder in the loop |
-| settling | % of step | at most 0.1 | 0.0076 | 0.004 | 0.03274 | settle | extracted array |
-| opamp_gain | dB | at least 66 | 89.68 | 89.61 | 85.44 | opamp | extracted array |
-| opamp_phase_margin_charge | deg | at least 55 | 81.32 | 87.67 | 74.14 | opamp | extracted array |
-| opamp_phase_margin_transfer | deg | at least 55 | 75.53 | 82.09 | 68.48 | opamp | extracted array |
-| cmfb_phase_margin | deg | at least 45 | 60.39 | 67.42 | 52.45 | opamp | extracted array |
-| startup | us | at most 20 | 4.418 | 4.418 | 4.418 | startup | extracted array |
-| supply_current | uA | at most 500 | 310.0 |  |  | power | extracted array |
-| testmode_element_error | % of a unit | at most 0.05 | 0.00992 to 0.01273 (5 samples) |  |  | testmode | extracted array |
-| array_element_error | % of a unit | at most 0.05 | 0.0082 | 0.0074 | 0.0089 | array (cap_array) | extracted array alone |
-| sndr | dB | at least 90 | 93.43 | 94.33 | 92.24 | model | model, noise estimated from .noise |
+| codes_linearity | LSB | at most 0.1 | 0.003554 | 0.003533 | 0.003555 | codes | extracted |
+| codes_gain_error | % | at most 1 | 0.005023 | 0.004729 | 0.007674 | codes | extracted |
+| stream_tracking | LSB | at most 0.25 | 0.001341 |  |  | stream | extracted, encoder in the loop |
+| stream_selection | cycles | 0 | 0 |  |  | stream | extracted, encoder in the loop |
+| settling | % of step | at most 0.1 | 0.009372 | 0.003837 | 0.01788 | settle | extracted |
+| opamp_gain | dB | at least 66 | 88.67 | 88.35 | 84.78 | opamp | extracted |
+| opamp_phase_margin_charge | deg | at least 55 | 82.57 | 88.6 | 75.71 | opamp | extracted |
+| opamp_phase_margin_transfer | deg | at least 55 | 76.7 | 82.94 | 69.96 | opamp | extracted |
+| cmfb_phase_margin | deg | at least 45 | 60.56 | 67.34 | 52.62 | opamp | extracted |
+| startup | us | at most 20 | 4.418 | 4.418 | 4.418 | startup | extracted |
+| supply_current | uA | at most 500 | 327.4 |  |  | power | extracted |
+| testmode_element_error | % of a unit | at most 0.05 | 0.008909 to 0.01547 (5 samples) |  |  | testmode | extracted |
+| array_element_error | % of a unit | at most 0.05 | 0.008237 | 0.007567 | 0.009003 | array (signoff/cap_array.toml) | extracted array alone, schematic op-amp |
+| opamp_drawn_phase_margin | deg | at least 55 | 81.21 | 87.7 | 73.91 | opamp (signoff/opamp.toml) | extracted op-amp alone, schematic array |
+| sndr | dB | at least 90 | 93.4 | 94.3 | 92.21 | model | model, noise estimated from .noise |
 | mismatch_shaping | dB | at least 20 | 44.87 to 55.82 (5 samples) |  |  | model_mismatch | model, units of the extracted array in each sample |
-| model_agreement | % of full scale | at most 0.2 | 0.0062 | 0.0048 | 0.0081 | agreement | model against extracted array |
-| dynamic_range | dB, stretch | at least 96 | 96.49 | 97.42 | 95.29 | model | model, noise estimated from .noise |
+| model_agreement | % of full scale | at most 0.2 | 0.007171 | 0.005712 | 0.00922 | agreement | model against extracted |
+| dynamic_range | dB, stretch | at least 96 | 96.47 | 97.39 | 95.26 | model | model, noise estimated from .noise |
 | sndr_wide_mismatch | dB, stretch | at least 102 | 109.7 | 109.6 | 109.7 | model | model, units at 0.21% sigma, thermal noise off |
-| reset_output_differential | mV, the project's own | -10 to 10 | 0.0017 | -0.0584 | -0.00048 | startup | extracted array |
-| reset_cf_precharge | mV, the project's own | -20 to 20 | 3.679 | 7.71 | 1.881 | startup | extracted array |
-| startup_common_mode | mV, the project's own | -3 to 3 | 1.227 | 1.084 | 1.416 | startup | extracted array |
-| startup_mismatch | us, the project's own | at most 20 |  |  | 4.418 to 4.772 (5 samples) | startup | extracted array, fixed-seed mismatch |
-| opamp_noise | uV rms, the project's own | at most 5 | 3.754 | 3.392 | 4.424 | noise | extracted array, estimate from .noise |
+| reset_output_differential | mV, the project's own | -10 to 10 | 0.002255 | -0.08752 | -0.0004204 | startup | extracted |
+| reset_cf_precharge | mV, the project's own | -20 to 20 | 2.903 | 7.281 | 0.9189 | startup | extracted |
+| startup_common_mode | mV, the project's own | -3 to 3 | -0.1204 | 0.1241 | -0.3014 | startup | extracted |
+| startup_mismatch | us, the project's own | at most 20 |  |  | 4.418 in each of 5 samples | startup | extracted, fixed-seed mismatch |
+| opamp_noise | uV rms, the project's own | at most 5 | 3.812 | 3.453 | 4.496 | noise | extracted, estimate from .noise |
 | encoder_bench | mismatches | 0 | 0 (no corner) |  |  | encoder_bench | RTL, Verilator |
 | encoder_reset | unknown bits | 0 | 0 (no corner) |  |  | encoder_reset | RTL, Icarus |
 | encoder_setup_slow | ns | at least 0 | 162.7 (no corner) |  |  | encoder_flow | routed encoder, ss_n40C_1v60 |
@@ -95,17 +96,17 @@ The figures in the table come from the CI run of commit f6f25fe on a clean clone
 | encoder_hold_fast | ns | at least 0 | 0.3965 (no corner) |  |  | encoder_flow | routed encoder, ff_n40C_1v95 |
 | encoder_route | violations | 0 | 0 (no corner) |  |  | encoder_flow | routed encoder |
 
-The two stretch rows gate nothing. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row but not the aim of 3.5 uV. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -0.69 to 6.58 mV. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The encoder rows have no process corner: the encoder bench and reset test are RTL simulations, and the flow script times its own slow and fast Liberty corners.
+The two stretch rows gate nothing. opamp_noise is the root sum of the chopped estimate and the op-amp noise that the end of each transfer samples onto CF; it meets its row but not the aim of 3.5 uV. The startup_mismatch row runs the startup bench over five fixed-seed mismatch samples at fast_hot, where the output common mode ends at -1.77 to 3.94 mV. The stream row runs at tt only, and the test-mode and mismatch-shaping rows over five fixed-seed mismatch samples at tt, as the locked limits say. The encoder rows have no process corner: the encoder bench and reset test are RTL simulations, and the flow script times its own slow and fast Liberty corners.
 
 ## Typical curves
 
-The curves below were drawn by the CI run of commit f6f25fe (`make datasheet-plots`) from its own sign-off folders at tt.
+The curves below were drawn by the CI run of commit 63c517b (`make datasheet-plots`) from its own sign-off folders at tt.
 
 The output spectrum of the 1 kHz tone at -3 dBFS, converted by the model over 70,560 cycles with DWA and the thermal noise estimated from .noise. The noise rises above the band with the modulator's shaped quantization noise, which the DCT pole filters above 325 kHz.
 
 ![Output spectrum](datasheet_spectrum.png)
 
-The settled level of each code against the least-squares line through all sixteen, from the codes bench (transistors, extracted array, encoder in the loop).
+The settled level of each code against the least-squares line through all sixteen, from the codes bench (transistors, extracted array and op-amp, encoder in the loop).
 
 ![INL against code](datasheet_inl.png)
 
@@ -117,13 +118,17 @@ The op-amp's DC gain over the output swing in each chopper state, from the block
 
 ![Op-amp gain curve](datasheet_gain.png)
 
-The op-amp's input-referred noise in one static chopper state, from the noise bench's .noise run in the transfer-phase configuration with the extracted array and the 5 pF loads, and the in-band density that the chopping estimate gives.
+The op-amp's input-referred noise in one static chopper state, from the noise bench's .noise run of the extracted op-amp in the transfer-phase configuration with the extracted array and the 5 pF loads, and the in-band density that the chopping estimate gives.
 
 ![Op-amp noise](datasheet_noise.png)
 
 The drawn array, 60 units of 0.4 pF in a 9 x 7 grid in a ring of dummies, with the switches in a column beside it (KLayout picture of build/gds/cap_array.gds, `make layout-plot`).
 
 ![Drawn array](cap_array.png)
+
+The drawn op-amp, its core to the west with the input pair, cascodes, loads, second stage and Miller capacitors in rows mirrored about one axis, and its switched-capacitor CMFB to the east (KLayout picture of build/gds/opamp.gds, `make layout-plot`).
+
+![Drawn op-amp](opamp.png)
 
 ## DWA encoder
 
@@ -163,15 +168,15 @@ It prints each element's step and its error in % of a unit, and the largest. doc
 
 ## Chopper ripple at fs/2
 
-The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit f6f25fe (extracted array) the amplitude is 390 to 2949 uV differential (0.028 LSB at most). A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
+The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit 63c517b (extracted array and op-amp) the amplitude is 835 to 2299 uV differential (0.022 LSB at most). A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
 
 ## Estimates and what is not verified
 
 - The op-amp's in-band noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped op-amp's noise comes from its static .noise spectrum moved by the square-wave modulation, and the op-amp's wideband noise that the end of each transfer freezes on CF comes from a static .noise run of the voltage across CF. The SNDR and dynamic range hold both terms and kT/C of both phases.
 - The model judges SNDR, dynamic range and mismatch shaping, because 70,560 cycles are far too long for the transistors. It agrees with the transistors on every code's held level within the model_agreement figure, and its own figures are its own.
-- Only the array is drawn. The op-amp, bias, clock generator and drivers are schematics with estimated wire loads, and the encoder is placed and routed on its own by the stock flow, not joined to the analog layout.
-- The crossings are run outside CI (`make crossings`). Their page, doc/crossings.md, comes from the drawn array with every row met, the stacked devices at least 54 mV over Vdsat and the output common mode within 1.4 mV of VCM at all four crossings.
-- The dynamic range misses its stretch row at fast_hot (95.29 dB), where kT/C of the low-capacitance units at 70 C (8.74 uV in band) and the op-amp's noise (4.42 uV) set the floor.
-- The op-amp's in-band noise misses the aim of 3.5 uV at tt and fast_hot (3.75 and 4.42 uV) and meets its row of 5 uV.
+- The array and the op-amp are drawn, each on its own with a LEF abstract, and are not joined by drawn wiring. The bias, clock generator and drivers are schematics, the wiring between the blocks is an estimated wire load, and the encoder is placed and routed on its own by the stock flow, not joined to the analog layout.
+- The crossings are run outside CI (`make crossings`). Their page, doc/crossings.md, comes from the drawn array and op-amp of commit 63c517b with every row met, the stacked devices at least 53.5 mV over Vdsat and the output common mode within 0.6 mV of VCM at all four crossings.
+- The dynamic range misses its stretch row at fast_hot (95.26 dB), where kT/C of the low-capacitance units at 70 C (8.74 uV in band) and the op-amp's noise (4.50 uV) set the floor.
+- The op-amp's in-band noise misses the aim of 3.5 uV at tt and fast_hot (3.81 and 4.50 uV) and meets its row of 5 uV.
 - The op-amp's gain meets its row but not the 90 dB aimed at for distortion; the model shows no measurable SNDR cost at any corner.
 - No silicon has been measured.

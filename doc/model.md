@@ -18,7 +18,7 @@ Thermal noise comes from the model's own seeded generator (xorshift64* with Box-
 
 ## Parameters from the block runs
 
-Every model bench runs its own block simulations at its corner, through the header and netlist that signoff hands a command bench, so the array is the extracted one and the other blocks are schematics. snowfield/blocks.py fills the decks of benches/blocks/ and reads them, and a run that exits non-zero, prints an error, falls back to a transient operating point or leaves a reading unprinted stops the bench.
+Every model bench runs its own block simulations at its corner, through the header and netlist that signoff hands a command bench, so the array and the op-amp are the extracted ones and the other blocks are schematics. The decks that close the op-amp's loops take it as snowfield/opamp_netlist.py prepares it: flat, each finger named after its schematic device, and the CMFB transconductor's gate on a net of its own that the deck joins to VCMFB. snowfield/blocks.py fills the decks of benches/blocks/ and reads them, and a run that exits non-zero, prints an error, falls back to a transient operating point or leaves a reading unprinted stops the bench.
 
 | Parameter | From | Deck |
 |---|---|---|
