@@ -17,8 +17,10 @@ CHOPPER_STATES = (0, 1)
 # instance of the op-amp in the noise decks; the array's switches give the kT/C that the model holds
 OPAMP_INSTANCE = "xop"
 
-# devices between the input chopper and the output choppers; their flicker moves to the chopper's harmonics
-CHOPPED = ("xm1", "xm2", "xm7", "xm8", "xm9", "xm10")
+# Devices between the input chopper and the output choppers, whose flicker moves to the
+# chopper's harmonics. The load halves XM9 and XM10 take the names of XM7 and XM8, their
+# parallel twins (snowfield/opamp_netlist.py).
+CHOPPED = ("xm1", "xm2", "xm7", "xm8")
 
 
 def read_spectrum(path):

@@ -135,3 +135,10 @@ def test_spice_values_take_their_scale(text, value):
 def test_garbled_spice_values_fail(text):
     with pytest.raises(measure.MeasurementError):
         opamp_netlist.spice_number(text)
+
+
+def test_the_parallel_load_halves_take_their_twins_names():
+    leaves = opamp_netlist.flatten(opamp_netlist.subcircuits(opamp_netlist.SCHEMATIC.read_text()))
+    names = opamp_netlist.identify(leaves, leaves)
+    assert names["xm9"] == "xm7" and names["xm10"] == "xm8"
+    assert names["xm7"] == "xm7" and names["xm1"] == "xm1" and names["xm2"] == "xm2"
