@@ -91,7 +91,7 @@ The flicker noise outside the chopper rose from 0.44, 0.38 and 0.57 uV on the sc
 
 ![Op-amp noise at tt](doc/noise.png)
 
-The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench in the same CI run its amplitude is 835 to 2299 uV differential (0.022 LSB at most), far outside the band.
+The chopper's residual offset alternates the held output at fs/2. Over the five mismatch samples of the testmode bench in the same CI run its amplitude is 835 to 2299 uV differential, far outside the band. The largest, 2299 uV (0.022 LSB), is no bound, because the amplitude follows the op-amp's random offset, and another sample can exceed it.
 
 ### Stream
 

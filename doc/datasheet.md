@@ -168,7 +168,7 @@ It prints each element's step and its error in % of a unit, and the largest. doc
 
 ## Chopper ripple at fs/2
 
-The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit 63c517b (extracted array and op-amp) the amplitude is 835 to 2299 uV differential (0.022 LSB at most). A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
+The chopper's residual offset is not removed. It alternates the held output at half the clock rate (1.4112 MHz), far outside the band, with an amplitude of about the op-amp's offset. Over the five mismatch samples of the testmode bench in the CI run of commit 63c517b (extracted array and op-amp) the amplitude is 835 to 2299 uV differential. The largest, 2299 uV (0.022 LSB), is no bound, because the amplitude follows the op-amp's random offset, and another sample can exceed it. A following stage that samples the output once a cycle sees it as an fs/2 tone; a continuous-time stage filters it.
 
 ## Estimates and what is not verified
 
