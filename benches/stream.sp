@@ -12,10 +12,11 @@ Vbench vdd_bench 0 {vdd}
 set num_threads=1
 
 * Raise trtol to 14, which the encoder's XSPICE devices would lower to 1 for the
-* whole circuit, and integrate with Gear and a 0.3 pC charge floor. doc/failures.md
-* gives the accuracy of these settings.
+* whole circuit, integrate with Gear and a 0.3 pC charge floor, and bypass the
+* devices whose voltages have not moved. doc/failures.md gives the accuracy of
+* these settings.
 set xtrtol=14
-option method=gear chgtol=3e-13 klu
+option method=gear chgtol=3e-13 klu bypass=1
 
 save v(outp) v(outn) v(refp) v(refn) xcore.xarray.bp0 xcore.xarray.bp1 xcore.xarray.bp2 xcore.xarray.bp3
 + xcore.xarray.bp4 xcore.xarray.bp5 xcore.xarray.bp6 xcore.xarray.bp7 xcore.xarray.bp8 xcore.xarray.bp9

@@ -13,7 +13,7 @@ set num_threads=1
 
 * Run exactly as the codes bench does, so both see the same circuit and settings
 set xtrtol=14
-option method=gear chgtol=3e-13 klu
+option method=gear chgtol=3e-13 klu bypass=1
 
 save v(outp) v(outn) v(refp) v(refn)
 tran $&tstep $&tstop
