@@ -187,3 +187,23 @@ The signed-off back end was run again on a clean clone, and the plan's next step
      - serious
      - The settling is budgeted on the drawn op-amp at fast_hot. The extracted op-amp damps the transfer's ringing better than its schematic did, so no circuit change was needed for it.
      - the ``settling`` row on the drawn op-amp at the three corners, and the settle bench at 3.072 MHz at fast_hot, run outside CI (README, Op-amp layout).
+
+Review of the drawn op-amp and of the plan for the drawn macro
+--------------------------------------------------------------
+
+The back end with the drawn op-amp was run again on a clean clone with an empty HOME, and the plan for the drawn macro was read against the circuits, layout scripts and configurations as built. The findings on the Python environment (I1) and on the drawn macro (I3 to I6) go with those parts, which are not built yet. The one below concerns CI as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I2
+     - CI is at its time limit. A clean-clone run of commit ed0e2f5 took 2,387 s of wall time and 13,929 s of CPU on 8 cores of a slow host, about 7,000 s of wall time on 2 of its cores against CI's 7,200 s, and every operating mode adds to it.
+     - serious
+     - CI prints its own CPU time. The codes, stream, settle and power benches and the agreement's sweep bypass unchanged devices, which took CI to 94% of the CPU of commit ed0e2f5 on one host. The aim of 60% is not met and stands in signoff/pending, with the attempts in doc/failures.md (Bench run time).
+     - CI's printed CPU time against that of commit ed0e2f5 on the same host (README, Run times).

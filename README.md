@@ -16,15 +16,15 @@ The output follows y[n] = p y[n-1] + (1 - p) Vd[n] with p = CF/(CF + CS) = 0.5 a
 
 ## Results
 
-Every figure below comes from the CI run of commit 63c517b on a clean clone, which ran `signoff run` on all three configurations and ended SIGNOFF PASS for each. The drawn array and the drawn op-amp are simulated as signoff extracts them from their layouts (capacitance only), and the bias, clock generator and drivers as schematics (transistors with junction areas). The wiring between the blocks is not drawn, so dac_core keeps its estimated wire loads there. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted cells. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+Every figure below comes from the CI run of commit 63c517b on a clean clone, which ran `signoff run` on all three configurations and ended SIGNOFF PASS for each. The codes, stream, settle and power benches and the agreement bench's code sweep now bypass the devices whose voltages have not moved (doc/failures.md, Bench run time), so the rows codes_linearity, codes_gain_error, stream_tracking, settling, supply_current and model_agreement come from the CI run of commit d0e8b2b, which ended SIGNOFF PASS for all three configurations. Every other row read the same value in that run. The drawn array and the drawn op-amp are simulated as signoff extracts them from their layouts (capacitance only), and the bias, clock generator and drivers as schematics (transistors with junction areas). The wiring between the blocks is not drawn, so dac_core keeps its estimated wire loads there. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The last column says where each figure comes from: transistors, the real-number model, or both. The model's parameters come from block simulations in the same bench at the same corner, on the same extracted cells. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| codes_linearity (LSB) | at most 0.1 | 0.0036 | 0.0035 | 0.0036 | codes | transistors, extracted array and op-amp |
-| codes_gain_error (%) | at most 1 | 0.0050 | 0.0047 | 0.0077 | codes | transistors, extracted array and op-amp |
-| stream_tracking (LSB) | at most 0.25 | 0.0013 | | | stream | transistors, extracted array and op-amp |
+| codes_linearity (LSB) | at most 0.1 | 0.0040 | 0.0037 | 0.0039 | codes | transistors, extracted array and op-amp |
+| codes_gain_error (%) | at most 1 | 0.0088 | 0.0063 | 0.0128 | codes | transistors, extracted array and op-amp |
+| stream_tracking (LSB) | at most 0.25 | 0.0016 | | | stream | transistors, extracted array and op-amp |
 | stream_selection (cycles) | 0 | 0 | | | stream | transistors, extracted array and op-amp |
-| settling (% of step) | at most 0.1 | 0.0094 | 0.0038 | 0.018 | settle | transistors, extracted array and op-amp |
+| settling (% of step) | at most 0.1 | 0.0094 | 0.0038 | 0.017 | settle | transistors, extracted array and op-amp |
 | opamp_gain (dB) | at least 66 | 88.7 | 88.3 | 84.8 | opamp | transistors, extracted array and op-amp |
 | opamp_phase_margin_charge (deg) | at least 55 | 82.6 | 88.6 | 75.7 | opamp | transistors, extracted array and op-amp |
 | opamp_phase_margin_transfer (deg) | at least 55 | 76.7 | 82.9 | 70.0 | opamp | transistors, extracted array and op-amp |
@@ -34,7 +34,7 @@ Every figure below comes from the CI run of commit 63c517b on a clean clone, whi
 | testmode_element_error (% of a unit) | at most 0.05 | 0.0089 to 0.0155 (5 samples) | | | testmode | transistors, extracted array and op-amp |
 | sndr (dB) | at least 90 | 93.4 | 94.3 | 92.2 | model | model, noise estimated from .noise |
 | mismatch_shaping (dB) | at least 20 | 44.9 to 55.8 (5 samples) | | | model_mismatch | model, units of the extracted array in each sample |
-| model_agreement (% of full scale) | at most 0.2 | 0.0072 | 0.0057 | 0.0092 | agreement | model against transistors, extracted array and op-amp |
+| model_agreement (% of full scale) | at most 0.2 | 0.0107 | 0.0063 | 0.0117 | agreement | model against transistors, extracted array and op-amp |
 | dynamic_range (dB), stretch | at least 96 | 96.5 | 97.4 | 95.3, missed | model | model, noise estimated from .noise |
 | sndr_wide_mismatch (dB), stretch | at least 102 | 109.7 | 109.6 | 109.7 | model | model, units drawn at 0.21% sigma, thermal noise off |
 | encoder_bench (mismatches) | 0 | 0 | | | encoder_bench | RTL in Verilator |
@@ -67,7 +67,7 @@ The model bench prints the block figures that it converts with (same CI run, ext
 | kT/C in band, both phases and sides (uV rms) | 7.66 | 6.87 | 8.74 |
 | SNDR (dB) | 93.4 | 94.3 | 92.2 |
 
-The SNDR sits within 0.1 dB of the signal (0.40 V rms) against the root sum of the in-band noise figures, so the distortion of the gain curve and the quantization noise are far below the thermal floor. With fixed element order the mismatch error of the five samples lies at -94 to -86 dBFS in band, and DWA takes it to -144 to -136 dBFS. In the agreement bench every code's held level lies within 0.15 mV of the model's at every corner. The planted unit-size fault (one P unit drawn at a tenth of its area) takes the SNDR to 83.5 to 83.8 dB, and signoff catches it at every corner.
+The SNDR sits within 0.1 dB of the signal (0.40 V rms) against the root sum of the in-band noise figures, so the distortion of the gain curve and the quantization noise are far below the thermal floor. With fixed element order the mismatch error of the five samples lies at -94 to -86 dBFS in band, and DWA takes it to -144 to -136 dBFS. In the agreement bench every code's held level lies within 0.19 mV of the model's at every corner (CI run of commit d0e8b2b). The planted unit-size fault (one P unit drawn at a tenth of its area) takes the SNDR to 83.5 to 83.8 dB, and signoff catches it at every corner.
 
 ### Op-amp
 
@@ -95,33 +95,33 @@ The chopper's residual offset alternates the held output at fs/2. Over the five 
 
 ### Stream
 
-The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0013 LSB (extracted array and op-amp, the stream bench of the CI run, which also made the plot below).
+The main job converts the modulator record (a 1 kHz tone at -3 dBFS, 256 cycles after 16 of warm-up) through the whole back end at tt, with the encoder in the loop. Its output at the end of each hold phase sits on the ideal DCT response to within 0.0016 LSB (extracted array and op-amp, the stream bench of the CI run of commit d0e8b2b, which also made the plot below).
 
 ![Stream at tt](doc/stream_tt.png)
 
 ### Run times
 
-Time of one run of each bench in the CI run of commit 63c517b on 8 cores, eight runs at once, read off the run folders. Three crossing simulations ran beside it at low priority, so these times are somewhat high. Each ngspice run is single-threaded. The drawn op-amp brings about 290 transistor fingers and 400 wiring capacitors where the schematic had 70 devices, which made the codes bench about a third slower in a side-by-side run of both at tt (194 against 145 s, outside CI).
+Time of one run of each bench in the CI run of commit d0e8b2b on 8 cores, eight runs at once and nothing else running, read off the run folders. Each ngspice run is single-threaded, so these times are close to each run's CPU time. The drawn op-amp brings about 290 transistor fingers and 400 wiring capacitors where the schematic had 70 devices, which made the codes bench about a third slower in a side-by-side run of both at tt (194 against 145 s, outside CI).
 
 | Bench | Runs | Time each |
 |---|---|---|
-| codes | tt, slow_cold, fast_hot | 348, 295, 339 s |
-| agreement | tt, slow_cold, fast_hot | 442, 429, 410 s |
-| stream | tt | 575 s |
-| settle | tt, slow_cold, fast_hot | 129, 149, 151 s |
-| startup | tt, slow_cold, fast_hot | 119, 105, 128 s |
-| startup | 5 samples at fast_hot | 110 to 149 s |
-| testmode | 5 samples at tt | 243 to 317 s |
-| power | tt | 50 s |
-| model | tt, slow_cold, fast_hot | 89, 100, 64 s |
+| codes | tt, slow_cold, fast_hot | 176, 162, 170 s |
+| agreement | tt, slow_cold, fast_hot | 221, 210, 199 s |
+| stream | tt | 299 s |
+| settle | tt, slow_cold, fast_hot | 87, 67, 81 s |
+| startup | tt, slow_cold, fast_hot | 112, 107, 114 s |
+| startup | 5 samples at fast_hot | 84 to 100 s |
+| testmode | 5 samples at tt | 188 to 240 s |
+| power | tt | 38 s |
+| model | tt, slow_cold, fast_hot | 81, 90, 60 s |
 | model_mismatch | 5 samples at tt | 1 to 2 s |
-| opamp | 3 corners | 47 to 66 s |
-| noise | 3 corners | 5 to 23 s |
-| array (signoff/cap_array.toml) | 3 corners | 28 to 31 s |
-| opamp (signoff/opamp.toml) | 3 corners | 53 to 65 s |
-| encoder_bench, encoder_reset, encoder_flow | no corner | 23 s, 1 s, 183 s |
+| opamp | 3 corners | 43 to 68 s |
+| noise | 3 corners | 4 to 18 s |
+| array (signoff/cap_array.toml) | 3 corners | 20 to 22 s |
+| opamp (signoff/opamp.toml) | 3 corners | 38 to 51 s |
+| encoder_bench, encoder_reset, encoder_flow | no corner | 19 s, under 1 s, 153 s |
 
-The agreement bench holds the codes bench's deck and about 40 s of block runs. The planted faults rerun the opamp and model rows at three corners. The whole CI run, with its installs, build and tests, took 1346 s of wall time (aim: 30 minutes), and the CI run of commit 918dfb7, the drawn op-amp before its bias was mended, took 1011 s with nothing beside it, against 774 s with the schematic op-amp (commit f6f25fe). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out is at least five times its time in this run, for a host five times slower. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
+The agreement bench holds the codes bench's deck and about 40 s of block runs. The planted faults rerun the opamp and model rows at three corners. CI prints its own CPU time, the user and system time of the script and of every process that it waited for. The whole CI run took 861 s of wall time and 4866 s of CPU, against 933 s and 5191 s for the CI run of commit ed0e2f5 on the same host with nothing beside it, so CI now needs 94% of that CPU. The aim of at most 60% is not met and stands in signoff/pending. On 2 cores it needs at least half its CPU time in wall time, 41 minutes on this host, and hosts of this kind differ in speed by up to five times. The codes, stream, settle and power benches and the agreement bench's sweep bypass the devices whose voltages have not moved, which took 22 to 25% off each of them against the CI run of commit ed0e2f5, and the testmode and startup benches cannot (doc/failures.md, Bench run time). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out is at least five times its time in the CI run of commit 63c517b, for a host five times slower. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
 ## Array layout
 
@@ -186,7 +186,7 @@ The opamp bench prints the extracted wiring capacitance of the nets that the noi
 | all nets | | | 1,452 fF (signoff, opamp.wiring_fF) |
 | area | | | 19,481 um2 (160.6 x 121.3 um, signoff, opamp.area_um2) |
 
-X1 and X2 carry the most, 103 and 102 fF. Of X1's, 37 fF goes to VSS from the bar over the second stage's gate contacts and the trunk down to it, 19 and 18 fF to C1 and VON from the drain strips of XM3 and XM11 beside its own, 10 fF to VCP and 9 fF to X2. The transfer-phase margin still rose with the drawn op-amp, from 75.5, 82.1 and 68.5 degrees on the schematic (CI run of commit f6f25fe) to 76.7, 82.9 and 70.0, and the settle bench reads 0.0094, 0.0038 and 0.018% of the step at tt, slow_cold and fast_hot against 0.0076, 0.0040 and 0.033% on the schematic. The transfer phase is 13.5 ns shorter at 3.072 MHz, the clock of a 48 kHz family, and the settle bench run there once at fast_hot reads 0.024% (outside CI, on the circuits of commit 63c517b with the stimulus written for that clock).
+X1 and X2 carry the most, 103 and 102 fF. Of X1's, 37 fF goes to VSS from the bar over the second stage's gate contacts and the trunk down to it, 19 and 18 fF to C1 and VON from the drain strips of XM3 and XM11 beside its own, 10 fF to VCP and 9 fF to X2. The transfer-phase margin still rose with the drawn op-amp, from 75.5, 82.1 and 68.5 degrees on the schematic (CI run of commit f6f25fe) to 76.7, 82.9 and 70.0, and the settle bench of the CI run of commit 63c517b read 0.0094, 0.0038 and 0.018% of the step at tt, slow_cold and fast_hot against 0.0076, 0.0040 and 0.033% on the schematic. The transfer phase is 13.5 ns shorter at 3.072 MHz, the clock of a 48 kHz family, and the settle bench run there once at fast_hot reads 0.024% (outside CI, on the circuits of commit 63c517b with the stimulus written for that clock).
 
 The LEF abstracts build/lef/cap_array.lef and build/lef/opamp.lef are written by the drawing scripts with Magic's `lef write` (layout/lef.tcl): each port is a pin on its own net's metal, all other metal is under OBS, and signoff's lef check judges each against its layout. The op-amp's ports VIP and VIN are on met2 at its west edge, towards the array, the supplies and the clock, chopper and bias lines on met2 and met3 at its north and south edges, and VOP, VON and RST_N on met2 to met4 in the channel between its two subcells.
 
@@ -334,14 +334,14 @@ It prints each element's step and its error in % of a unit, and the largest. A m
 
 ## Open items
 
-signoff/pending lists what is not met: the dynamic range's stretch row at fast_hot, and the aim of 3.5 uV for the op-amp's in-band noise (3.81, 3.45 and 4.50 uV at the three corners against a row of 5 uV). Every part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (84.8 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
+signoff/pending lists what is not met: the dynamic range's stretch row at fast_hot, the aim of 3.5 uV for the op-amp's in-band noise (3.81, 3.45 and 4.50 uV at the three corners against a row of 5 uV), and the aim for CI's CPU time (94% of the CI run of commit ed0e2f5 against at most 60%). It also lists the drawn macro, which is not built: signoff/dac_core.limits.toml holds its locked settling row, which no configuration includes yet, and the macro needs a planted swap of VIP and VIN for its LVS. Every other part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (84.8 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
 
-The model's settling residue comes from a block run of the array and the op-amp alone (93 ppm at fast_hot), and the whole-core settle bench reads 179 ppm at the same corner. Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
+The model's settling residue comes from a block run of the array and the op-amp alone (93 ppm at fast_hot), and the whole-core settle bench reads 173 ppm at the same corner (CI run of commit d0e8b2b). Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
 
 The test-mode bench's integration settings resolve the element error only to about 0.01% of a unit (doc/failures.md, The chopped core).
 
 The wiring between the blocks is not drawn: dac_core adds estimated wire loads between the array, the op-amp and the other blocks, and the bias, clock generator and drivers are schematics. The array bench judges the drawn array with the schematic op-amp, and the drawn op-amp's own configuration judges it with the schematic array; the whole-core benches hold both drawn cells. The output common mode ends -0.30 to 0.12 mV from VCM at the three corners, and -1.8 to 3.9 mV in the five mismatch samples at fast_hot, against the startup row's 10 mV window.
 
-The crossing runs of commit 63c517b, on the drawn array and op-amp, meet every row at all four crossings (doc/crossings.md). The thinnest figures are at fast_low_supply: the op-amp's gain, 75.9 dB, its noise, 4.68 uV against the row's 5 uV, the stacked devices' 53.5 mV over Vdsat, and the CMFB's phase margin, 52.0 degrees. Settling reads at most 0.020% there, and the output common mode ends within 0.6 mV of VCM at every crossing. The three crossing simulations ran at low priority beside the CI run of the same commit, so their wall time (37.6 min) says little. The model bench was not run at the crossings on this commit.
+The crossing runs of commit 63c517b, on the drawn array and op-amp, meet every row at all four crossings (doc/crossings.md). They ran before the codes, stream, settle and power benches bypassed unchanged devices, and were not run again since. The thinnest figures are at fast_low_supply: the op-amp's gain, 75.9 dB, its noise, 4.68 uV against the row's 5 uV, the stacked devices' 53.5 mV over Vdsat, and the CMFB's phase margin, 52.0 degrees. Settling reads at most 0.020% there, and the output common mode ends within 0.6 mV of VCM at every crossing. The three crossing simulations ran at low priority beside the CI run of the same commit, so their wall time (37.6 min) says little. The model bench was not run at the crossings on this commit.
 
 The datasheet is doc/datasheet.md. The design history is in doc/failures.md and the review of the plan in doc/design_review.rst. The benches build their stimuli with snowfield/stimulus.py, and snowfield/post.py turns each run's waveforms into the printed figures.

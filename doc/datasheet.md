@@ -60,27 +60,27 @@ RST_N low ties the summing and top-plate nodes to VICM and the outputs to VCM, h
 
 ## Electrical characteristics
 
-The figures in the table come from the CI run of commit 63c517b on a clean clone, which ran `signoff run` on all three configurations and ended SIGNOFF PASS for each. They are read off that run's values files. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp changed and was drawn, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted" means the drawn array and op-amp as signoff extracts them (capacitance only), with the bias, clock generator and drivers as transistor schematics with junction areas, and estimated wire loads between the blocks. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted cells. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
+The figures in the table come from the CI run of commit 63c517b on a clean clone, which ran `signoff run` on all three configurations and ended SIGNOFF PASS for each. They are read off that run's values files. The codes, stream, settle and power benches and the agreement bench's code sweep now bypass the devices whose voltages have not moved (doc/failures.md, Bench run time), so the rows codes_linearity, codes_gain_error, stream_tracking, settling, supply_current and model_agreement come from the CI run of commit d0e8b2b, which ended SIGNOFF PASS for all three configurations. Every other row read the same value in that run. `signoff run --release` was not run on this commit; on commit 10e2edd, before the op-amp changed and was drawn, it also ended SIGNOFF PASS. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and fast_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The source column says where each figure comes from. "Extracted" means the drawn array and op-amp as signoff extracts them (capacitance only), with the bias, clock generator and drivers as transistor schematics with junction areas, and estimated wire loads between the blocks. "Model" means the real-number model, whose parameters come from block simulations at the same corner on the same extracted cells. ngspice has no periodic noise analysis, so every figure that holds the op-amp's noise is an estimate from .noise.
 
 | Row | Unit | Limit | tt | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| codes_linearity | LSB | at most 0.1 | 0.003554 | 0.003533 | 0.003555 | codes | extracted |
-| codes_gain_error | % | at most 1 | 0.005023 | 0.004729 | 0.007674 | codes | extracted |
-| stream_tracking | LSB | at most 0.25 | 0.001341 |  |  | stream | extracted, encoder in the loop |
+| codes_linearity | LSB | at most 0.1 | 0.003988 | 0.003672 | 0.003885 | codes | extracted |
+| codes_gain_error | % | at most 1 | 0.008807 | 0.006277 | 0.01283 | codes | extracted |
+| stream_tracking | LSB | at most 0.25 | 0.001578 |  |  | stream | extracted, encoder in the loop |
 | stream_selection | cycles | 0 | 0 |  |  | stream | extracted, encoder in the loop |
-| settling | % of step | at most 0.1 | 0.009372 | 0.003837 | 0.01788 | settle | extracted |
+| settling | % of step | at most 0.1 | 0.009358 | 0.003774 | 0.0173 | settle | extracted |
 | opamp_gain | dB | at least 66 | 88.67 | 88.35 | 84.78 | opamp | extracted |
 | opamp_phase_margin_charge | deg | at least 55 | 82.57 | 88.6 | 75.71 | opamp | extracted |
 | opamp_phase_margin_transfer | deg | at least 55 | 76.7 | 82.94 | 69.96 | opamp | extracted |
 | cmfb_phase_margin | deg | at least 45 | 60.56 | 67.34 | 52.62 | opamp | extracted |
 | startup | us | at most 20 | 4.418 | 4.418 | 4.418 | startup | extracted |
-| supply_current | uA | at most 500 | 327.4 |  |  | power | extracted |
+| supply_current | uA | at most 500 | 327.3 |  |  | power | extracted |
 | testmode_element_error | % of a unit | at most 0.05 | 0.008909 to 0.01547 (5 samples) |  |  | testmode | extracted |
 | array_element_error | % of a unit | at most 0.05 | 0.008237 | 0.007567 | 0.009003 | array (signoff/cap_array.toml) | extracted array alone, schematic op-amp |
 | opamp_drawn_phase_margin | deg | at least 55 | 81.21 | 87.7 | 73.91 | opamp (signoff/opamp.toml) | extracted op-amp alone, schematic array |
 | sndr | dB | at least 90 | 93.4 | 94.3 | 92.21 | model | model, noise estimated from .noise |
 | mismatch_shaping | dB | at least 20 | 44.87 to 55.82 (5 samples) |  |  | model_mismatch | model, units of the extracted array in each sample |
-| model_agreement | % of full scale | at most 0.2 | 0.007171 | 0.005712 | 0.00922 | agreement | model against extracted |
+| model_agreement | % of full scale | at most 0.2 | 0.01066 | 0.006268 | 0.01171 | agreement | model against extracted |
 | dynamic_range | dB, stretch | at least 96 | 96.47 | 97.39 | 95.26 | model | model, noise estimated from .noise |
 | sndr_wide_mismatch | dB, stretch | at least 102 | 109.7 | 109.6 | 109.7 | model | model, units at 0.21% sigma, thermal noise off |
 | reset_output_differential | mV, the project's own | -10 to 10 | 0.002255 | -0.08752 | -0.0004204 | startup | extracted |
@@ -100,7 +100,7 @@ The two stretch rows gate nothing. opamp_noise is the root sum of the chopped es
 
 ## Typical curves
 
-The curves below were drawn by the CI run of commit 63c517b (`make datasheet-plots`) from its own sign-off folders at tt.
+The curves below were drawn by the CI run of commit d0e8b2b (`make datasheet-plots`) from its own sign-off folders at tt.
 
 The output spectrum of the 1 kHz tone at -3 dBFS, converted by the model over 70,560 cycles with DWA and the thermal noise estimated from .noise. The noise rises above the band with the modulator's shaped quantization noise, which the DCT pole filters above 325 kHz.
 
@@ -175,7 +175,7 @@ The chopper's residual offset is not removed. It alternates the held output at h
 - The op-amp's in-band noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the chopped op-amp's noise comes from its static .noise spectrum moved by the square-wave modulation, and the op-amp's wideband noise that the end of each transfer freezes on CF comes from a static .noise run of the voltage across CF. The SNDR and dynamic range hold both terms and kT/C of both phases.
 - The model judges SNDR, dynamic range and mismatch shaping, because 70,560 cycles are far too long for the transistors. It agrees with the transistors on every code's held level within the model_agreement figure, and its own figures are its own.
 - The array and the op-amp are drawn, each on its own with a LEF abstract, and are not joined by drawn wiring. The bias, clock generator and drivers are schematics, the wiring between the blocks is an estimated wire load, and the encoder is placed and routed on its own by the stock flow, not joined to the analog layout.
-- The crossings are run outside CI (`make crossings`). Their page, doc/crossings.md, comes from the drawn array and op-amp of commit 63c517b with every row met, the stacked devices at least 53.5 mV over Vdsat and the output common mode within 0.6 mV of VCM at all four crossings.
+- The crossings are run outside CI (`make crossings`). Their page, doc/crossings.md, comes from the drawn array and op-amp of commit 63c517b, before the codes, stream, settle and power benches bypassed unchanged devices, with every row met, the stacked devices at least 53.5 mV over Vdsat and the output common mode within 0.6 mV of VCM at all four crossings.
 - The dynamic range misses its stretch row at fast_hot (95.26 dB), where kT/C of the low-capacitance units at 70 C (8.74 uV in band) and the op-amp's noise (4.50 uV) set the floor.
 - The op-amp's in-band noise misses the aim of 3.5 uV at tt and fast_hot (3.81 and 4.50 uV) and meets its row of 5 uV.
 - The op-amp's gain meets its row but not the 90 dB aimed at for distortion; the model shows no measurable SNDR cost at any corner.

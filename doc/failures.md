@@ -192,6 +192,22 @@ The settings were chosen on the first cut and checked again on the chopped core,
 
 **Test-mode errors moved by the integration settings.** At the 0.3 pC floor of the other benches, sample 2 of the chopped core's testmode bench read 0.0135% of a unit against 0.0057% at the first cut's tolerances, a change of 16% of the limit. A 0.1 pC floor at trtol 14 read 0.0075%, but cost up to 144 s a sample in a CI run against 396 s for the first cut. The testmode bench now runs at trtol 20 with the 0.1 pC floor, which read samples 1 and 2 within 0.0001% of the first cut's tolerances. All five samples at the first cut's tolerances on the final tree (commit d76c1fc, run outside CI) show that sample 4 still moves, from 0.0039% to 0.0125% of a unit, which is 17% of the limit, while the other four move by at most 0.0019%. The row's figure is therefore resolved to about 0.01% of a unit at these settings. The samples' fs/2 ripple agrees within about 1 uV between the two runs. This is not mended: the bench would need about twice its present CPU time for a finer floor, and it would then miss the aim of a third of the first cut's time.
 
+### CI's CPU time
+
+**CI at its CPU limit.** The CI run of commit ed0e2f5 on a clean clone took 5191 s of CPU here (bash's `times` over the whole run, and 5190 s of busy time in /proc/stat), 933 s of wall time on 8 cores. On 2 cores of a host five times slower that is over CI's 120 minutes. The aim is at most 60% of it, measured side by side on one host. It is not met: the CI run of commit d0e8b2b took 4866 s (94%).
+
+Profile. 40 cycles of the codes deck at tt took 3,594 time points and 27,124 Newton iterations, and 36 of its 48 s of analysis went to the matrix load. A run with half the maximum step added 1,080 points and 2,640 iterations, so a point away from the clock edges takes about 2.4 iterations. The points within 20 ns after each clock edge take about 9.5, and they hold about 90% of the iterations. The same deck's block run of the array, op-amp and bias with ideal phases took 2.9 iterations a point. The iterations therefore point to the clock generator and the drivers, which switch at those edges, rather than to the op-amp.
+
+Three attempts, each on the 40-cycle codes deck at tt and then on the benches:
+
+| Attempt | CPU | What moved | Result |
+|---|---|---|---|
+| abstol 1e-10 or 1e-9, vntol 1e-5, rshunt 1e12, itl4 20 | no fewer iterations | levels within 4 uV | the iterations are not bound by the tolerances; not adopted |
+| trapezoidal rule at trtol 14 | 28% less on the short deck | held levels up to 144 uV | too far for the test-mode row's 53 uV element step; not adopted |
+| device bypass (`option bypass=1`) | 22 to 25% off codes, agreement, stream, settle and power in CI, and about a third off testmode and startup in single runs at tt | at most 1.8% of a limit in codes, agreement, stream, settle and power (model_agreement 0.0072 to 0.0107% of full scale at tt, codes_gain_error 0.0077 to 0.0128% at fast_hot); 0.0095% of a unit in a test-mode element error (19% of the limit, sample 3) and 0.32 mV in startup_common_mode at fast_hot (11% of the limit) | adopted in codes, the agreement sweep, stream, settle and power; not in testmode or startup |
+
+A bypassed transistor keeps its last evaluation while its voltages stay within the convergence tolerances, which suits the idle gates and drivers. It misses slow drifts, which is why the CMFB's settled common mode and the test-mode levels moved. The testmode samples (1050 s in the CI run of d0e8b2b) and the startup runs (802 s) are now the largest costs, and the agreement bench repeats the codes bench's 150-cycle sweep at every corner (630 s). Shorter records were analysed but not tried: the output's pole at 0.5 leaves 1/256 of an LSB step after the eight cycles of a code's hold, so a shorter hold changes the levels that codes_linearity and model_agreement read, and the startup record is sized to read past the row's 20 us limit. The remaining 34 percentage points need a change to the records or to the cost of the clock generator's and drivers' edges.
+
 ## Model benches
 
 **The encoder did not load in the agreement bench's own deck.** The first code sweep of the agreement bench included the whole-core fixture through $ROOT, as the signoff decks write it. ngspice expands an environment variable in an include line but not in the path of the d_cosim model, so the encoder failed to load ("Cannot open shared library $ROOT/build/cosim/dwa_encoder.so") and the run went on without it. snowfield/blocks.py now copies the project's own includes into every block deck with the root written out, and a run whose log says that a library failed to load now fails.
