@@ -205,5 +205,5 @@ The back end with the drawn op-amp was run again on a clean clone with an empty 
    * - I2
      - CI is at its time limit. A clean-clone run of commit ed0e2f5 took 2,387 s of wall time and 13,929 s of CPU on 8 cores of a slow host, about 7,000 s of wall time on 2 of its cores against CI's 7,200 s, and every operating mode adds to it.
      - serious
-     - CI prints its own CPU time. The codes, stream, settle and power benches and the agreement's sweep bypass unchanged devices, which took CI to 94% of the CPU of commit ed0e2f5 on one host. The aim of 60% is not met and stands in signoff/pending, with the attempts in doc/failures.md (Bench run time).
+     - CI prints its own CPU time. The codes, stream, settle and power benches and the agreement's sweep bypass unchanged devices, which took CI to 91% of the CPU of commit ed0e2f5, both CI runs at once on one host. The aim of 60% is not met and stands in signoff/pending, with the attempts in doc/failures.md (Bench run time).
      - CI's printed CPU time against that of commit ed0e2f5 on the same host (README, Run times).

@@ -121,7 +121,7 @@ Time of one run of each bench in the CI run of commit d0e8b2b on 8 cores, eight 
 | opamp (signoff/opamp.toml) | 3 corners | 38 to 51 s |
 | encoder_bench, encoder_reset, encoder_flow | no corner | 19 s, under 1 s, 153 s |
 
-The agreement bench holds the codes bench's deck and about 40 s of block runs. The planted faults rerun the opamp and model rows at three corners. CI prints its own CPU time, the user and system time of the script and of every process that it waited for. The whole CI run took 861 s of wall time and 4866 s of CPU, against 933 s and 5191 s for the CI run of commit ed0e2f5 on the same host with nothing beside it, so CI now needs 94% of that CPU. The aim of at most 60% is not met and stands in signoff/pending. On 2 cores it needs at least half its CPU time in wall time, 41 minutes on this host, and hosts of this kind differ in speed by up to five times. The codes, stream, settle and power benches and the agreement bench's sweep bypass the devices whose voltages have not moved, which took 22 to 25% off each of them against the CI run of commit ed0e2f5, and the testmode and startup benches cannot (doc/failures.md, Bench run time). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out is at least five times its time in the CI run of commit 63c517b, for a host five times slower. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
+The agreement bench holds the codes bench's deck and about 40 s of block runs. The planted faults rerun the opamp and model rows at three corners. CI prints its own CPU time, the user and system time of the script and of every process that it waited for. The whole CI run took 861 s of wall time and 4866 s of CPU, against 933 s and 5191 s for the CI run of commit ed0e2f5 on the same host 90 minutes earlier, each with nothing beside it (94%). The host's speed drifts by more than that difference, so both were run again at once on clean clones, the CI run of commit 9dc4aa5 (the same benches as d0e8b2b, and the same values for every row) beside that of ed0e2f5. They took 8218 s and 9038 s of CPU, 91%, both slowed by sharing the host's 8 cores. The aim of at most 60% is not met and stands in signoff/pending. On 2 cores it needs at least half its CPU time in wall time, 41 minutes on this host, and hosts of this kind differ in speed by up to five times. The codes, stream, settle and power benches and the agreement bench's sweep bypass the devices whose voltages have not moved, which took 22 to 25% off each of them against the CI run of commit ed0e2f5, and the testmode and startup benches cannot (doc/failures.md, Bench run time). CI passes signoff one simulation a core, the cores that the host's CPU quota allows, and each long bench's time-out is at least five times its time in the CI run of commit 63c517b, for a host five times slower. The first cut's times and the speed-up of each bench are in doc/failures.md (Bench run time).
 
 ## Array layout
 
@@ -334,7 +334,7 @@ It prints each element's step and its error in % of a unit, and the largest. A m
 
 ## Open items
 
-signoff/pending lists what is not met: the dynamic range's stretch row at fast_hot, the aim of 3.5 uV for the op-amp's in-band noise (3.81, 3.45 and 4.50 uV at the three corners against a row of 5 uV), and the aim for CI's CPU time (94% of the CI run of commit ed0e2f5 against at most 60%). It also lists the drawn macro, which is not built: signoff/dac_core.limits.toml holds its locked settling row, which no configuration includes yet, and the macro needs a planted swap of VIP and VIN for its LVS. Every other part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (84.8 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
+signoff/pending lists what is not met: the dynamic range's stretch row at fast_hot, the aim of 3.5 uV for the op-amp's in-band noise (3.81, 3.45 and 4.50 uV at the three corners against a row of 5 uV), and the aim for CI's CPU time (91% of the CI run of commit ed0e2f5 against at most 60%). It also lists the drawn macro, which is not built: signoff/dac_core.limits.toml holds its locked settling row, which no configuration includes yet, and the macro needs a planted swap of VIP and VIN for its LVS. Every other part of the specification is built, and the datasheet (doc/datasheet.md) gives every row with its figures and runs. The op-amp's gain (84.8 dB at fast_hot) meets its row but not the 90 dB aim of the distortion budget. The model weighs it: the SNDR at fast_hot is within 0.1 dB of its thermal floor, so the gain curve costs no measurable SNDR there.
 
 The model's settling residue comes from a block run of the array and the op-amp alone (93 ppm at fast_hot), and the whole-core settle bench reads 173 ppm at the same corner (CI run of commit d0e8b2b). Both are far below any effect on the SNDR, and the agreement row compares the held levels of the whole core, not the residue. The model leaves the 68 fF of extracted wiring beside each CF out of CF, which moves the pole by under 1% and not the DC gain.
 

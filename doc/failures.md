@@ -194,7 +194,7 @@ The settings were chosen on the first cut and checked again on the chopped core,
 
 ### CI's CPU time
 
-**CI at its CPU limit.** The CI run of commit ed0e2f5 on a clean clone took 5191 s of CPU here (bash's `times` over the whole run, and 5190 s of busy time in /proc/stat), 933 s of wall time on 8 cores. On 2 cores of a host five times slower that is over CI's 120 minutes. The aim is at most 60% of it, measured side by side on one host. It is not met: the CI run of commit d0e8b2b took 4866 s (94%).
+**CI at its CPU limit.** The CI run of commit ed0e2f5 on a clean clone took 5191 s of CPU here (bash's `times` over the whole run, and 5190 s of busy time in /proc/stat), 933 s of wall time on 8 cores. On 2 cores of a host five times slower that is over CI's 120 minutes. The aim is at most 60% of it, measured side by side on one host. It is not met. The CI run of commit d0e8b2b took 4866 s alone 90 minutes later (94%), and the CI runs of commits 9dc4aa5 (the same benches) and ed0e2f5, run at once on clean clones, took 8218 s and 9038 s (91%).
 
 Profile. 40 cycles of the codes deck at tt took 3,594 time points and 27,124 Newton iterations, and 36 of its 48 s of analysis went to the matrix load. A run with half the maximum step added 1,080 points and 2,640 iterations, so a point away from the clock edges takes about 2.4 iterations. The points within 20 ns after each clock edge take about 9.5, and they hold about 90% of the iterations. The same deck's block run of the array, op-amp and bias with ideal phases took 2.9 iterations a point. The iterations therefore point to the clock generator and the drivers, which switch at those edges, rather than to the op-amp.
 
